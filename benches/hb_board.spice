@@ -1,0 +1,57 @@
+* hopbridge board
+
+* Sources that each deck defines:
+*   VSUPH vddh_s 0, VSUPL vddl_s 0, VPDS pd_s 0, VCLKS clk_s 0
+*   VTHPS thp_s out, VTHVS thv_s out (thresholds referred to the output node)
+
+* macro
+XDUT sw swk fb vthp vthv pd clk iref vddh vddl agnd pgnd hb_top
+
+* VDDH supply and decoupling
+RSUPH vddh_s vddh_b 10m
+CDECH vddh_b vddh_esr 1u
+RESRH vddh_esr 0 20m
+LBWVDDH vddh_b vddh_w 2n
+RBWVDDH vddh_w vddh 0.1
+
+* VDDL supply and decoupling
+RSUPL vddl_s vddl_b 10m
+CDECL vddl_b vddl_esr 100n
+RESRL vddl_esr 0 20m
+LBWVDDL vddl_b vddl_w 2n
+RBWVDDL vddl_w vddl 0.1
+
+* grounds
+LBWAGND agnd agnd_w 2n
+RBWAGND agnd_w 0 0.1
+LBWPGND pgnd pgnd_w 2n
+RBWPGND pgnd_w 0 0.1
+
+* switch node and coil
+LBWSW sw sw_w 2n
+RBWSW sw_w sw_b 0.1
+LCOIL sw_b coil_dcr 10u
+RDCR coil_dcr out 1
+RQCOIL sw_b coil_dcr 4.0k ; with the DCR, Q = 30 at 1.4 MHz
+
+* Kelvin sense pads
+LBWSWK swk swk_w 2n
+RBWSWK swk_w sw_b 0.1
+LBWFB fb fb_w 2n
+RBWFB fb_w out 0.1
+
+* output network, pre-charged to VDDH/2
+COUT out 0 1u
+CCOUPLE out load 220u
+RLOAD load 0 32
+.ic v(out)={vdd/2}
+
+* thresholds through 10 kOhm
+RTHP thp_s vthp 10k
+RTHV thv_s vthv 10k
+
+* power-down, clock and reference
+RPD pd_s pd 1k
+RCLK clk_s clk 50
+VIREFS iref_s 0 {vdd}
+IIREF iref_s iref 10u

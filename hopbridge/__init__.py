@@ -1,0 +1,1 @@
+"""hopbridge measurement and model code."""

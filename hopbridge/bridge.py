@@ -1,0 +1,293 @@
+"""Figures of the whole-bridge transient: trips, delays, dead time, wake-up, current and stress."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from hopbridge.rawfile import read_raw
+
+SENSE_GAIN_MV_PER_MA = 1.0
+PD_THRESHOLD_V = 0.6
+GATE_ON_V = 0.5
+SETTLING_CYCLES = 2
+IDLE_CYCLES = 12
+
+VECTORS = {
+    "time": ("time",),
+    "sw": ("v(sw)",),
+    "vddh": ("v(vddh)",),
+    "pgnd": ("v(pgnd)",),
+    "sns": ("v(xdut.sns)",),
+    "fb": ("v(fb)",),
+    "vthp": ("v(vthp)",),
+    "vthv": ("v(vthv)",),
+    "thp_s": ("v(thp_s)",),
+    "thv_s": ("v(thv_s)",),
+    "out": ("v(out)",),
+    "gp": ("v(xdut.gp)",),
+    "gn": ("v(xdut.gn)",),
+    "pd": ("v(pd)",),
+    "drv_en": ("v(xdut.drv_en_h)",),
+    "i_vddh": ("i(vsuph)", "vsuph#branch"),
+    "i_vddl": ("i(vsupl)", "vsupl#branch"),
+    "i_coil": ("i(lcoil)", "lcoil#branch"),
+}
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def pick_vectors(raw):
+    """Map the raw file's vectors onto the names used here."""
+    picked = {}
+    for name, candidates in VECTORS.items():
+        for candidate in candidates:
+            if candidate in raw:
+                picked[name] = raw[candidate]
+                break
+        else:
+            raise MeasureError(f"vector {candidates[0]} is missing")
+    time = picked["time"]
+    if len(time) < 3 or np.any(np.diff(time) < 0):
+        raise MeasureError("time is not increasing")
+    return picked
+
+
+def crossings(time, value, direction):
+    """Interpolated times where value crosses zero upward (+1) or downward (-1)."""
+    before, after = value[:-1], value[1:]
+    if direction > 0:
+        index = np.nonzero((before < 0) & (after >= 0))[0]
+    else:
+        index = np.nonzero((before > 0) & (after <= 0))[0]
+    fraction = before[index] / (before[index] - after[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def switch_edges(time, sw, mid):
+    """Rising and falling switch-node edges at mid-rail, with hysteresis of a quarter rail."""
+    rises, falls = [], []
+    state = None
+    level = sw / (2 * mid)
+    for index in range(1, len(time)):
+        if level[index] < 0.25:
+            if state == "high":
+                falls.append(_last_crossing(time, sw - mid, index, -1))
+            state = "low"
+        elif level[index] > 0.75:
+            if state == "low":
+                rises.append(_last_crossing(time, sw - mid, index, +1))
+            state = "high"
+    return np.array(rises), np.array(falls)
+
+
+def _last_crossing(time, value, stop, direction):
+    """Time of the last crossing of zero in the given direction at or before index stop."""
+    for index in range(stop, 0, -1):
+        before, after = value[index - 1], value[index]
+        if (direction > 0 and before < 0 <= after) or (direction < 0 and before > 0 >= after):
+            return time[index - 1] + before / (before - after) * (time[index] - time[index - 1])
+    raise MeasureError("edge without a mid-rail crossing")
+
+
+def extremum(time, value, start, stop, kind):
+    """Time and value of the maximum or minimum of value within [start, stop]."""
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) == 0:
+        raise MeasureError(f"no samples between {start} and {stop}")
+    pick = inside[np.argmax(value[inside])] if kind == "max" else inside[np.argmin(value[inside])]
+    return time[pick], value[pick]
+
+
+def interval_mean(time, value, start, stop):
+    """Mean of value over [start, stop] by the trapezoid rule on a fine grid."""
+    grid = np.linspace(start, stop, 20001)
+    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def both_on_time(time, hs_vgs, ls_vgs, step=10e-12):
+    """Time during which both switches have abs(Vgs) above the on level."""
+    grid = np.arange(time[0], time[-1], step)
+    hs_on = np.interp(grid, time, hs_vgs) > GATE_ON_V
+    ls_on = np.interp(grid, time, ls_vgs) > GATE_ON_V
+    return np.count_nonzero(hs_on & ls_on) * step
+
+
+def cycles_in(rises, falls, start, stop):
+    """Complete cycles (rise, fall, next rise) with every edge inside [start, stop]."""
+    found = []
+    for rise, next_rise in zip(rises[:-1], rises[1:]):
+        if rise < start or next_rise > stop:
+            continue
+        inner = falls[(falls > rise) & (falls < next_rise)]
+        if len(inner) != 1:
+            raise MeasureError(f"cycle at {rise:.3e} s has {len(inner)} falling edges")
+        found.append((rise, inner[0], next_rise))
+    return found
+
+
+def trip_figures(v, cycles):
+    """Trip errors in mA and sense-to-switch delays in ns for each peak and valley of the cycles."""
+    time = v["time"]
+    sense = v["sns"] - v["fb"]
+    errors, delays = [], []
+    for rise, fall, next_rise in cycles:
+        # peak while the high side is on
+        peak_time, peak = extremum(time, sense, rise, fall + 0.5 * (next_rise - fall), "max")
+        programmed = np.interp(peak_time, time, v["thp_s"] - v["out"])
+        errors.append((peak - programmed) * 1e3 / SENSE_GAIN_MV_PER_MA)
+        over = crossings(time, v["sns"] - v["vthp"], +1)
+        over = over[(over > rise) & (over <= fall)]
+        if len(over) == 0:
+            raise MeasureError(f"no peak threshold crossing before the edge at {fall:.3e} s")
+        delays.append((fall - over[-1]) * 1e9)
+
+        # valley while the low side is on
+        valley_time, valley = extremum(time, sense, 0.5 * (rise + fall), next_rise + 0.5 * (next_rise - fall), "min")
+        programmed = np.interp(valley_time, time, v["thv_s"] - v["out"])
+        errors.append((valley - programmed) * 1e3 / SENSE_GAIN_MV_PER_MA)
+        under = crossings(time, v["sns"] - v["vthv"], -1)
+        under = under[(under > fall) & (under <= next_rise)]
+        if len(under) == 0:
+            raise MeasureError(f"no valley threshold crossing before the edge at {next_rise:.3e} s")
+        delays.append((next_rise - under[-1]) * 1e9)
+    return np.array(errors), np.array(delays)
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign."""
+    return float(values[np.argmax(np.abs(values))])
+
+
+def dead_times(v, start, stop):
+    """Dead times in ns of both edges within [start, stop], gate 50 % to gate 50 %."""
+    time = v["time"]
+    mid = 0.5 * (v["vddh"] + v["pgnd"])
+    gp_rise = crossings(time, v["gp"] - mid, +1)
+    gp_fall = crossings(time, v["gp"] - mid, -1)
+    gn_rise = crossings(time, v["gn"] - mid, +1)
+    gn_fall = crossings(time, v["gn"] - mid, -1)
+    times = []
+
+    # high side off, then low side on
+    for turn_on in gn_rise[(gn_rise > start) & (gn_rise < stop)]:
+        earlier = gp_rise[gp_rise < turn_on]
+        if len(earlier) == 0:
+            raise MeasureError(f"low side on at {turn_on:.3e} s with no high-side turn-off before it")
+        times.append(("fall", (turn_on - earlier[-1]) * 1e9))
+
+    # low side off, then high side on
+    for turn_on in gp_fall[(gp_fall > start) & (gp_fall < stop)]:
+        earlier = gn_fall[gn_fall < turn_on]
+        if len(earlier) == 0:
+            raise MeasureError(f"high side on at {turn_on:.3e} s with no low-side turn-off before it")
+        times.append(("rise", (turn_on - earlier[-1]) * 1e9))
+    return times
+
+
+def measure(v, mode):
+    """Every figure of the bridge or tone run, as a dict of name to value."""
+    time = v["time"]
+    mid = 0.5 * (v["vddh"] + v["pgnd"])
+    figures = {}
+
+    # power-down release and entry
+    pd_falls = crossings(time, v["pd"] - PD_THRESHOLD_V, -1)
+    if len(pd_falls) == 0:
+        raise MeasureError("PD never falls")
+    release = pd_falls[0]
+    pd_rises = crossings(time, v["pd"] - PD_THRESHOLD_V, +1)
+    pd_rises = pd_rises[pd_rises > release]
+    entry = pd_rises[0] if len(pd_rises) else None
+    if mode == "idle" and entry is None:
+        raise MeasureError("PD never rises again in the idle run")
+
+    # switch-node edges after release
+    rises, falls = switch_edges(time, v["sw"], mid)
+    rises, falls = rises[rises > release], falls[falls > release]
+    if len(rises) == 0:
+        raise MeasureError("no switch-node edge after PD release")
+    figures["wake_us"] = (rises[0] - release) * 1e6
+
+    # settled cycles
+    end = entry if entry is not None else time[-1]
+    cycles = cycles_in(rises, falls, rises[0], end)[SETTLING_CYCLES:]
+    if mode == "idle":
+        if len(cycles) < IDLE_CYCLES:
+            raise MeasureError(f"{len(cycles)} settled cycles, {IDLE_CYCLES} needed")
+        cycles = cycles[-IDLE_CYCLES:]
+    elif len(cycles) < 1:
+        raise MeasureError("no settled cycle in the tone run")
+    start, stop = cycles[0][0], cycles[-1][2]
+
+    # trips
+    errors, delays = trip_figures(v, cycles)
+    figures["trip_error_ma"] = float(np.max(np.abs(errors)))
+    figures["trip_error_peak_ma"] = signed_worst(errors[0::2])
+    figures["trip_error_valley_ma"] = signed_worst(errors[1::2])
+    figures["sense_to_switch_ns"] = float(np.max(delays))
+    figures["trips"] = len(errors)
+
+    # dead time over the same cycles
+    dead = dead_times(v, start, stop)
+    if not dead or {kind for kind, _ in dead} != {"rise", "fall"}:
+        raise MeasureError("dead time missing on one edge")
+    values = [value for _, value in dead]
+    figures["dead_time_min_ns"] = float(min(values))
+    figures["dead_time_max_ns"] = float(max(values))
+
+    # overlap over the whole run
+    figures["overlap_ns"] = both_on_time(time, v["vddh"] - v["gp"], v["gn"] - v["pgnd"]) * 1e9
+
+    # current and frequency
+    supply = -(v["i_vddh"] + v["i_vddl"])
+    figures["iq_ma"] = interval_mean(time, supply, start, stop) * 1e3
+    figures["fsw_mhz"] = len(cycles) / (stop - start) * 1e-6
+
+    # pop before the drivers start
+    drv_on = crossings(time, v["drv_en"] - mid, +1)
+    drv_on = drv_on[drv_on > release]
+    if len(drv_on) == 0:
+        raise MeasureError("drv_en never rises")
+    window = (time >= release) & (time <= drv_on[0])
+    figures["pop_coil_ma"] = float(np.max(np.abs(v["i_coil"][window]))) * 1e3
+    figures["pop_out_mv"] = float(np.max(np.abs(v["out"][window] - mid[window]))) * 1e3
+
+    # switch stress over the whole run
+    figures["stress_ls_vds_v"] = float(np.max(v["sw"] - v["pgnd"]))
+    figures["stress_hs_vds_v"] = float(np.max(v["vddh"] - v["sw"]))
+    figures["stress_hs_vgd_v"] = float(np.max(np.abs(v["gp"] - v["sw"])))
+    figures["stress_ls_vgd_v"] = float(np.max(np.abs(v["gn"] - v["sw"])))
+
+    # both switches off after power-down entry
+    if entry is not None:
+        on = ((v["vddh"] - v["gp"]) > GATE_ON_V) | ((v["gn"] - v["pgnd"]) > GATE_ON_V)
+        last_on = time[np.nonzero(on)[0][-1]] if np.any(on) else entry
+        if last_on >= time[-1]:
+            raise MeasureError("a switch is still on at the end of the run")
+        figures["pd_off_ns"] = max(0.0, (last_on - entry) * 1e9)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("idle", "tone"))
+    parser.add_argument("raw", nargs="?", help="raw file (default: bridge.raw in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "bridge.raw")
+    print(f"reading {path}", flush=True)
+    try:
+        figures = measure(pick_vectors(read_raw(path)), args.mode)
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

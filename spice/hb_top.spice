@@ -1,0 +1,53 @@
+* hb_top
+
+.subckt hb_top SW SWK FB VTHP VTHV PD CLK IREF VDDH VDDL AGND PGND
+
+* input buffers, VDDL domain
+XBUFCLK CLK_BUF CLK VDDL AGND sg13g2_buf_1
+XBUFPD PD_BUF PD VDDL AGND sg13g2_buf_1
+
+* sequencer RTL under co-simulation
+* Note that the bridges reference node 0, so the logic sees the board ground rather than AGND.
+ASEQIN [CLK_BUF PD_BUF RESET_L] [CLK_D PD_D RESET_D] seq_in
+.model seq_in adc_bridge in_low={0.3*vddl} in_high={0.7*vddl}
+ASEQ [CLK_D PD_D RESET_D] [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D] seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hb_sequencer.vvp"]
+ASEQOUT [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D] [BIAS_EN_Q COMP_EN_Q DRV_EN_Q PD_N_Q] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
+
+* output buffers, one per enable
+XBUFBIAS BIAS_EN BIAS_EN_Q VDDL AGND sg13g2_buf_1
+XBUFCOMP COMP_EN COMP_EN_Q VDDL AGND sg13g2_buf_1
+XBUFDRV DRV_EN DRV_EN_Q VDDL AGND sg13g2_buf_1
+XBUFPDN PD_N PD_N_Q VDDL AGND sg13g2_buf_1
+
+* supply monitor
+XMON VDDL VDDH GOOD_H RESET_L AGND hb_supply_monitor
+
+* level shifters into the VDDH domain
+XLSBIAS BIAS_EN BIAS_EN_H BIAS_EN_HB GOOD_H VDDL VDDH AGND hb_level_shifter
+XLSCOMP COMP_EN COMP_EN_H COMP_EN_HB GOOD_H VDDL VDDH AGND hb_level_shifter
+XLSDRV DRV_EN DRV_EN_H DRV_EN_HB GOOD_H VDDL VDDH AGND hb_level_shifter
+XLSPDN PD_N PD_N_H PD_H GOOD_H VDDL VDDH AGND hb_level_shifter
+
+* bias
+XBIAS IREF BIAS_EN_H IB_PK IB_VL IB_DRV VDDH AGND hb_bias
+
+* sense network and comparators
+XSENSE SWK SNS FB AGND hb_sense
+XCOMPPK SNS VTHP COMP_EN_H IB_PK OUT_PK VDDH AGND hb_comparator
+XCOMPVL VTHV SNS COMP_EN_H IB_VL OUT_VL VDDH AGND hb_comparator
+
+* driver and switches
+XDRV OUT_VL OUT_PK DRV_EN_H PD_H IB_DRV GP GN SW VDDH AGND PGND hb_driver
+XSW GP GN SW VDDH PGND hb_switch
+
+* wires
+CWVTHP VTHP AGND 30f ; pad to comparator
+CWVTHV VTHV AGND 30f ; pad to comparator
+CWOUTPK OUT_PK AGND 20f ; comparator to driver
+CWOUTVL OUT_VL AGND 20f ; comparator to driver
+CWCOMPEN COMP_EN_H AGND 40f ; shifter to both comparators
+CWGOOD GOOD_H AGND 60f ; monitor to four shifters
+
+.ends hb_top

@@ -1,0 +1,93 @@
+"""Synthetic bridge waveforms with known figures, for the measurement tests."""
+
+import numpy as np
+
+VDD = 3.3
+MID = VDD / 2
+THRESHOLD = 0.030
+SLOPE = 0.2e-3 / 1e-9
+RELEASE = 1e-6
+DRIVE_START = 6e-6
+STEP = 0.1e-9
+
+
+def ramp(time, centre, low, high, width=1e-9):
+    """A linear edge from low to high centred at centre."""
+    share = np.clip((time - centre) / width + 0.5, 0, 1)
+    return low + (high - low) * share
+
+
+def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
+           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle"):
+    """Build the vectors of an idle run; the sense turns exactly a delay after each threshold crossing."""
+
+    # events of the loop, low side on first
+    edges = [("fall", DRIVE_START)]
+    sense = [(DRIVE_START, 0.0)]
+    level, direction, now = 0.0, -1, DRIVE_START
+    for _ in range(2 * cycles + 1):
+        if direction < 0:
+            cross = now + (level + THRESHOLD) / SLOPE
+            turn = cross + valley_delay
+            level = -THRESHOLD - SLOPE * valley_delay
+            edges.append(("rise", turn))
+        else:
+            cross = now + (THRESHOLD - level) / SLOPE
+            turn = cross + peak_delay
+            level = THRESHOLD + SLOPE * peak_delay
+            edges.append(("fall", turn))
+        sense.append((turn, level))
+        direction, now = -direction, turn
+    entry = now + entry_gap if mode == "idle" else None
+    stop = (entry if entry else now) + 0.5e-6
+    time = np.arange(0, stop, STEP)
+
+    # sense, switch node and gates
+    sense_t, sense_v = zip(*sense)
+    sns_rel = np.interp(time, sense_t, sense_v)
+    if entry:
+        sns_rel = np.where(time > entry, sns_rel[np.searchsorted(time, entry)], sns_rel)
+    sw = np.full_like(time, MID)
+    gp = np.full_like(time, VDD)
+    gn = np.zeros_like(time)
+    for kind, at in edges:
+        after = time >= at - 5e-9
+        if kind == "fall":
+            sw = np.where(after, ramp(time, at, VDD if at > DRIVE_START else MID, 0), sw)
+            gp = np.where(after, ramp(time, at - 2e-9, 0 if at > DRIVE_START else VDD, VDD), gp)
+            gn = np.where(after, ramp(time, at - 2e-9 + dead_fall, 0, VDD), gn)
+        else:
+            sw = np.where(after, ramp(time, at, 0, VDD), sw)
+            gn = np.where(after, ramp(time, at - 2e-9, VDD, 0), gn)
+            gp = np.where(after, ramp(time, at - 2e-9 + dead_rise, VDD, 0), gp)
+    if entry:
+        off = time >= entry + 5e-9
+        gp = np.where(off, np.maximum(gp, ramp(time, entry + 8e-9, 0, VDD)), gp)
+        gn = np.where(off, np.minimum(gn, ramp(time, entry + 8e-9, VDD, 0)), gn)
+
+    # supplies, pins and sources
+    out = np.full_like(time, MID)
+    pd = ramp(time, RELEASE, 1.2, 0, 5e-9)
+    if entry:
+        pd = np.where(time > entry - 5e-9, ramp(time, entry, 0, 1.2, 5e-9), pd)
+    drv_en = ramp(time, DRIVE_START - 1e-9, 0, VDD)
+    return {
+        "time": time,
+        "v(sw)": sw,
+        "v(vddh)": np.full_like(time, VDD),
+        "v(pgnd)": np.zeros_like(time),
+        "v(xdut.sns)": out + sns_rel,
+        "v(fb)": out,
+        "v(vthp)": out + THRESHOLD,
+        "v(vthv)": out - THRESHOLD,
+        "v(thp_s)": out + THRESHOLD,
+        "v(thv_s)": out - THRESHOLD,
+        "v(out)": out,
+        "v(xdut.gp)": gp,
+        "v(xdut.gn)": gn,
+        "v(pd)": pd,
+        "v(xdut.drv_en_h)": drv_en,
+        "i(vsuph)": np.full_like(time, -supply_ma[0] * 1e-3),
+        "i(vsupl)": np.full_like(time, -supply_ma[1] * 1e-3),
+        "i(lcoil)": np.zeros_like(time),
+    }

@@ -1,0 +1,105 @@
+"""Tests of the bridge measurements on waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from hopbridge import bridge
+from hopbridge.rawfile import RawFileError, read_raw, write_raw
+from tests.synthetic_bridge import DRIVE_START, RELEASE, SLOPE
+from tests import synthetic_bridge
+
+
+def figures_of(vectors, mode="idle"):
+    return bridge.measure(bridge.pick_vectors({name.lower(): value for name, value in vectors.items()}), mode)
+
+
+def test_known_trips_delays_and_dead_times():
+    print("measuring a run with 20 ns peak and 10 ns valley delay")
+    figures = figures_of(synthetic_bridge.bridge())
+    assert figures["trip_error_peak_ma"] == pytest.approx(SLOPE * 20e-9 * 1e3, abs=0.05)
+    assert figures["trip_error_valley_ma"] == pytest.approx(-SLOPE * 10e-9 * 1e3, abs=0.05)
+    assert figures["trip_error_ma"] == pytest.approx(4.0, abs=0.05)
+    assert figures["sense_to_switch_ns"] == pytest.approx(20.0, abs=0.3)
+    assert figures["dead_time_min_ns"] == pytest.approx(4.0, abs=0.1)
+    assert figures["dead_time_max_ns"] == pytest.approx(6.0, abs=0.1)
+    assert figures["trips"] == 24
+    assert figures["overlap_ns"] == 0
+    assert figures["iq_ma"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["fsw_mhz"] == pytest.approx(1 / (2 * (0.060 + SLOPE * 30e-9) / SLOPE) * 1e-6, rel=0.01)
+
+
+def test_worst_trip_picked_in_both_orders():
+    print("swapping which comparator is slower")
+    figures = figures_of(synthetic_bridge.bridge(peak_delay=10e-9, valley_delay=20e-9))
+    assert figures["trip_error_ma"] == pytest.approx(4.0, abs=0.05)
+    assert figures["trip_error_valley_ma"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["trip_error_peak_ma"] == pytest.approx(2.0, abs=0.05)
+    assert figures["sense_to_switch_ns"] == pytest.approx(20.0, abs=0.3)
+
+
+def test_dead_times_in_both_orders():
+    print("swapping which edge has the longer dead time")
+    figures = figures_of(synthetic_bridge.bridge(dead_fall=7e-9, dead_rise=3e-9))
+    assert figures["dead_time_min_ns"] == pytest.approx(3.0, abs=0.1)
+    assert figures["dead_time_max_ns"] == pytest.approx(7.0, abs=0.1)
+
+
+def test_wake_up_counts_the_first_comparator_edge():
+    print("checking wake-up against the first valley trip")
+    figures = figures_of(synthetic_bridge.bridge())
+    first_rise = DRIVE_START + 0.030 / SLOPE + 10e-9
+    assert figures["wake_us"] == pytest.approx((first_rise - RELEASE) * 1e6, abs=0.01)
+
+
+def test_overlap_is_measured():
+    print("planting 3 ns with both switches on")
+    time = np.arange(0, 100e-9, 0.1e-9)
+    hs = np.where((time > 40e-9) & (time < 60e-9), 3.3, 0.0)
+    ls = np.where((time > 57e-9) & (time < 80e-9), 3.3, 0.0)
+    assert bridge.both_on_time(time, hs, ls) * 1e9 == pytest.approx(3.0, abs=0.2)
+    assert bridge.both_on_time(time, ls, hs) * 1e9 == pytest.approx(3.0, abs=0.2)
+
+
+def test_reversed_gate_order_fails():
+    print("a low side that turns on before the high side ever turns off")
+    vectors = synthetic_bridge.bridge()
+    vectors["v(xdut.gp)"] = np.full_like(vectors["time"], 0.0)
+    with pytest.raises(bridge.MeasureError):
+        figures_of(vectors)
+
+
+def test_too_few_cycles_fail():
+    print("an idle run with only 8 cycles")
+    with pytest.raises(bridge.MeasureError):
+        figures_of(synthetic_bridge.bridge(cycles=8))
+
+
+def test_missing_vector_fails():
+    vectors = synthetic_bridge.bridge()
+    del vectors["v(xdut.sns)"]
+    with pytest.raises(bridge.MeasureError):
+        figures_of(vectors)
+
+
+def test_raw_round_trip_and_garbled_file(tmp_path):
+    print("writing, reading and truncating a raw file")
+    vectors = synthetic_bridge.bridge()
+    path = tmp_path / "bridge.raw"
+    write_raw(path, vectors)
+    assert bridge.main(["idle", str(path)]) == 0
+    raw = read_raw(path)
+    assert np.array_equal(raw["v(sw)"], vectors["v(sw)"])
+    path.write_bytes(path.read_bytes()[:-100])
+    with pytest.raises(RawFileError):
+        read_raw(path)
+    assert bridge.main(["idle", str(path)]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    assert bridge.main(["idle", str(tmp_path / "none.raw")]) == 1
+
+
+def test_tone_run_without_power_down_entry():
+    figures = figures_of(synthetic_bridge.bridge(mode="tone"), mode="tone")
+    assert figures["trip_error_ma"] == pytest.approx(4.0, abs=0.05)
+    assert "pd_off_ns" not in figures
