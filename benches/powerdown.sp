@@ -1,0 +1,50 @@
+hopbridge power-down current and hold
+
+.include $ROOT/spice/hb_top.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/hb_board.spice
+
+.param t_ramp=1u t_settle=8u t_stop=12u
+
+* supplies up with PD held high and the clock running
+VSUPH vddh_s 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
+VSUPL vddl_s 0 dc {vddl} pwl(0 0 {t_ramp} {vddl})
+VPDS pd_s 0 dc {vddl} pwl(0 0 {t_ramp} {vddl})
+VCLKS clk_s 0 pulse(0 {vddl} {t_ramp} 1n 1n 49n 100n)
+VTHPS thp_s out dc 30m
+VTHVS thv_s out dc -30m
+
+.save v(sw) v(out) v(xdut.gp) v(xdut.gn) v(vddh) i(vsuph) i(vsupl)
+
+.tran 0.2n {t_stop} 0 5n
+
+.control
+run
+
+* current from both supplies once settled
+meas tran ivddh avg i(vsuph) from={t_settle} to={t_stop}
+meas tran ivddl avg i(vsupl) from={t_settle} to={t_stop}
+let ipd = -(ivddh + ivddl) * 1e6
+let ipd_vddh = -ivddh * 1e6
+let ipd_vddl = -ivddl * 1e6
+echo "ipd_ua = $&ipd"
+echo "ipd_vddh_ua = $&ipd_vddh"
+echo "ipd_vddl_ua = $&ipd_vddl"
+
+* switches held off
+meas tran gp_min min v(xdut.gp) from={t_settle} to={t_stop}
+meas tran gn_max max v(xdut.gn) from={t_settle} to={t_stop}
+let gp_margin = gp_min - {vdd}
+echo "gp_margin_v = $&gp_margin"
+echo "gn_off_v = $&gn_max"
+rusage totaltime
+let points = length(time)
+echo "points = $&points"
+
+* hold point at DC, PD high, where the coupling capacitor settles after minutes
+op
+let hold_error = (v(out) - v(vddh) / 2) * 1e3
+echo "hold_error_mv = $&hold_error"
+.endc
+
+.end

@@ -1,0 +1,69 @@
+"""Tests of the supply sequencing measurements."""
+
+import numpy as np
+import pytest
+
+from hopbridge import supplies
+from hopbridge.bridge import MeasureError
+from hopbridge.rawfile import write_raw
+
+VDD = 3.3
+
+
+def step(time, at):
+    return np.where(time >= at, VDD, 0.0)
+
+
+def run(bias_at=1e-6, comp_at=4e-6, drive_at=6e-6, low_side_at=6.1e-6):
+    """An ordered wake-up; each argument is when that signal rises."""
+    time = np.arange(0, 10e-6, 1e-9)
+    return {
+        "time": time,
+        "v(sw)": np.where(time >= low_side_at, 0.0, VDD / 2),
+        "v(vddh)": np.full_like(time, VDD),
+        "v(pgnd)": np.zeros_like(time),
+        "v(xdut.gp)": np.full_like(time, VDD),
+        "v(xdut.gn)": step(time, low_side_at),
+        "v(xdut.bias_en_h)": step(time, bias_at),
+        "v(xdut.comp_en_h)": step(time, comp_at),
+        "v(xdut.drv_en_h)": step(time, drive_at),
+    }
+
+
+def test_ordered_wake_up_has_no_fault():
+    print("an ordered wake-up")
+    figures = supplies.measure(supplies.pick_vectors(run()))
+    assert figures["order_faults"] == 0
+    assert figures["overlap_ns"] == 0
+    assert figures["woke"] == 1
+    assert figures["sw_excursion_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_drivers_before_comparators_are_faults():
+    print("drivers enabled 1 us before the comparators")
+    figures = supplies.measure(supplies.pick_vectors(run(comp_at=7e-6)))
+    assert figures["order_faults"] == 2
+
+
+def test_comparators_before_bias_is_a_fault():
+    figures = supplies.measure(supplies.pick_vectors(run(bias_at=5e-6)))
+    assert figures["order_faults"] == 1
+
+
+def test_switch_excursion_while_drivers_off():
+    vectors = run()
+    vectors["v(sw)"] = np.where((vectors["time"] > 2e-6) & (vectors["time"] < 3e-6), 2.45, VDD / 2)
+    figures = supplies.measure(supplies.pick_vectors(vectors))
+    assert figures["sw_excursion_v"] == pytest.approx(0.8, abs=1e-6)
+
+
+def test_missing_vector_and_missing_case_fail(tmp_path):
+    vectors = run()
+    del vectors["v(xdut.comp_en_h)"]
+    with pytest.raises(MeasureError):
+        supplies.pick_vectors(vectors)
+    for case in supplies.CASES[:2]:
+        write_raw(tmp_path / f"supplies_{case}.raw", run())
+    assert supplies.main([str(tmp_path)]) == 1
+    write_raw(tmp_path / f"supplies_{supplies.CASES[2]}.raw", run())
+    assert supplies.main([str(tmp_path)]) == 0
