@@ -65,8 +65,8 @@ let low_pct = 100 * (iswing[20] / iswing[10] - 1)
 echo "ibc0_swing_pct = $&swing_pct"
 echo "ibc0_rout_mohm = $&rout_mohm"
 echo "ibc0_low_end_pct = $&low_pct"
-rusage totaltime
-rusage totalcputime
+rusage time
+rusage accept
 .endc
 
 .end

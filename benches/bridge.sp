@@ -26,9 +26,8 @@ VTHVS thv_s out dc -30m
 set filetype=binary
 run
 write bridge.raw
-rusage totaltime
-let points = length(time)
-echo "points = $&points"
+rusage time
+rusage accept
 .endc
 
 .end

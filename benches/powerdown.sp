@@ -37,9 +37,8 @@ meas tran gn_max max v(xdut.gn) from={t_settle} to={t_stop}
 let gp_margin = gp_min - {vdd}
 echo "gp_margin_v = $&gp_margin"
 echo "gn_off_v = $&gn_max"
-rusage totaltime
-let points = length(time)
-echo "points = $&points"
+rusage time
+rusage accept
 
 * hold point at DC, PD high, where the coupling capacitor settles after minutes
 op

@@ -46,8 +46,8 @@ echo "c_pf = $&c_pf"
 let gain = mag((v(BSNS) - v(BFB)) / i(VCOIL))
 meas ac gain_1k_mv_per_ma find gain at=1e3
 meas ac gain_1m4_mv_per_ma find gain at=1.4e6
-rusage totaltime
-rusage totalcputime
+rusage time
+rusage accept
 .endc
 
 .end

@@ -42,7 +42,8 @@ reset
 tran 0.1n 14u 0 5n
 write supplies_vddl_drop.raw
 
-rusage totaltime
+rusage time
+rusage accept
 .endc
 
 .end

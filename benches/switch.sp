@@ -99,8 +99,8 @@ echo "ring_peak_mv = $&ring_peak_mv"
 
 let points = length(time)
 echo "points = $&points"
-rusage totaltime
-rusage totalcputime
+rusage time
+rusage accept
 .endc
 
 .end
