@@ -55,3 +55,15 @@ RPD pd_s pd 1k
 RCLK clk_s clk 50
 VIREFS iref_s 0 {vdd}
 IIREF iref_s iref 10u
+
+* pad and ESD capacitance of each pin
+CPADSW sw 0 0.5p
+CPADSWK swk 0 0.5p
+CPADFB fb 0 0.5p
+CPADVTHP vthp 0 0.5p
+CPADVTHV vthv 0 0.5p
+CPADPD pd 0 0.5p
+CPADCLK clk 0 0.5p
+CPADIREF iref 0 0.5p
+CPADVDDH vddh 0 0.5p
+CPADVDDL vddl 0 0.5p

@@ -12,7 +12,8 @@ module hb_sequencer #(
     output logic bias_en,
     output logic comp_en,
     output logic drv_en,
-    output logic pd_n
+    output logic pd_n,
+    output logic clk_run
 );
 
     logic clear_n;
@@ -31,6 +32,9 @@ module hb_sequencer #(
     end
 
     assign gated_clk = clk & clock_enable;
+
+    // request the pad clock only while waking
+    assign clk_run = clear_n & ~done;
 
     // synchronise the release
     always_ff @(posedge gated_clk or negedge clear_n) begin

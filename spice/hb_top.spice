@@ -2,17 +2,19 @@
 
 .subckt hb_top SW SWK FB VTHP VTHV PD CLK IREF VDDH VDDL AGND PGND
 
-* input buffers, VDDL domain
-XBUFCLK CLK_BUF CLK VDDL AGND sg13g2_buf_1
+* input gates, VDDL domain
+* The pad clock is stopped at the first gate while the sequencer has nothing to count, so the
+* clock tree draws nothing in power-down or once awake.
+XGATECLK CLK_BUF CLK CLK_RUN VDDL AGND sg13g2_and2_1
 XBUFPD PD_BUF PD VDDL AGND sg13g2_buf_1
 
 * sequencer RTL under co-simulation
 * Note that the bridges reference node 0, so the logic sees the board ground rather than AGND.
 ASEQIN [CLK_BUF PD_BUF RESET_L] [CLK_D PD_D RESET_D] seq_in
 .model seq_in adc_bridge in_low={0.3*vddl} in_high={0.7*vddl}
-ASEQ [CLK_D PD_D RESET_D] [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D] seq_rtl
+ASEQ [CLK_D PD_D RESET_D] [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D CLK_RUN_D] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hb_sequencer.vvp"]
-ASEQOUT [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D] [BIAS_EN_Q COMP_EN_Q DRV_EN_Q PD_N_Q] seq_out
+ASEQOUT [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D CLK_RUN_D] [BIAS_EN_Q COMP_EN_Q DRV_EN_Q PD_N_Q CLK_RUN] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
 
 * output buffers, one per enable
@@ -29,6 +31,10 @@ XLSBIAS BIAS_EN BIAS_EN_H BIAS_EN_HB GOOD_H VDDL VDDH AGND hb_level_shifter
 XLSCOMP COMP_EN COMP_EN_H COMP_EN_HB GOOD_H VDDL VDDH AGND hb_level_shifter
 XLSDRV DRV_EN DRV_EN_H DRV_EN_HB GOOD_H VDDL VDDH AGND hb_level_shifter
 XLSPDN PD_N PD_N_H PD_H GOOD_H VDDL VDDH AGND hb_level_shifter
+
+* quiet-supply decoupling
+* The bondwires would otherwise ring with the few femtofarads of the logic and comparators.
+XDECAP VDDH VDDL AGND hb_decap
 
 * bias
 XBIAS IREF BIAS_EN_H IB_PK IB_VL IB_DRV VDDH AGND hb_bias
