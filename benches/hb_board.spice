@@ -56,14 +56,24 @@ RCLK clk_s clk 50
 VIREFS iref_s 0 {vdd}
 IIREF iref_s iref 10u
 
-* pad and ESD capacitance of each pin
-CPADSW sw 0 0.5p
-CPADSWK swk 0 0.5p
-CPADFB fb 0 0.5p
-CPADVTHP vthp 0 0.5p
-CPADVTHV vthv 0 0.5p
-CPADPD pd 0 0.5p
-CPADCLK clk 0 0.5p
-CPADIREF iref 0 0.5p
-CPADVDDH vddh 0 0.5p
-CPADVDDL vddl 0 0.5p
+* pad and ESD capacitance of each pin, with its series resistance
+CPADSW sw sw_pad 0.5p
+RPADSW sw_pad 0 20
+CPADSWK swk swk_pad 0.5p
+RPADSWK swk_pad 0 20
+CPADFB fb fb_pad 0.5p
+RPADFB fb_pad 0 20
+CPADVTHP vthp vthp_pad 0.5p
+RPADVTHP vthp_pad 0 20
+CPADVTHV vthv vthv_pad 0.5p
+RPADVTHV vthv_pad 0 20
+CPADPD pd pd_pad 0.5p
+RPADPD pd_pad 0 20
+CPADCLK clk clk_pad 0.5p
+RPADCLK clk_pad 0 20
+CPADIREF iref iref_pad 0.5p
+RPADIREF iref_pad 0 20
+CPADVDDH vddh vddh_pad 0.5p
+RPADVDDH vddh_pad 0 20
+CPADVDDL vddl vddl_pad 0.5p
+RPADVDDL vddl_pad 0 20

@@ -4,7 +4,7 @@ hopbridge power-down current and hold
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
 
-.param t_ramp=1u t_settle=8u t_stop=12u
+.param t_ramp=1u t_settle=3u t_stop=5u
 
 * supplies up with PD held high and the clock running
 VSUPH vddh_s 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})

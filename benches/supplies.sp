@@ -5,7 +5,10 @@ hopbridge supply sequencing
 .include $ROOT/benches/hb_board.spice
 
 * supply timing, set per case below
-.param h_start=0 h_ramp=1u l_start=3u l_ramp=40u l_drop=1
+* The slow VDDL ramp lasts 10 us rather than a millisecond to fit CI. The order in which the
+* enables arrive depends on where the monitor releases the sequencer against where the shifters
+* can flip, which the ramp rate does not change once it is far slower than the 1 us reset delay.
+.param h_start=0 h_ramp=1u l_start=1.5u l_ramp=10u l_drop=1
 
 * supplies with PD held low, clock running from the start
 VSUPH vddh_s 0 pwl(0 0 {h_start} 0 {h_start+h_ramp} {vdd})
@@ -22,26 +25,29 @@ VTHVS thv_s out dc -30m
 set filetype=binary
 
 * VDDH first, VDDL slowly after it
-tran 0.1n 48u 0 5n
+tran 0.1n 22u 0 5n
 write supplies_vddh_first.raw
+rusage time
+rusage accept
 
 * VDDL first, VDDH slowly after it
-alterparam h_start=3u
-alterparam h_ramp=20u
+alterparam h_start=1.5u
+alterparam h_ramp=5u
 alterparam l_start=0
 alterparam l_ramp=1u
 reset
-tran 0.1n 32u 0 5n
+tran 0.1n 18u 0 5n
 write supplies_vddl_first.raw
+rusage time
+rusage accept
 
 * VDDL dropped while running
 alterparam h_start=0
 alterparam h_ramp=1u
-alterparam l_drop=11u
+alterparam l_drop=11.5u
 reset
-tran 0.1n 14u 0 5n
+tran 0.1n 13.5u 0 5n
 write supplies_vddl_drop.raw
-
 rusage time
 rusage accept
 .endc

@@ -1,0 +1,68 @@
+# hopbridge
+
+hopbridge is a current-mode hysteretic half-bridge output stage on IHP SG13G2, a hard macro for a cabin-audio and emergency-call speaker chip. An upstream loop filter sets a peak and a valley threshold, referred to the output node. An RC network across the off-chip coil senses its current (1 mV/mA), two neutralized continuous-time comparators compare the sense voltage with the thresholds, and an SR latch with blanking drives the switches through non-overlap gate drivers. The coil current therefore rides a band whose centre and width the thresholds program. Power-down stops both switches and holds the output at VDDH/2, and a clocked sequencer wakes the macro in one fixed order.
+
+## Block diagram
+
+```
+          VDDL domain                 |              VDDH domain (sg13_hv)
+                                      |
+ PD ──> buffer ─> hb_sequencer ── bias_en ─> hb_level_shifter x4 ─> bias_en_h ─> hb_bias <── IREF (10 uA)
+ CLK ─> and2 ──>  (RTL)        ── comp_en ─>  (off while VDDL    ─> comp_en_h      │ comparator tails,
+          ^ clk_run            ── drv_en  ─>   is not good)      ─> drv_en_h       v blanking bias
+          └─────────────────── ── pd_n    ─>                     ─> pd_h
+                   ^ reset_n                   ^ good
+                   └────────── hb_supply_monitor (VDDL good, in the VDDH domain)
+ VTHP ─(10k)─> ┌───────────────┐ peak (reset)   ┐
+          SNS >│ hb_comparator │                ├─> hb_driver ─ GP ─> hb_switch ── SW pad ───┐
+ VTHV ─(10k)─> │  x2           │ valley (set)   ┘   latch, blanking,  GN ─> hv PMOS, hv NMOS │ 10 uH, 1 Ohm
+               └───────────────┘                    non-overlap,           1 MOhm + 1 MOhm   │ (off chip)
+          SNS <─ hb_sense: rhigh SWK to SNS,        tapers                 hold divider      │
+                 cap_cmim SNS to FB                                                          │
+ SWK pad (Kelvin, coil's switch end) ────────────────────────────────────────────────────────┤
+ FB pad (Kelvin, coil's output end: 1 uF, 220 uF + 32 Ohm) ──────────────────────────────────┘
+```
+
+## Ports
+
+| Port | Domain | Direction | Function |
+|---|---|---|---|
+| SW | VDDH | inout | Switch node, to the coil |
+| SWK | VDDH | input | Kelvin sense of the coil's switch end |
+| FB | VDDH | input | Kelvin sense of the output node, reference of the sense capacitor and thresholds |
+| VTHP, VTHV | VDDH | input | Peak and valley thresholds, FB + 1 mV/mA, from a 10 kOhm source |
+| PD | VDDL | input | Power-down, active high, acts without the clock |
+| CLK | VDDL | input | 10 MHz sequencer clock, may stop while PD is high |
+| IREF | VDDH | input | 10 uA reference current, sunk to AGND |
+| VDDH, VDDL | | supply | 3.0 to 3.6 V and 1.08 to 1.32 V |
+| AGND, PGND | | ground | Clean ground and switching ground |
+
+## Results at the typical corner
+
+RESULTS_TABLE
+
+## Commands
+
+You need the `signoff` command on your PATH, with ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
+
+Run the whole bridge at the typical corner and print its figures:
+
+    make bridge
+
+Build everything, run the tests and the whole sign-off, then print the open items (this is what CI runs):
+
+    make check
+
+`make sim BENCH=comp CORNER=slow_cold` runs any one bench at one corner. Every open item stands in `signoff/pending` with its reason.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | One hand-written subcircuit per block, and the top netlist `hb_top` |
+| rtl/ | The sequencer, synthesisable SystemVerilog |
+| benches/ | ngspice testbenches and the shared board |
+| hopbridge/ | Python measurement scripts run after the benches |
+| tests/ | Tests of the measurement scripts, planted faults |
+| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| doc/ | Design review, design notes |
