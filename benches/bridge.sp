@@ -26,7 +26,7 @@ VTHVS thv_s out dc -30m
 .save v(sw) v(vddh) v(pgnd) v(xdut.sns) v(fb) v(vthp) v(vthv) v(thp_s) v(thv_s) v(out)
 .save v(xdut.gp) v(xdut.gn) v(pd) v(xdut.drv_en_h) i(vsuph) i(vsupl) i(lcoil)
 
-.tran 0.1n {t_stop} 0 5n
+.tran 0.1n {t_stop} 0 2n
 
 .control
 set filetype=binary

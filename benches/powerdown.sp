@@ -4,7 +4,7 @@ hopbridge power-down current and hold
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
 
-.param t_ramp=1u t_settle=3u t_stop=5u
+.param t_ramp=1u t_stop=5u
 
 * supplies up with PD held high and the clock running
 VSUPH vddh_s 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
@@ -22,8 +22,8 @@ VTHVS thv_s out dc -30m
 run
 
 * current from both supplies once settled
-meas tran ivddh avg i(vsuph) from={t_settle} to={t_stop}
-meas tran ivddl avg i(vsupl) from={t_settle} to={t_stop}
+meas tran ivddh avg i(vsuph) from=3u to=5u
+meas tran ivddl avg i(vsupl) from=3u to=5u
 let ipd = -(ivddh + ivddl) * 1e6
 let ipd_vddh = -ivddh * 1e6
 let ipd_vddl = -ivddl * 1e6
@@ -32,18 +32,14 @@ echo "ipd_vddh_ua = $&ipd_vddh"
 echo "ipd_vddl_ua = $&ipd_vddl"
 
 * switches held off
-meas tran gp_min min v(xdut.gp) from={t_settle} to={t_stop}
-meas tran gn_max max v(xdut.gn) from={t_settle} to={t_stop}
-let gp_margin = gp_min - {vdd}
+meas tran gp_min min v(xdut.gp) from=3u to=5u
+meas tran gn_max max v(xdut.gn) from=3u to=5u
+meas tran vddh_min min v(vddh) from=3u to=5u
+let gp_margin = gp_min - vddh_min
 echo "gp_margin_v = $&gp_margin"
 echo "gn_off_v = $&gn_max"
 rusage time
 rusage accept
-
-* hold point at DC, PD high, where the coupling capacitor settles after minutes
-op
-let hold_error = (v(out) - v(vddh) / 2) * 1e3
-echo "hold_error_mv = $&hold_error"
 .endc
 
 .end

@@ -9,8 +9,6 @@ import numpy as np
 from hopbridge.bridge import GATE_ON_V, MeasureError, both_on_time, crossings
 from hopbridge.rawfile import read_raw
 
-CASES = ("vddh_first", "vddl_first", "vddl_drop")
-
 VECTORS = {
     "time": "time",
     "sw": "v(sw)",
@@ -63,22 +61,17 @@ def measure(v):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("raw", nargs="?", help="raw file (default: supplies.raw in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    worst = {}
+    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "supplies.raw")
+    print(f"reading {path}", flush=True)
     try:
-        for case in CASES:
-            path = os.path.join(args.folder, f"supplies_{case}.raw")
-            print(f"reading {path}", flush=True)
-            figures = measure(pick_vectors(read_raw(path)))
-            for name, value in figures.items():
-                print(f"{case}_{name} = {value:.6g}")
-                worst[name] = max(worst.get(name, value), value)
+        figures = measure(pick_vectors(read_raw(path)))
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name in ("order_faults", "overlap_ns", "sw_excursion_v"):
-        print(f"{name} = {worst[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -57,13 +57,14 @@ def test_switch_excursion_while_drivers_off():
     assert figures["sw_excursion_v"] == pytest.approx(0.8, abs=1e-6)
 
 
-def test_missing_vector_and_missing_case_fail(tmp_path):
+def test_missing_vector_and_missing_file_fail(tmp_path):
     vectors = run()
     del vectors["v(xdut.comp_en_h)"]
     with pytest.raises(MeasureError):
         supplies.pick_vectors(vectors)
-    for case in supplies.CASES[:2]:
-        write_raw(tmp_path / f"supplies_{case}.raw", run())
-    assert supplies.main([str(tmp_path)]) == 1
-    write_raw(tmp_path / f"supplies_{supplies.CASES[2]}.raw", run())
-    assert supplies.main([str(tmp_path)]) == 0
+    assert supplies.main([str(tmp_path / "supplies.raw")]) == 1
+    write_raw(tmp_path / "supplies.raw", run())
+    assert supplies.main([str(tmp_path / "supplies.raw")]) == 0
+    write_raw(tmp_path / "truncated.raw", vectors)
+    (tmp_path / "truncated.raw").write_bytes((tmp_path / "truncated.raw").read_bytes()[:-8])
+    assert supplies.main([str(tmp_path / "truncated.raw")]) == 1

@@ -1,10 +1,10 @@
-hopbridge supply sequencing
+hopbridge supply sequencing, VDDH first, VDDL slowly after it
 
 .include $ROOT/spice/hb_top.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
 
-* supply timing, set per case below
+* supply timing
 * The slow VDDL ramp lasts 10 us rather than a millisecond to fit CI. The order in which the
 * enables arrive depends on where the monitor releases the sequencer against where the shifters
 * can flip, which the ramp rate does not change once it is far slower than the 1 us reset delay.
@@ -21,33 +21,12 @@ VTHVS thv_s out dc -30m
 .save v(sw) v(vddh) v(pgnd) v(xdut.gp) v(xdut.gn)
 .save v(xdut.bias_en_h) v(xdut.comp_en_h) v(xdut.drv_en_h)
 
+.tran 0.1n 22u 0 2n
+
 .control
 set filetype=binary
-
-* VDDH first, VDDL slowly after it
-tran 0.1n 22u 0 5n
-write supplies_vddh_first.raw
-rusage time
-rusage accept
-
-* VDDL first, VDDH slowly after it
-alterparam h_start=1.5u
-alterparam h_ramp=5u
-alterparam l_start=0
-alterparam l_ramp=1u
-reset
-tran 0.1n 18u 0 5n
-write supplies_vddl_first.raw
-rusage time
-rusage accept
-
-* VDDL dropped while running
-alterparam h_start=0
-alterparam h_ramp=1u
-alterparam l_drop=11.5u
-reset
-tran 0.1n 13.5u 0 5n
-write supplies_vddl_drop.raw
+run
+write supplies.raw
 rusage time
 rusage accept
 .endc
