@@ -4,7 +4,7 @@ hopbridge power-down current and hold
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
 
-.param t_ramp=1u t_stop=5u
+.param t_ramp=1u t_stop=8u
 
 * supplies up with PD held high and the clock running
 VSUPH vddh_s 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
@@ -22,8 +22,8 @@ VTHVS thv_s out dc -30m
 run
 
 * current from both supplies once settled
-meas tran ivddh avg i(vsuph) from=3u to=5u
-meas tran ivddl avg i(vsupl) from=3u to=5u
+meas tran ivddh avg i(vsuph) from=6u to=8u
+meas tran ivddl avg i(vsupl) from=6u to=8u
 let ipd = -(ivddh + ivddl) * 1e6
 let ipd_vddh = -ivddh * 1e6
 let ipd_vddl = -ivddl * 1e6
@@ -32,9 +32,9 @@ echo "ipd_vddh_ua = $&ipd_vddh"
 echo "ipd_vddl_ua = $&ipd_vddl"
 
 * switches held off
-meas tran gp_min min v(xdut.gp) from=3u to=5u
-meas tran gn_max max v(xdut.gn) from=3u to=5u
-meas tran vddh_min min v(vddh) from=3u to=5u
+meas tran gp_min min v(xdut.gp) from=6u to=8u
+meas tran gn_max max v(xdut.gn) from=6u to=8u
+meas tran vddh_min min v(vddh) from=6u to=8u
 let gp_margin = gp_min - vddh_min
 echo "gp_margin_v = $&gp_margin"
 echo "gn_off_v = $&gn_max"

@@ -15,6 +15,24 @@ Sense network
 Sense resistor short
    The first rhigh length of 67.2 um gave 99.5 kOhm (tau 9.95 us at 27 C), because the resistor's heads and width offset add to its drawn length. The length is now 67.56 um, which gives tau = 10.00 us at 27 C and 10.05 us at the typical corner's 25 C (``signoff sim signoff/hopbridge.toml sense --corner typical``).
 
+Gate driver
+-----------
+
+Floating blanking mirror in power-down
+   The first power-down run drew 41 uA from VDDH at the typical corner, where the operating point gave 2.3 uA. Once hb_bias is cut, the driver's blanking mirror gates float and leak off over many microseconds, and the mirrors conduct meanwhile (36 uA averaged from 3 to 5 us). The driver now parks IBIAS at VDDH and its NMOS mirror gate at AGND while it is off, which brought the bench to 5.4 uA at typical and 6.3 uA at fast_hot (``signoff sim signoff/hopbridge.toml powerdown --corner fast_hot``, averaged from 6 to 8 us).
+
+Whole-bridge runs
+-----------------
+
+Transient too slow for CI
+   The first typical bridge run did not finish within 30 minutes. Three causes were found and fixed. XSPICE lowers trtol to 1 as soon as a co-simulated device is present, which doubled the time points, so ``xtrtol=7`` keeps the usual truncation tolerance. The VDDL and AGND bondwires rang with a few femtofarads of logic at tens of gigahertz, so ``hb_decap`` adds 50 pF of damped decoupling on each quiet supply. The Kelvin and signal pins had no pad capacitance, so each bondwire rang with a Q of several hundred after every switch edge, so the board now gives every pin 0.5 pF of pad and ESD capacitance with 20 Ohm in series. Each clock edge still costs about 50 time points, so the pad clock is stopped at its first gate (``clk_run`` from the sequencer) and the idle benches run the clock only around wake-up.
+
+Time step too large at the first comparator trip
+   With a 5 ns step limit the tone and bridge runs stopped with "timestep too small" at the first valley trip, where the comparator regenerates within a step. The step limit is 2 ns again.
+
+Co-simulator loaded twice
+   A second analysis in one deck (an operating point after a transient, or three transients with ``reset``) reloads the Icarus co-simulation, which then reports zero ports. Each supply sequence is now its own bench, and the power-down hold point is the ``hold`` bench, an operating point alone.
+
 Benches
 -------
 

@@ -55,6 +55,13 @@ XPBIAS IBIAS IBIAS VDDH VDDH sg13_hv_pmos w=4u l=2u ; diode for the 10 uA sink
 XPBIASN NBIAS IBIAS VDDH VDDH sg13_hv_pmos w=4u l=2u ; 10 uA to the NMOS diode
 XNBIAS NBIAS NBIAS AGND AGND sg13_hv_nmos w=2u l=2u ; diode for the discharge mirror
 
+* bias parked while off
+* Without these the mirror gates float once hb_bias is cut and take microseconds to leak off,
+* which shows as tens of microamps of power-down current.
+XPBIASOFF IBIAS ON VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; switch only
+XNBIASOFF1 NBIAS ENB AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; switch only
+XNBIASOFF2 NBIAS PD_H AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; switch only
+
 * blanking delay of both edges of Q
 XPSTARVE DELAY_P IBIAS VDDH VDDH sg13_hv_pmos w=4u l=2u ; 10 uA charge
 XPDELAY DELAY_NODE Q DELAY_P VDDH sg13_hv_pmos w=1u l=0.4u ; switch only
