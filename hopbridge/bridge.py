@@ -143,7 +143,7 @@ def trip_figures(v, cycles):
         over = over[(over > rise) & (over <= fall)]
         if len(over) == 0:
             raise MeasureError(f"no peak threshold crossing before the edge at {fall:.3e} s")
-        delays.append((fall - over[-1]) * 1e9)
+        delays.append((fall - over[0]) * 1e9)
 
         # valley while the low side is on
         valley_time, valley = extremum(time, sense, 0.5 * (rise + fall), next_rise + 0.5 * (next_rise - fall), "min")
@@ -153,7 +153,7 @@ def trip_figures(v, cycles):
         under = under[(under > fall) & (under <= next_rise)]
         if len(under) == 0:
             raise MeasureError(f"no valley threshold crossing before the edge at {next_rise:.3e} s")
-        delays.append((next_rise - under[-1]) * 1e9)
+        delays.append((next_rise - under[0]) * 1e9)
     return np.array(errors), np.array(delays)
 
 
@@ -253,8 +253,10 @@ def measure(v, mode):
     if len(drv_on) == 0:
         raise MeasureError("drv_en never rises")
     window = (time >= release) & (time <= drv_on[0])
+    held = np.interp(release, time, v["out"])
     figures["pop_coil_ma"] = float(np.max(np.abs(v["i_coil"][window]))) * 1e3
-    figures["pop_out_mv"] = float(np.max(np.abs(v["out"][window] - mid[window]))) * 1e3
+    figures["pop_out_mv"] = float(np.max(np.abs(v["out"][window] - held))) * 1e3
+    figures["out_offset_mv"] = (held - np.interp(release, time, mid)) * 1e3
 
     # switch stress over the whole run
     figures["stress_ls_vds_v"] = float(np.max(v["sw"] - v["pgnd"]))

@@ -9,6 +9,11 @@ import numpy as np
 from hopbridge.bridge import GATE_ON_V, MeasureError, both_on_time, crossings
 from hopbridge.rawfile import read_raw
 
+# An hv gate needs about a volt before any logic level means anything.
+LOGIC_RAIL_V = 1.0
+# Enables that fall together when VDDL drops may part by a few gate delays.
+ORDER_GLITCH_S = 10e-9
+
 VECTORS = {
     "time": "time",
     "sw": "v(sw)",
@@ -30,15 +35,31 @@ def pick_vectors(raw):
 
 
 def enable_order_faults(v):
-    """Count samples' worth of events where a later enable is high while an earlier one is low."""
+    """Count the intervals in which a later enable is high while an earlier one is low."""
+    rail = v["vddh"] - v["pgnd"]
     mid = 0.5 * (v["vddh"] + v["pgnd"])
     bias, comp, drive = (v[name] > mid for name in ("bias_en", "comp_en", "drv_en"))
     low_side_on = (v["gn"] - v["pgnd"]) > GATE_ON_V
     high_side_on = (v["vddh"] - v["gp"]) > GATE_ON_V
+
+    # judge logic levels only once VDDH can hold them
+    valid = rail > LOGIC_RAIL_V
     faults = 0
     for bad in (comp & ~bias, drive & ~comp, (low_side_on | high_side_on) & ~comp):
-        faults += len(crossings(v["time"], bad.astype(float) - 0.5, +1)) + int(bad[0])
+        faults += len(lasting_intervals(v["time"], bad & valid, ORDER_GLITCH_S))
     return faults
+
+
+def lasting_intervals(time, flag, shortest):
+    """Intervals (start, stop) in which flag holds for at least shortest seconds."""
+    change = np.diff(flag.astype(int))
+    starts = list(time[1:][change > 0])
+    stops = list(time[1:][change < 0])
+    if flag[0]:
+        starts.insert(0, time[0])
+    if len(stops) < len(starts):
+        stops.append(time[-1])
+    return [(start, stop) for start, stop in zip(starts, stops) if stop - start >= shortest]
 
 
 def measure(v):

@@ -11,7 +11,7 @@ XBUFPD PD_BUF PD VDDL AGND sg13g2_buf_1
 * sequencer RTL under co-simulation
 * Note that the bridges reference node 0, so the logic sees the board ground rather than AGND.
 ASEQIN [CLK_BUF PD_BUF RESET_L] [CLK_D PD_D RESET_D] seq_in
-.model seq_in adc_bridge in_low={0.3*vddl} in_high={0.7*vddl}
+.model seq_in adc_bridge in_low={0.5*vddl} in_high={0.5*vddl}
 ASEQ [CLK_D PD_D RESET_D] [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D CLK_RUN_D] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hb_sequencer.vvp"]
 ASEQOUT [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D CLK_RUN_D] [BIAS_EN_Q COMP_EN_Q DRV_EN_Q PD_N_Q CLK_RUN] seq_out
@@ -41,6 +41,7 @@ XBIAS IREF BIAS_EN_H IB_PK IB_VL IB_DRV VDDH AGND hb_bias
 
 * sense network and comparators
 XSENSE SWK SNS FB AGND hb_sense
+XCLAMP SNS FB PD_H AGND hb_sense_clamp
 XCOMPPK SNS VTHP COMP_EN_H IB_PK OUT_PK VDDH AGND hb_comparator
 XCOMPVL VTHV SNS COMP_EN_H IB_VL OUT_VL VDDH AGND hb_comparator
 

@@ -51,6 +51,20 @@ def test_wake_up_counts_the_first_comparator_edge():
     assert figures["wake_us"] == pytest.approx((first_rise - RELEASE) * 1e6, abs=0.01)
 
 
+def test_sense_crossing_glitch_at_the_edge_is_not_the_trip():
+    print("a sense glitch across the threshold just before each switch edge")
+    vectors = synthetic_bridge.bridge()
+    time = vectors["time"]
+    glitch = np.zeros_like(time)
+    mid = synthetic_bridge.MID
+    falls = time[1:][(vectors["v(sw)"][:-1] > mid) & (vectors["v(sw)"][1:] <= mid)]
+    for fall in falls:
+        glitch[(time > fall - 0.6e-9) & (time < fall - 0.2e-9)] = -0.010
+    vectors["v(xdut.sns)"] = vectors["v(xdut.sns)"] + glitch
+    figures = figures_of(vectors)
+    assert figures["sense_to_switch_ns"] == pytest.approx(20.0, abs=0.3)
+
+
 def test_overlap_is_measured():
     print("planting 3 ns with both switches on")
     time = np.arange(0, 100e-9, 0.1e-9)

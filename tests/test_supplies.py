@@ -50,6 +50,25 @@ def test_comparators_before_bias_is_a_fault():
     assert figures["order_faults"] == 1
 
 
+def test_simultaneous_turn_off_within_gate_delays_is_not_a_fault():
+    print("enables falling 3 ns apart after VDDL drops")
+    vectors = run()
+    time = vectors["time"]
+    vectors["v(xdut.comp_en_h)"] = np.where(time >= 8e-6, 0.0, vectors["v(xdut.comp_en_h)"])
+    vectors["v(xdut.drv_en_h)"] = np.where(time >= 8.003e-6, 0.0, vectors["v(xdut.drv_en_h)"])
+    vectors["v(xdut.gn)"] = np.where(time >= 8.003e-6, 0.0, vectors["v(xdut.gn)"])
+    assert supplies.measure(supplies.pick_vectors(vectors))["order_faults"] == 0
+    vectors["v(xdut.drv_en_h)"] = np.where(time >= 8.5e-6, 0.0, run()["v(xdut.drv_en_h)"])
+    assert supplies.measure(supplies.pick_vectors(vectors))["order_faults"] == 1
+
+
+def test_levels_ignored_while_vddh_is_low():
+    vectors = run()
+    vectors["v(vddh)"] = np.where(vectors["time"] < 0.5e-6, 0.03, VDD)
+    vectors["v(xdut.comp_en_h)"] = np.where(vectors["time"] < 0.5e-6, 0.028, vectors["v(xdut.comp_en_h)"])
+    assert supplies.measure(supplies.pick_vectors(vectors))["order_faults"] == 0
+
+
 def test_switch_excursion_while_drivers_off():
     vectors = run()
     vectors["v(sw)"] = np.where((vectors["time"] > 2e-6) & (vectors["time"] < 3e-6), 2.45, VDD / 2)
