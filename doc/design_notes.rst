@@ -33,6 +33,15 @@ Time step too large at the first comparator trip
 Co-simulator loaded twice
    A second analysis in one deck (an operating point after a transient, or three transients with ``reset``) reloads the Icarus co-simulation, which then reports zero ports. Each supply sequence is now its own bench, and the power-down hold point is the ``hold`` bench, an operating point alone.
 
+Sequencer clock counted twice
+   In the first bridge runs the comparators were enabled 1.5 us after the bias and the drivers 2.5 us after it, half the intended counts. The ADC bridge in front of the co-simulated sequencer reported an unknown level while the clock edge crossed between its two thresholds, and the RTL saw both the rise to unknown and the rise to one as positive edges. Both thresholds now sit at VDDL/2, and the comparators follow the bias by 3.0 us (``signoff sim signoff/hopbridge.toml bridge --corner typical``).
+
+Sense offset from enabling the comparators
+   When the comparators were enabled, their input pairs drew channel charge from SNS, which moved V(SNS) - V(FB) by about 12 mV with no coil current. The offset then decayed with the 10 us sense time constant, so the loop held the real coil current about 12 mA off centre for the first cycles, the idle current read negative, and the output moved. ``hb_sense_clamp`` now shorts the sense capacitor while PD_H is high, so the charge is removed before the drivers start.
+
+Operating point lost with the blanking bias parked
+   Parking IBIAS at VDDH made every operating point from full supplies fail (gmin and source stepping, then the transient operating point). ``rshunt=1e12`` in the simulator options gives every node a path to ground and the operating point converges again. It adds at most a few nanoamps over the whole circuit.
+
 Benches
 -------
 

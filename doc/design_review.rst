@@ -76,20 +76,20 @@ Second review
    * - 1
      - A monitor that trips near 0.8 V releases the sequencer while the shifters cannot yet flip, so on a slow VDDL ramp the enables can reach the VDDH side out of order.
      - high
-     - PENDING
-     - ``supplies`` (``order_faults``), ``monitor`` and ``shifter`` at slow_cold
+     - Fixed. The monitor trips on a weakened replica of the shifter's pull-down, so it releases the sequencer only above the VDDL at which every shifter flips.
+     - ``supply_vddh_first``, ``supply_vddl_first`` and ``supply_vddl_drop`` (``order_faults``, ``overlap_ns``) at typical and slow_cold, ``monitor`` (trip margin against the shifter)
    * - 2
      - Switch leakage imbalance at fast_hot can pull the held output away from VDDH/2, and a transient from the pre-charged output cannot show it.
      - high
-     - PENDING
-     - ``powerdown`` (``hold_error_mv`` from the operating point with PD high, at every corner)
+     - Fixed. A gate-grounded hv NMOS on SW balances the high side's leakage.
+     - ``hold`` (``hold_error_mv`` from the operating point with PD high, at every corner), ``switch`` (leakage of each side)
    * - 3
      - The bridge rows were never to be run with the extracted comparator.
      - high
-     - PENDING
-     - pending until the comparator is drawn
+     - Not built yet. It is listed in ``signoff/pending`` until the comparator is drawn.
+     - ``bridge`` with the extracted comparator, to come
    * - 4
      - The power-down current left out the sequencer, whose clock kept running in power-down.
      - medium
-     - PENDING
-     - ``powerdown``
+     - Still open and listed. The pad clock is now stopped at its first gate (a kit AND cell at transistor level) while PD is high and once awake, but the sequencer's own flip-flops are RTL under co-simulation and draw no current in the benches.
+     - ``powerdown`` (``ipd_ua``, ``ipd_vddl_ua``), the routed sequencer's current to come
