@@ -48,12 +48,7 @@ echo "noise_sense_uvrms = $&sense"
 echo "noise_source_uvrms = $&source"
 echo "noise_comp_uvrms = $&comparator"
 
-* time a short transient at the trip point
-tran 0.1n 50n
-let points = length(time)
-echo "points = $&points"
 rusage time
-rusage accept
 .endc
 
 .end

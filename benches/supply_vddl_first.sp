@@ -5,7 +5,7 @@ hopbridge supply sequencing, VDDL first, VDDH slowly after it
 .include $ROOT/benches/hb_board.spice
 
 * supply timing
-.param h_start=1.5u h_ramp=5u l_start=0 l_ramp=1u l_drop=1
+.param h_start=1.5u h_ramp=4u l_start=0 l_ramp=1u l_drop=1
 
 * supplies with PD held low, clock running from the start
 VSUPH vddh_s 0 pwl(0 0 {h_start} 0 {h_start+h_ramp} {vdd})

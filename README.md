@@ -39,7 +39,26 @@ hopbridge is a current-mode hysteretic half-bridge output stage on IHP SG13G2, a
 
 ## Results at the typical corner
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDDH 3.3 V, VDDL 1.2 V, 25 C), made by `signoff run signoff/hopbridge.toml`. The worst corner of each row and every open item are in `signoff/pending` and the design notes.
+
+| Figure | Limit | Typical | Bench |
+|---|---|---|---|
+| Comparator delay, 10 mV step | 15 ns | 6.5 ns | comp |
+| Comparator delay on the 0.094 mV/ns ramp | | 12.1 ns | comp |
+| Kickback at the threshold pin | 2 mV | 1.37 mV | kickback |
+| Input noise, 20 Hz to 20 kHz | 10 uVrms | 15.8 uVrms (not met) | noise |
+| Phase margin of the common-mode loop | 45 deg | 56 deg | stability |
+| Trip error, 12 idle cycles | 8 mA | 2.05 mA | bridge |
+| Sense to switch | 25 ns | 10.8 ns | bridge |
+| Dead time | 2 to 10 ns | 3.74 to 4.52 ns | bridge |
+| Overlap | 0 ns | 0 ns | bridge |
+| Wake-up | 10 us | 5.42 us | bridge |
+| Idle current, both supplies | 2.4 mA | 1.38 mA | bridge |
+| Idle switching frequency | about 1.25 to 1.5 MHz | 1.28 MHz | bridge |
+| Trip error with a 20 kHz tone | 8 mA | 2.08 mA | tone |
+| Power-down current, fast_hot (the row's only corner) | 10 uA | 6.25 uA | powerdown |
+| Hold error in power-down | 50 mV | -0.03 mV | hold |
+| Largest switch-node stress | kit states 3.3 V | 4.20 V (not met) | bridge |
 
 ## Commands
 
