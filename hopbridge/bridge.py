@@ -1,12 +1,11 @@
 """Figures of the whole-bridge transient: trips, delays, dead time, wake-up, current and stress."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from hopbridge.rawfile import read_raw
+from hopbridge.rawfile import print_figures, run_path
 
 SENSE_GAIN_MV_PER_MA = 1.0
 PD_THRESHOLD_V = 0.6
@@ -279,16 +278,7 @@ def main(argv=None):
     parser.add_argument("mode", choices=("idle", "tone"))
     parser.add_argument("raw", nargs="?", help="raw file (default: bridge.raw in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "bridge.raw")
-    print(f"reading {path}", flush=True)
-    try:
-        figures = measure(pick_vectors(read_raw(path)), args.mode)
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(run_path(args.raw, "bridge.raw"), lambda raw: measure(pick_vectors(raw), args.mode))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 """Reader for ngspice binary raw files."""
 
+import os
+import sys
+
 import numpy as np
 
 
@@ -66,3 +69,21 @@ def write_raw(path, vectors):
     with open(path, "wb") as handle:
         handle.write(("\n".join(lines) + "\nBinary:\n").encode("ascii"))
         handle.write(table.astype("<f8").tobytes())
+
+
+def run_path(argument, default_name):
+    """The raw file named on the command line, or the default one in $SIGNOFF_DIR."""
+    return argument or os.path.join(os.environ.get("SIGNOFF_DIR", "."), default_name)
+
+
+def print_figures(path, compute):
+    """Print every figure that compute makes of the raw file as "name = value"; 1 if it can't."""
+    print(f"reading {path}", flush=True)
+    try:
+        figures = compute(read_raw(path))
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

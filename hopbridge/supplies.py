@@ -1,13 +1,12 @@
 """Figures of the supply sequencing runs: enable order, overlap and switch-node excursion."""
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from hopbridge.bridge import GATE_ON_V, MeasureError, both_on_time, crossings
-from hopbridge.rawfile import read_raw
+from hopbridge.rawfile import print_figures, run_path
 
 # An hv gate needs about a volt before any logic level means anything.
 LOGIC_RAIL_V = 1.0
@@ -84,16 +83,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("raw", nargs="?", help="raw file (default: supplies.raw in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "supplies.raw")
-    print(f"reading {path}", flush=True)
-    try:
-        figures = measure(pick_vectors(read_raw(path)))
-    except (OSError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(run_path(args.raw, "supplies.raw"), lambda raw: measure(pick_vectors(raw)))
 
 
 if __name__ == "__main__":
