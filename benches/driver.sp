@@ -72,7 +72,9 @@ echo "rst_to_gp_off_ns = $&rst_to_gp_off_ns"
 
 * blanking, mask length after each edge of Q
 meas tran mask_rise trig v(xdrv.q) val=$half_high rise=1 targ v(xdrv.delayed) val=$half_high rise=1
-meas tran mask_fall trig v(xdrv.q) val=$half_high fall=1 targ v(xdrv.delayed) val=$half_high fall=1
+* DELAYED also falls once when the parked bias is released, so look for its fall after Q's.
+meas tran q_fall when v(xdrv.q)=$half_high fall=1
+meas tran mask_fall trig v(xdrv.q) val=$half_high fall=1 targ v(xdrv.delayed) val=$half_high fall=1 td=$&q_fall
 let blanking_ns = 1e9 * min(mask_rise, mask_fall)
 let blanking_max_ns = 1e9 * max(mask_rise, mask_fall)
 echo "blanking_ns = $&blanking_ns"
