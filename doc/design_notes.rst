@@ -21,6 +21,9 @@ Gate driver
 Floating blanking mirror in power-down
    The first power-down run drew 41 uA from VDDH at the typical corner, where the operating point gave 2.3 uA. Once hb_bias is cut, the driver's blanking mirror gates float and leak off over many microseconds, and the mirrors conduct meanwhile (36 uA averaged from 3 to 5 us). The driver now parks IBIAS at VDDH and its NMOS mirror gate at AGND while it is off, which brought the bench to 5.4 uA at typical and 6.3 uA at fast_hot (``signoff sim signoff/hopbridge.toml powerdown --corner fast_hot``, averaged from 6 to 8 us).
 
+Blanking figure after the bias parking
+   Once the blanking bias was parked while the driver is off, the delay node starts discharged, so the blanking output falls once when the driver is enabled. The driver bench took that fall as the end of the mask after the first falling edge of Q and printed -257 ns. The bench now looks for the mask's fall after Q has fallen, which gives 34.4 ns at typical (``signoff sim signoff/hopbridge.toml driver --corner typical``). The driver also masks the set input for about 40 ns after it is enabled, which is harmless because the latch starts reset.
+
 Whole-bridge runs
 -----------------
 
