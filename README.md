@@ -37,6 +37,21 @@ hopbridge is a current-mode hysteretic half-bridge output stage on IHP SG13G2, a
 | VDDH, VDDL | | supply | 3.0 to 3.6 V and 1.08 to 1.32 V |
 | AGND, PGND | | ground | Clean ground and switching ground |
 
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| hb_sense | spice/hb_sense.spice | rhigh 100 kOhm from SWK to SNS and cap_cmim 100 pF from SNS to FB, tau = L/DCR = 10 us |
+| hb_sense_clamp | spice/hb_sense_clamp.spice | Shorts the sense capacitor while PD_H is high, so the comparators' enable charge is gone before the drivers start |
+| hb_comparator | spice/hb_comparator.spice | PMOS input pair with half-width neutralization dummies, resistor-averaged loads, two gain stages, output low while disabled |
+| hb_driver | spice/hb_driver.spice | SR latch, 35 ns blanking, non-overlap from the gate voltages, tapered gate drivers, both switches off while EN is low or PD_H high |
+| hb_level_shifter | spice/hb_level_shifter.spice | Cross-coupled VDDL to VDDH shifter, forced off while VDDL is not good |
+| hb_supply_monitor | spice/hb_supply_monitor.spice | VDDL-good from a weakened shifter replica, sequencer reset held for at least 1 us |
+| hb_switch | spice/hb_switch.spice | hv PMOS and NMOS switches, leakage balance, damped decoupling, 1 MOhm + 1 MOhm hold divider |
+| hb_bias | spice/hb_bias.spice | IREF diode and mirrors to the comparators and the blanking delay, cut while disabled |
+| hb_decap | spice/hb_decap.spice | Damped decoupling of VDDL and VDDH to AGND |
+| hb_sequencer | rtl/hb_sequencer.sv | Clears every enable at once on PD or reset, then bias, comparators at 3.0 us, drivers and pd_n at 5.0 us, then stops its clock |
+
 ## Results at the typical corner
 
 Every figure below comes from the schematic (no block is drawn yet) at the typical corner (tt, VDDH 3.3 V, VDDL 1.2 V, 25 C), made by `signoff run signoff/hopbridge.toml`. The worst corner of each row and every open item are in `signoff/pending` and the design notes.
