@@ -28,7 +28,7 @@ Whole-bridge runs
 -----------------
 
 CPU time of the bridge run
-   The typical bridge run simulates 25.3 us (1 us supply ramp, 5.5 us until the monitor has released the sequencer at every corner, 5.5 us of wake-up, 14 idle cycles, power-down entry). In ``signoff run signoff/hopbridge.toml`` with all eight cores busy it took 1416 s of analysis CPU for 65,573 accepted points, which is 56 s per simulated microsecond and about 22 ms per point. Each switch edge costs about 1,000 points and each clock edge about 50, and every point costs about four Newton iterations of some 330 PSP devices. The idle stretch follows the corner's expected frequency, so slow_cold (32.3 us, 0.76 MHz) took 1453 s and fast_hot (21.3 us, 2.43 MHz) 1539 s. The tone run simulates 32 us and is the longest bench (2318 s of analysis CPU for 107,333 points at typical). The whole sign-off therefore takes about 40 minutes on eight cores, which misses the 30-minute aim, and the long benches carry a 60-minute time-out.
+   The typical bridge run simulates 25.3 us (1 us supply ramp, 5.5 us until the monitor has released the sequencer at every corner, 5.5 us of wake-up, 14 idle cycles, power-down entry). In ``signoff run signoff/hopbridge.toml`` with all eight cores busy it took 1416 s of analysis CPU for 65,573 accepted points, which is 56 s per simulated microsecond and about 22 ms per point. Each switch edge costs about 1,000 points and each clock edge about 50, and every point costs about four Newton iterations of some 330 PSP devices. The idle stretch follows the corner's expected frequency, so slow_cold (32.3 us, 0.76 MHz) took 1453 s and fast_hot (21.3 us, 2.43 MHz) 1539 s. The tone run simulates 32 us and is the longest bench (2318 s of analysis CPU for 107,333 points at typical). The whole sign-off therefore takes 40 to 45 minutes on eight cores, which misses the 30-minute aim, and the long benches carry a 60-minute time-out.
 
 Transient too slow for CI
    The first typical bridge run did not finish within 30 minutes. Three causes were found and fixed. XSPICE lowers trtol to 1 as soon as a co-simulated device is present, which doubled the time points, so ``xtrtol=7`` keeps the usual truncation tolerance. The VDDL and AGND bondwires rang with a few femtofarads of logic at tens of gigahertz, so ``hb_decap`` adds 50 pF of damped decoupling on each quiet supply. The Kelvin and signal pins had no pad capacitance, so each bondwire rang with a Q of several hundred after every switch edge, so the board now gives every pin 0.5 pF of pad and ESD capacitance with 20 Ohm in series. Each clock edge still costs about 50 time points, so the pad clock is stopped at its first gate (``clk_run`` from the sequencer) and the idle benches run the clock only around wake-up.
