@@ -72,3 +72,12 @@ crossed: rtl layout
 	mkdir -p build/crossed
 	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 2 \
 		--out build/crossed/run | tee build/crossed/crossed.log
+
+# sequencer logic benches, each built from source
+.PHONY: seq-bench seq-reset
+
+seq-bench:
+	$(PYTHON) -m tests.sequencer.run_bench
+
+seq-reset:
+	bash tests/sequencer/run_reset.sh
