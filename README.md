@@ -95,6 +95,18 @@ Every bench that instantiates hb_comparator simulates its extracted netlist, bot
 
 The switch node passes each rail by up to about 1 V on every soft edge, while the body diode carries the coil current for the rest of the dead time. The largest drain-source voltage of each switch over the whole bridge run is held to 4.8 V, 10 % under the 5.3 V minimum drain-source breakdown that the kit's process specification gives for hv devices (HV-NMOS and HV-PMOS sections). The same sections give 3.3 V as the hv gate voltage maximum. At VDDH = 3.6 V every switch and driver gate already runs beyond it, and the off switch's gate-drain overlap also sees the overshoot. Lifetime under these conditions is not characterised.
 
+## Sequencer logic
+
+The sequencer has two benches of its own in `signoff/hopbridge.toml`, and each compiles rtl/hb_sequencer.sv with Icarus Verilog when it runs. Both run once, at the typical corner, because no process, supply or temperature bears on a logic simulation.
+
+`seq_bench` is a self-checking cocotb bench. A cycle-level Python reference (tests/sequencer/reference.py) predicts every output after each pad clock edge and each change of PD or reset_n, and the bench also counts the edges of the sequencer's own gated clock. Its tests cover the wake-up order and counts (bias on the third edge after release, the comparators 3.0 us and the drivers and pd_n 5.0 us after the bias), PD and reset_n clearing every output with the clock stopped high or low, pulses of either pin during the count followed by a wake-up from zero, the gated clock once awake, and 20,000 half periods of random pin changes with a fixed seed. It prints `failures = N`, the number of failed checks. A test that stops on an error, a missing tally or a test without checks ends the run with an error and no figure.
+
+`seq_reset` is a plain SystemVerilog testbench that drives known inputs and asserts PD and reset_n with the clock never run, mid-count and once awake. It prints `unknown_outputs = N`, the number of outputs found at x or z.
+
+Note that in RTL simulation the clear acts on the falling edge of the internal clear_n. A testbench that holds PD high or reset_n low from time zero through a variable initialiser gives no such edge, so the four enables stay unknown until a pin moves, although the silicon clears on the level.
+
+The planted fault tests/faults/pd_n_early.patch raises pd_n one count before drv_en, and seq_bench catches it with 352 failed checks. You can run the benches with `make seq-bench` and `make seq-reset`. `.ci/run` installs cocotb 2.0.1.
+
 ## Commands
 
 You need the `signoff` command on your PATH, with ngspice, Icarus Verilog, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the `klayout` module as `$PYTHON_EXE` for the layout script. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
@@ -127,6 +139,6 @@ Build everything, run the tests and the whole sign-off, then print the open item
 | rtl/ | The sequencer, synthesisable SystemVerilog |
 | benches/ | ngspice testbenches and the shared board |
 | hopbridge/ | Python measurement scripts run after the benches |
-| tests/ | Tests of the measurement scripts, planted faults |
+| tests/ | Tests of the measurement scripts, the sequencer's cocotb bench and reset test, planted faults |
 | signoff/ | The sign-off configurations of the macro and the drawn comparator, the locked limits and the pending list |
 | doc/ | Design review, design notes |
