@@ -1,0 +1,156 @@
+"""Model bench: corner runs on transistors, then the loop model against them."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+
+from dataclasses import replace
+
+from hopbridge.model import Loop, Parameters, Stimulus, band_noise, thd_n_db, tone_amplitude
+
+# bounds of the project's own model rows
+# Each trip's excess beyond its threshold is slope x (comparator delay + driver delay), plus the
+# dead time on a hard edge. A model with its delays zeroed or doubled misses that excess by
+# 60 to 100% (the dead time keeps part of it on the hard edge), while a right model differs
+# from the transistor loop by the ramp-delay fit (under 5%), the switch node's swing time that
+# it leaves out (about 1 ns in 12 to 20, under 10%) and the loop's sampled extremum (1%).
+# 30% lies between the two.
+EXCESS_BOUND_PCT = 30.0
+TRIP_ERROR_BOUND_MA = 8.0
+
+# offset sigma of the comparator, offset bench, 30 mismatch samples, schematic core
+# (.ci/run on a clean clone of e070fd1)
+OFFSET_SIGMA_V = 0.841e-3
+
+# bands of the comparison and of the trip-error prediction, V on the sense node (1 mV/mA)
+LOOP_BAND = (0.07, 0.01)
+IDLE_BAND = (0.03, -0.03)
+PREDICTION_BANDS = (IDLE_BAND, (0.07, 0.01), (-0.01, -0.07))
+
+# audio records
+SAMPLE_HZ = 256e3
+SETTLE = 1e-3
+THD_RECORD = 10e-3              # ten periods of 1 kHz, 100 Hz bins
+PSRR_PERIODS = 4                # of the 217 Hz square wave
+NOISE_RECORD = 20e-3            # 50 Hz bins on a flat floor
+TONE_V = 0.2 * math.sqrt(2)
+SUPPLY_STEP_V = 0.5
+SUPPLY_HZ = 217.0
+
+
+def percent_error(model, transistors):
+    if transistors == 0:
+        raise ValueError("transistor figure is zero, no relative error")
+    return 100 * abs(model - transistors) / abs(transistors)
+
+
+def compare(parameters, loop, duration=40e-6, settle=8e-6):
+    """Model against the transistor loop on its band: ripple and each edge's excess."""
+    run = Loop(parameters, Stimulus(duration=duration, band_top=loop["band_top"],
+                                    band_bottom=loop["band_bottom"], noise=False,
+                                    settle=settle)).run()
+    figures = {
+        "model_ripple_ma": run.ripple() * 1e3,
+        "model_excess_hard_ma": run.excess(hard=True) * 1e3,
+        "model_excess_soft_ma": run.excess(hard=False) * 1e3,
+        "model_fsw_mhz": run.frequency() * 1e-6,
+    }
+    figures["ripple_error_pct"] = percent_error(run.ripple(), loop["ripple_a"])
+    figures["excess_error_hard_pct"] = percent_error(run.excess(hard=True), loop["excess_hard_v"])
+    figures["excess_error_soft_pct"] = percent_error(run.excess(hard=False), loop["excess_soft_v"])
+    return figures
+
+
+def predicted_trip_error(parameters, offset, duration=30e-6, settle=6e-6):
+    """Worst trip error over the idle band and a band wholly above and below zero."""
+    corner = replace(parameters, comp_offset_v=offset)
+    worst = 0.0
+    for top, bottom in PREDICTION_BANDS:
+        run = Loop(corner, Stimulus(duration=duration, band_top=top, band_bottom=bottom,
+                                    settle=settle)).run()
+        worst = max(worst, run.trip_error())
+    return worst
+
+
+def audio_figures(parameters):
+    """THD+N at 1 kHz, rejection of the 217 Hz supply square wave, and idle noise."""
+    figures = {}
+
+    # THD+N, 0.2 Vrms at 1 kHz into 32 Ohm
+    run = Loop(parameters, Stimulus(duration=SETTLE + THD_RECORD, closed_loop=True, tone_v=TONE_V,
+                                    sample_hz=SAMPLE_HZ, settle=SETTLE)).run()
+    figures["thd_n_db"] = thd_n_db(run.samples, SAMPLE_HZ, 1e3)
+    figures["tone_out_vrms"] = tone_amplitude(run.samples, SAMPLE_HZ, 1e3) / math.sqrt(2)
+
+    # rejection: fundamental of the square wave on VDDH against the load's 217 Hz
+    record = PSRR_PERIODS / SUPPLY_HZ
+    run = Loop(parameters, Stimulus(duration=SETTLE + record, closed_loop=True,
+                                    supply_step_v=SUPPLY_STEP_V, supply_hz=SUPPLY_HZ,
+                                    sample_hz=SAMPLE_HZ, settle=SETTLE)).run()
+    supply = 4 / math.pi * SUPPLY_STEP_V / 2
+    load = tone_amplitude(run.samples, SAMPLE_HZ, SUPPLY_HZ)
+    figures["psrr_db"] = 20 * math.log10(supply / max(load, 1e-15))
+
+    # idle noise at the load, 20 Hz to 20 kHz
+    run = Loop(parameters, Stimulus(duration=SETTLE + NOISE_RECORD, closed_loop=True,
+                                    sample_hz=SAMPLE_HZ, settle=SETTLE)).run()
+    figures["idle_noise_uvrms"] = band_noise(run.samples, SAMPLE_HZ) * 1e6
+    return figures
+
+
+def model_figures(parameters, loop):
+    figures = compare(parameters, loop)
+    nominal = predicted_trip_error(parameters, parameters.comp_offset_v)
+    sigma3 = max(predicted_trip_error(parameters, parameters.comp_offset_v + 3 * OFFSET_SIGMA_V),
+                 predicted_trip_error(parameters, parameters.comp_offset_v - 3 * OFFSET_SIGMA_V))
+    figures["trip_error_ma"] = nominal * 1e3
+    figures["trip_error_3sigma_ma"] = sigma3 * 1e3
+    figures.update(audio_figures(parameters))
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cases", help="read parameters and loop figures from this JSON file "
+                        "instead of running transistors")
+    args = parser.parse_args(argv)
+    started = time.process_time()
+
+    # transistor runs at the corner
+    if args.cases:
+        with open(args.cases) as handle:
+            recorded = json.load(handle)
+        values, loop = recorded["parameters"], recorded["loop"]
+    else:
+        from hopbridge import corner_runs
+        directory = os.environ.get("SIGNOFF_DIR")
+        if not directory:
+            raise SystemExit("model bench: SIGNOFF_DIR is not set")
+        print("model bench: parameter runs", flush=True)
+        values = corner_runs.parameter_runs(directory)
+        print("model bench: transistor loop", flush=True)
+        loop = corner_runs.loop_run(directory, band_top=LOOP_BAND[0], band_bottom=LOOP_BAND[1])
+        with open(os.path.join(directory, "model_inputs.json"), "w") as handle:
+            json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": values,
+                       "loop": loop}, handle, indent=1, sort_keys=True)
+    parameters = Parameters.from_dict(values)
+    for name in ("ripple_a", "excess_hard_v", "excess_soft_v", "band_top", "band_bottom"):
+        if name not in loop or not math.isfinite(float(loop[name])):
+            raise SystemExit(f"model bench: transistor loop figure {name} is missing")
+    print(f"loop_ripple_ma = {loop['ripple_a'] * 1e3:.4g}")
+    print(f"loop_excess_hard_ma = {loop['excess_hard_v'] * 1e3:.4g}")
+    print(f"loop_excess_soft_ma = {loop['excess_soft_v'] * 1e3:.4g}")
+
+    # model
+    print("model bench: loop model", flush=True)
+    for name, value in model_figures(parameters, loop).items():
+        print(f"{name} = {value:.4g}")
+    print(f"model_cpu_s = {time.process_time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,129 @@
+# loop model tests
+
+import json
+import math
+from dataclasses import replace
+
+import pytest
+
+from hopbridge import model_bench
+from hopbridge.model import Board, Loop, Parameters, Result, Stimulus, Trip, ramp_delay
+
+IDEAL_BOARD = Board(coil_loss=1e12, c_out=1.0, r_path=0.0)
+
+
+def ideal(vdd=3.3, **changes):
+    """A loop with no delay, resistance, diode or dead time, and the sense matched to L/DCR."""
+    values = dict(
+        vdd=vdd, sense_r_ohm=100e3, sense_c_f=100e-12, ron_hs_ohm=0.0, ron_ls_ohm=0.0,
+        diode_hs_v=0.0, diode_ls_v=0.0, ramp_slow_v_per_s=0.1e6, ramp_fast_v_per_s=0.4e6,
+        comp_delay_rise_slow_s=0.0, comp_delay_rise_fast_s=0.0, comp_delay_fall_slow_s=0.0,
+        comp_delay_fall_fast_s=0.0, drv_off_hs_s=0.0, drv_off_ls_s=0.0, dead_hs_ls_soft_s=0.0,
+        dead_hs_ls_hard_s=0.0, dead_ls_hs_soft_s=0.0, dead_ls_hs_hard_s=0.0, blanking_s=0.0,
+        comp_offset_v=0.0, comp_noise_audio_v=0.0, comp_noise_wide_v=0.0)
+    values.update(changes)
+    return Parameters.from_dict(values)
+
+
+def run(parameters, top=0.03, bottom=-0.03, board=IDEAL_BOARD, duration=20e-6):
+    stimulus = Stimulus(duration=duration, band_top=top, band_bottom=bottom, noise=False,
+                        settle=4e-6)
+    return Loop(parameters, stimulus, board=board).run()
+
+
+@pytest.mark.parametrize("vdd", [3.0, 3.6])
+def test_ideal_loop_ripple_and_frequency(vdd):
+    # coil current rides the band exactly; each ramp is L/DCR times a log of its drive
+    print(f"ideal loop at {vdd} V")
+    result = run(ideal(vdd))
+    tau, half, drive = 10e-6, 0.03, vdd / 2
+    period = 2 * tau * math.log((drive + half) / (drive - half))
+    assert result.ripple() == pytest.approx(0.06, rel=0.005)
+    assert result.frequency() == pytest.approx(1 / period, rel=0.005)
+    assert result.excess(hard=False) == pytest.approx(0.0, abs=2e-6)
+
+
+def test_delay_sets_each_edge_excess():
+    # unequal delays on the two ramps, both orders, land on their own edges
+    for rise, fall in ((10e-9, 20e-9), (20e-9, 10e-9)):
+        print(f"rise delay {rise * 1e9:.0f} ns, fall delay {fall * 1e9:.0f} ns")
+        parameters = ideal(comp_delay_rise_slow_s=rise, comp_delay_rise_fast_s=rise,
+                           comp_delay_fall_slow_s=fall, comp_delay_fall_fast_s=fall)
+        result = run(parameters)
+        slope = 1.65 / 10e-6
+        peaks = [trip.excess for trip in result.trips if trip.edge == "peak"]
+        valleys = [trip.excess for trip in result.trips if trip.edge == "valley"]
+        assert sum(peaks) / len(peaks) == pytest.approx(slope * rise, rel=0.03)
+        assert sum(valleys) / len(valleys) == pytest.approx(slope * fall, rel=0.03)
+
+
+def test_hard_edge_adds_its_dead_time():
+    # band above zero: the valley trip is hard and keeps ramping through the dead time
+    print("band wholly above zero")
+    parameters = ideal(comp_delay_rise_slow_s=10e-9, comp_delay_rise_fast_s=10e-9,
+                       comp_delay_fall_slow_s=10e-9, comp_delay_fall_fast_s=10e-9,
+                       dead_ls_hs_hard_s=8e-9, dead_ls_hs_soft_s=2e-9,
+                       dead_hs_ls_hard_s=2e-9, dead_hs_ls_soft_s=3e-9)
+    result = run(parameters, top=0.07, bottom=0.01)
+    assert all(trip.hard == (trip.edge == "valley") for trip in result.trips)
+    slope = 1.65 / 10e-6
+    assert result.excess(hard=True) == pytest.approx(slope * 18e-9, rel=0.05)
+    assert result.excess(hard=False) == pytest.approx(slope * 10e-9, rel=0.05)
+
+
+def test_offset_moves_both_trips_outward():
+    print("offset of 1 mV")
+    result = run(ideal(comp_offset_v=1e-3))
+    assert result.excess(hard=False) == pytest.approx(1e-3, rel=0.02)
+    assert result.ripple() == pytest.approx(0.062, rel=0.005)
+
+
+def test_ramp_delay_fit():
+    slow, fast = 0.1e6, 0.4e6
+    assert ramp_delay(slow, slow, fast, 12e-9, 8e-9) == pytest.approx(12e-9)
+    assert ramp_delay(fast, slow, fast, 12e-9, 8e-9) == pytest.approx(8e-9)
+    assert ramp_delay(0.2e6, slow, fast, 12e-9, 8e-9) < 12e-9
+    assert ramp_delay(0.2e6, slow, fast, 0.0, 0.0) == 0.0
+
+
+def test_worst_trip_error_either_order():
+    for order in (1, -1):
+        trips = [Trip(0, "peak", False, 0.03, 0.035), Trip(1, "valley", True, -0.03, -0.038)][::order]
+        assert Result(trips=trips).trip_error() == pytest.approx(0.008)
+
+
+def test_missing_and_garbled_parameters_fail():
+    values = ideal().__dict__.copy()
+    del values["sense_c_f"]
+    with pytest.raises(ValueError, match="sense_c_f"):
+        Parameters.from_dict(values)
+    for garbled in ("fast", float("nan"), None):
+        values = ideal().__dict__.copy()
+        values["ron_hs_ohm"] = garbled
+        with pytest.raises(ValueError, match="ron_hs_ohm"):
+            Parameters.from_dict(values)
+    values = ideal().__dict__.copy()
+    values["sense_r_ohm"] = -1
+    with pytest.raises(ValueError):
+        Parameters.from_dict(values)
+
+
+def test_bench_refuses_a_garbled_case(tmp_path):
+    case = tmp_path / "case.json"
+    values = ideal().__dict__.copy()
+    values["dead_hs_ls_soft_s"] = "2n"
+    case.write_text(json.dumps({"parameters": values, "loop": {}}))
+    with pytest.raises((SystemExit, ValueError)):
+        model_bench.main(["--cases", str(case)])
+    case.write_text("{not json")
+    with pytest.raises(ValueError):
+        model_bench.main(["--cases", str(case)])
+    with pytest.raises(FileNotFoundError):
+        model_bench.main(["--cases", str(tmp_path / "absent.json")])
+
+
+def test_percent_error_refuses_zero():
+    with pytest.raises(ValueError):
+        model_bench.percent_error(1.0, 0.0)
+    assert model_bench.percent_error(1.1, 1.0) == pytest.approx(10.0)
+    assert model_bench.percent_error(0.9, 1.0) == pytest.approx(10.0)
