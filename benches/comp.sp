@@ -1,6 +1,7 @@
 * comparator delay, peak instance
 .param cm_shift=0
 .param threshold={vdd/2+cm_shift}
+.param overdrive=10m
 .param slow_slope=0.094e6
 .param fast_slope=0.34e6
 .param span=20m
@@ -17,14 +18,16 @@ IBIAS bias 0 20u
 VTHP threshold_source 0 {threshold}
 RTHP threshold_source vthp 10k
 
-* sense network, SNS rests 10 mV under the threshold
-VSWK swk 0 {threshold-10m}
+* sense network, SNS rests half the ramp span under the threshold
+VSWK swk 0 {threshold-span/2}
 XSENSE swk sns fb 0 hb_sense
 
 * drive the step and ramps through FB, because the sense capacitor passes them to SNS exactly while SWK sets the DC level
+* The step crosses the threshold by the overdrive on both edges, then SNS drifts back to its rest
+* before the ramps, which keep their own span whatever the overdrive.
 VFB fb 0 pwl(
 + 0 {threshold}
-+ 100n {threshold} 100.2n {threshold+span} 200n {threshold+span} 200.2n {threshold}
++ 100n {threshold} 100.2n {threshold+(span/2+overdrive)} 200n {threshold+(span/2+overdrive)} 200.2n {threshold-(overdrive-span/2)}
 + 300n {threshold} {300n+slow_time} {threshold+span} {350n+slow_time} {threshold+span} {350n+2*slow_time} {threshold}
 + {400n+2*slow_time} {threshold} {400n+2*slow_time+fast_time} {threshold+span}
 + {450n+2*slow_time+fast_time} {threshold+span} {450n+2*slow_time+2*fast_time} {threshold}
@@ -43,14 +46,14 @@ CWIRE out 0 20f
 tran 0.05n 1050n
 
 * measure step and ramp delays
-let overdrive = v(sns) - v(threshold_source)
+let difference = v(sns) - v(threshold_source)
 let output = v(out) - v(vddh)/2
-meas tran step_rise_s trig overdrive val=0 rise=1 targ output val=0 rise=1
-meas tran step_fall_s trig overdrive val=0 fall=1 targ output val=0 fall=1
-meas tran slow_rise_s trig overdrive val=0 rise=2 targ output val=0 rise=2
-meas tran slow_fall_s trig overdrive val=0 fall=2 targ output val=0 fall=2
-meas tran fast_rise_s trig overdrive val=0 rise=3 targ output val=0 rise=3
-meas tran fast_fall_s trig overdrive val=0 fall=3 targ output val=0 fall=3
+meas tran step_rise_s trig difference val=0 rise=1 targ output val=0 rise=1
+meas tran step_fall_s trig difference val=0 fall=1 targ output val=0 fall=1
+meas tran slow_rise_s trig difference val=0 rise=2 targ output val=0 rise=2
+meas tran slow_fall_s trig difference val=0 fall=2 targ output val=0 fall=2
+meas tran fast_rise_s trig difference val=0 rise=3 targ output val=0 rise=3
+meas tran fast_fall_s trig difference val=0 fall=3 targ output val=0 fall=3
 meas tran supply_a avg i(VDDH) from=10n to=1040n
 
 * report worst edges
