@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= typical
 BENCH ?= bridge
 
-.PHONY: all rtl layout layout-png test check bridge offcentre sim signoff pending clean crossed
+.PHONY: all rtl layout layout-png test check bridge offcentre sim signoff pending clean crossed overdrive datasheet-table plots
 
 all: rtl
 
@@ -42,6 +42,15 @@ bridge: rtl layout
 offcentre: rtl layout
 	signoff sim $(CONFIG) bridge --corner $(CORNER) --at band_top=70m --at band_bottom=10m \
 		--out build/signoff/offcentre
+
+# comparator delay against step overdrive at typical, not part of CI
+OVERDRIVES := 1m,2m,5m,10m,20m,50m,100m
+JOBS ?= 2
+
+overdrive: rtl layout
+	signoff sim $(CONFIG) comp --corner typical --at overdrive=$(OVERDRIVES) -j $(JOBS) \
+		--out build/signoff/overdrive
+	echo "make overdrive at commit $$(git describe --always --dirty)" > build/signoff/overdrive.name
 
 # any bench at one corner
 sim: rtl layout
@@ -81,3 +90,25 @@ seq-bench:
 
 seq-reset:
 	bash tests/sequencer/run_reset.sh
+
+# datasheet results and plots from the files of one sign-off run, not part of CI
+# RUN_NAME says which run it was, such as RUN_NAME="signoff run on a clean clone of 1a2b3c4".
+RUN ?= build/signoff/hopbridge
+COMPARATOR_RUN ?= build/signoff/hb_comparator
+RUN_NAME ?=
+OVERDRIVE_RUN ?= build/signoff/overdrive
+OVERDRIVE_NAME ?= $(shell cat $(OVERDRIVE_RUN).name 2>/dev/null)
+SWEEPS ?= build/model/sweeps.json
+SWEEPS_NAME ?= make model-sweeps
+PLOTS ?=
+
+datasheet-table:
+	@test -n "$(RUN_NAME)" || { echo "error: set RUN_NAME to the run that made $(RUN)"; exit 2; }
+	$(PYTHON) doc/datasheet_table.py --run $(CONFIG) $(RUN) --run signoff/hb_comparator.toml $(COMPARATOR_RUN) \
+		--name "$(RUN_NAME)"
+
+plots:
+	@test -n "$(RUN_NAME)" || { echo "error: set RUN_NAME to the run that made $(RUN)"; exit 2; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py --run $(RUN) --name "$(RUN_NAME)" --overdrive $(OVERDRIVE_RUN) \
+		--overdrive-name "$(OVERDRIVE_NAME)" --sweeps $(SWEEPS) --sweeps-name "$(SWEEPS_NAME)" $(PLOTS)

@@ -2,6 +2,8 @@
 
 hopbridge is a current-mode hysteretic half-bridge output stage on IHP SG13G2, a hard macro for a cabin-audio and emergency-call speaker chip. An upstream loop filter sets a peak and a valley threshold, referred to the output node. An RC network across the off-chip coil senses its current (1 mV/mA), two neutralized continuous-time comparators compare the sense voltage with the thresholds, and an SR latch with blanking drives the switches through non-overlap gate drivers. The coil current therefore rides a band whose centre and width the thresholds program. Power-down stops both switches and holds the output at VDDH/2, and a clocked sequencer wakes the macro in one fixed order.
 
+The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it, with its pins, operating conditions, wake-up sequence and results.
+
 ## Block diagram
 
 ```
@@ -128,6 +130,9 @@ Build everything, run the tests and the whole sign-off, then print the open item
 | `make layout-png` | Renders doc/hb_comparator_layout.png from the GDS |
 | `make crossed` | Runs the block benches at the crossed corners of `sweeps/crossed.toml` (supply against process and temperature, passives against devices, skewed devices) |
 | `make offcentre CORNER=fast_hot` | Runs the bridge bench with its band moved wholly above zero (+10 to +70 mA), so one edge a cycle is hard |
+| `make overdrive` | Runs the comparator bench at typical with input steps of 1 to 100 mV overdrive |
+| `make datasheet-table RUN_NAME="..."` | Writes the results table of the datasheet from the files of a sign-off run (`RUN`, default build/signoff/hopbridge) |
+| `make plots RUN_NAME="..."` | Draws the datasheet's plots into doc/ from the same run, `make overdrive` and `make model-sweeps` |
 
 ## Layout of the repository
 

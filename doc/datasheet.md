@@ -1,0 +1,137 @@
+# hopbridge datasheet
+
+hopbridge is a current-mode hysteretic half-bridge output stage for IHP SG13G2, delivered as a hard macro for a cabin-audio and emergency-call speaker chip. It drives an off-chip coil from VDDH and keeps the coil current inside a band that two threshold voltages set. Your loop filter, outside the macro, supplies those thresholds. A power-down pin stops the bridge and holds the output at VDDH/2, and a clocked sequencer wakes the macro in one fixed order.
+
+## Function
+
+An RC network across the coil, from SWK to FB, gives a sense voltage V(SNS) - V(FB) of 1 mV for each mA of coil current. The peak comparator compares it with VTHP and the valley comparator with VTHV, and you supply both thresholds referred to FB. When the sense voltage rises to VTHP, the high side turns off and the low side turns on. When it falls to VTHV, the high side turns on again. The coil current therefore rides a band whose centre and width you set with the two thresholds, at 1 mA for each mV. An idle band of 60 mV (VTHP = FB + 30 mV and VTHV = FB - 30 mV) switches at about 1.3 MHz at the typical corner.
+
+After each switch edge the driver ignores the opposite comparator for a fixed blanking window of about 35 ns, so the ringing of the edge cannot trip it. The two switches are never on together, because each driver senses the other switch's gate and turns its own switch on only once the outgoing switch is off. The dead time runs from the outgoing gate at half its swing to the incoming gate at half its swing, and the body diode of the incoming switch carries the coil current during it.
+
+The sense network reproduces the coil current exactly only where its time constant equals L/DCR of the coil (10 us). The kit's rhigh and cap_cmim move the time constant from about 5.4 us (fast_hot) to 16 us (slow_cold). At audio frequencies the sense gain stays within 5 % of 1 mV/mA at every corner. Within one switching cycle, however, the sense ramp follows the time constant, so the coil-current band and the idle frequency move with the corner while the sense voltage still trips at the thresholds. The trip errors below are read on the sense voltage against the thresholds at their source.
+
+Each comparator is a PMOS input pair with half-width neutralization dummies, which cancel the gate-drain kickback into the threshold pin. The comparator is the one drawn block of the macro. Every other block is simulated from its schematic with estimated junction areas and wire loads.
+
+## Pins
+
+| Pin | Domain | Direction | Function |
+|---|---|---|---|
+| SW | VDDH | inout | Switch node. Connect it to the coil. |
+| SWK | VDDH | input | Kelvin sense of the coil's switch end. Route it to the coil terminal apart from SW, so that it carries only the sense current. |
+| FB | VDDH | input | Kelvin sense of the coil's output end. It is the reference of the sense capacitor and of both thresholds. |
+| VTHP | VDDH | input | Peak threshold, FB + 1 mV for each mA, from a source of 10 kOhm. |
+| VTHV | VDDH | input | Valley threshold, FB + 1 mV for each mA, from a source of 10 kOhm. |
+| PD | VDDL | input | Power-down, active high. It acts without the clock. |
+| CLK | VDDL | input | Sequencer clock of 10 MHz. It is needed only during wake-up. |
+| IREF | VDDH | input | Reference current of 10 uA into the macro, sunk by the bias diode to AGND. |
+| VDDH | | supply | Switches, drivers, comparators, bias and level shifters. |
+| VDDL | | supply | Sequencer and the low side of the level shifters. |
+| AGND | | ground | Clean ground of the comparators, bias, sense network and logic. |
+| PGND | | ground | Switching ground of the switches and drivers. |
+
+## Operating conditions
+
+| Parameter | Minimum | Typical | Maximum | Unit |
+|---|---|---|---|---|
+| VDDH | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 25 | 125 | C |
+| IREF | | 10 | | uA |
+| CLK frequency | | 10 | | MHz |
+| Source resistance of VTHP and VTHV | | 10 | | kOhm |
+| Idle band, VTHP - VTHV | | 60 | | mV |
+
+The macro is characterised at five corners. Slow corners take the kit's worst-case resistor, capacitor and bipolar models, and fast corners take the best-case ones.
+
+| Corner | MOS | Passives | VDDH (V) | VDDL (V) | Temperature (C) |
+|---|---|---|---|---|---|
+| typical | tt | typical | 3.3 | 1.2 | 25 |
+| slow_cold | ss | wcs | 3.0 | 1.08 | -40 |
+| slow_hot | ss | wcs | 3.0 | 1.08 | 125 |
+| fast_cold | ff | bcs | 3.6 | 1.32 | -40 |
+| fast_hot | ff | bcs | 3.6 | 1.32 | 125 |
+
+Every figure was taken on the board below (benches/hb_board.spice). If your board differs, for example in coil, bondwires or threshold source, you must check the figures on it.
+
+| Part | Value |
+|---|---|
+| Coil | 10 uH with a DCR of 1 Ohm, and 4.0 kOhm in parallel for a Q of 30 at 1.4 MHz |
+| Output network | 1 uF (10 mOhm ESR) to ground, and 220 uF (50 mOhm ESR) in series with 32 Ohm |
+| Bondwires | 2 nH and 0.1 Ohm on each of VDDH, VDDL, AGND, PGND, SW, SWK and FB |
+| Pads | 0.5 pF with 20 Ohm in series on every pin |
+| VDDH decoupling | 1 uF with 20 mOhm ESR |
+| VDDL decoupling | 100 nF with 20 mOhm ESR |
+| Thresholds | Voltage sources referred to the output node, each through 10 kOhm |
+| PD | Through 1 kOhm, with 5 ns edges |
+| CLK | 10 MHz through 50 Ohm, with 1 ns edges |
+| IREF | 10 uA from a current source on its own supply, so that supply currents count only VDDH and VDDL |
+
+## Wake-up and power-down
+
+When PD falls, the sequencer enables the blocks in a fixed order, timed on CLK.
+
+| Step | Time | Event |
+|---|---|---|
+| 1 | Third CLK edge after PD falls | The release has passed two flip-flops and the bias is enabled. |
+| 2 | 3.0 us after the bias | The comparators are enabled. |
+| 3 | 5.0 us after the bias | The drivers are enabled and power-down is released in the VDDH domain. The latch starts reset, so the low side turns on first. |
+| 4 | About 5.4 us after PD falls | The first valley trip turns the high side on. |
+
+The wake-up time in the results runs from PD falling through 0.6 V to that first switch-node edge. Once the drivers are enabled, the sequencer gates CLK off at its input, so you can stop the clock. CLK may also stop while PD is high.
+
+When PD rises, every enable is cleared at once, without the clock. The drivers hold GP at VDDH and GN at PGND, so both switches are off, and the sense capacitor is shorted. A divider of two 1 MOhm rhigh legs then holds SW, and with it the output, at VDDH/2, so the 220 uF coupling capacitor stays charged for the next wake-up. The power-down current is given at fast_hot, where it is largest. In the bench the sequencer runs as RTL, so that figure leaves out the sequencer's own flip-flops.
+
+The supplies can come up in either order. A supply monitor in the VDDH domain forces every level shifter to its off state while VDDL is low, and holds the sequencer in reset until VDDL has been good for at least 1 us. If VDDL drops while the bridge runs, both switches turn off, and the macro wakes again in the same order once VDDL returns with PD low.
+
+## Results
+
+The Source column gives the netlist behind each figure. "Extracted layout" is the comparator alone, simulated from its extracted layout. "Schematic, comparator extracted" is the whole macro with every block as transistors, where both comparators are extracted and the other blocks are schematics. "Schematic (comparator core)" covers the offset, which comes from mismatch on the schematic, and the common-mode loop, which cannot be opened inside a flat extracted netlist. Model figures come from the event-driven Python model, whose parameters are taken from transistor runs at the same corner. ngspice has no periodic noise analysis, so the noise figures are estimates from .noise. The offset sigma is taken over 30 mismatch samples at the typical corner.
+
+<!-- results table: written by doc/datasheet_table.py, edit the generator, not the table -->
+<!-- end of results table -->
+
+## Plots
+
+The plots are drawn by `make plots` (doc/plots.py) from the raw files and figures of one run, which each plot names. The comparator's overdrive plot comes from `make overdrive`, and the model sweeps from `make model-sweeps`.
+
+![Idle switching at typical](idle_switching.png)
+
+The switch node, the coil current and the sense voltage against both thresholds over the last idle cycles of the bridge run at typical. The sense voltage overshoots each threshold by the slope times the delay from sense to switch.
+
+![Wake-up at typical](wake_up.png)
+
+PD, the drivers' enable in the VDDH domain and the switch node from power-down release to the first switching cycles.
+
+![Trip error and sense-to-switch delay over the corners](trip_corners.png)
+
+The worst trip error and the longest delay from sense to switch over 24 idle trips at each corner.
+
+![Comparator delay against overdrive](comparator_overdrive.png)
+
+The delay of the extracted comparator for an input step of each overdrive at typical, through the sense network on one input and 10 kOhm on the other.
+
+![Model output spectra](model_spectra.png)
+
+Output spectra of the loop model at typical, with a 1 kHz tone at 0.2 Vrms, at idle, and with a 500 mVpp, 217 Hz square wave on VDDH.
+
+![Model sweeps](model_sweeps.png)
+
+THD+N of the loop model against output level and frequency, and its rejection of VDDH against frequency.
+
+![Comparator layout](hb_comparator_layout.png)
+
+The drawn comparator (131.6 um by 97.2 um), made from the GDS by `make layout-png`. The input pair and the half-width dummies are interdigitated in one common-centroid row.
+
+## Switch stress and gate voltage
+
+The switch node passes each rail by up to about 1 V on every soft edge, while the body diode carries the coil current through the dead time. The largest drain-source voltage of each switch over the whole bridge run, power-down entry included, is held to 4.8 V. That is 10 % under the 5.3 V minimum drain-source breakdown that the kit's process specification gives for hv devices (HV-NMOS and HV-PMOS sections).
+
+The same sections give 3.3 V as the maximum gate voltage of hv devices. At VDDH = 3.6 V every switch and driver gate runs beyond it, and the off switch's gate-drain overlap also sees the overshoot. Lifetime under these conditions is not characterised.
+
+## Limitations
+
+The specification gives the idle frequency as about 1.25 to 1.5 MHz. It is a stretch goal, met at typical only. Because the sense time constant follows rhigh and cap_cmim, the frequency at a 60 mV band is lowest at slow_cold and highest at fast_hot (see the results).
+
+A band that lies wholly above or below zero, as with a large signal, makes one edge in each cycle hard. The coil current then holds the switch node at the far rail's diode for the whole dead time while the sense voltage keeps moving, so each nanosecond of dead time adds up to about 0.5 mA to that trip's error. With the band at +10 to +70 mA and the comparator extracted, the hard-edge trips at typical are 4.97 mA off (`make offcentre`, outside the sign-off).
+
+The input common mode of the comparator is verified at VDDH/2 ± 0.3 V at 3.0 V, slow_cold only.
