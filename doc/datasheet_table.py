@@ -249,7 +249,8 @@ def write_section(path, run_name, lines):
     before, rest = text.split(BEGIN)
     _, after = rest.split(END)
     intro = (f"The figures below come from {run_name}. A blank cell is a corner at which the row "
-             "is not run, and the status is the one that the run printed for the row.")
+             "is not run. The status is the one that the run printed for the row, where \"on the "
+             "schematic\" means that at least one block of the bench is simulated from its schematic.")
     section = "\n".join([BEGIN, "", intro, "", *lines, "", END])
     Path(path).write_text(before + section + after)
 

@@ -53,7 +53,7 @@ def save(figure, path):
     figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
     buffer.seek(0)
-    image = Image.open(buffer).convert("RGB").quantize(colors=32, method=Image.Quantize.MEDIANCUT)
+    image = Image.open(buffer).convert("RGB").quantize(colors=32, method=Image.Quantize.FASTOCTREE)
     image.save(path, optimize=True)
     print(f"wrote {path} ({path.stat().st_size // 1024} KB)", flush=True)
     return path
@@ -121,10 +121,10 @@ def plot_idle(args, v=None):
     top.plot(micro, v["sw"][keep], color="tab:blue", linewidth=0.8)
     top.set_ylabel("SW (V)")
     fb = v["fb"][keep]
-    bottom.plot(micro, v["i_coil"][keep] * 1e3, color="0.6", linewidth=1.2, label="coil current (mA)")
+    bottom.plot(micro, (v["vthp"][keep] - fb) * 1e3, color="tab:red", linewidth=0.6, label="VTHP - FB (mV)")
+    bottom.plot(micro, (v["vthv"][keep] - fb) * 1e3, color="tab:green", linewidth=0.6, label="VTHV - FB (mV)")
+    bottom.plot(micro, v["i_coil"][keep] * 1e3, color="0.75", linewidth=3.0, label="coil current (mA)")
     bottom.plot(micro, (v["sns"][keep] - fb) * 1e3, color="tab:blue", linewidth=0.9, label="SNS - FB (mV)")
-    bottom.plot(micro, (v["vthp"][keep] - fb) * 1e3, color="tab:red", linewidth=0.8, label="VTHP - FB (mV)")
-    bottom.plot(micro, (v["vthv"][keep] - fb) * 1e3, color="tab:green", linewidth=0.8, label="VTHV - FB (mV)")
     bottom.set_ylabel("mA, mV")
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper right", fontsize=7, ncol=2)
@@ -195,18 +195,24 @@ def plot_corners(args):
     return save(figure, args.out / "trip_corners.png")
 
 
+def deck_parameter(deck, name):
+    """Last value that a deck gives a parameter, or None."""
+    values = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)", deck, flags=re.MULTILINE | re.IGNORECASE)
+    return spice_number(values[-1]) if values else None
+
+
 def overdrive_delays(folder):
     """Overdrive in V and step delays in ns (rising, falling) of each run of make overdrive."""
-    runs = sorted(Path(folder).glob("spec/comp/typical_overdrive_*"))
-    runs = [run for run in runs if "cm_shift" not in run.name]
-    if not runs:
-        raise PlotError(f"{folder}: no runs of the comparator bench with an overdrive")
     points = []
-    for run in runs:
+    for run in sorted(Path(folder).glob("spec/comp/typical*overdrive_*")):
         deck = need(run / "run.sp").read_text()
-        settings = re.findall(r"^\.param\s+overdrive\s*=\s*(\S+)", deck, flags=re.MULTILINE | re.IGNORECASE)
-        if not settings:
+        overdrive = deck_parameter(deck, "overdrive")
+        if overdrive is None:
             raise PlotError(f"{run}: the deck sets no overdrive")
+
+        # keep the runs at the centre of the common mode
+        if deck_parameter(deck, "cm_shift") not in (None, 0.0):
+            continue
         log = need(run / "run.log").read_text()
         delays = []
         for name in ("step_rise_s", "step_fall_s"):
@@ -214,7 +220,9 @@ def overdrive_delays(folder):
             if not match:
                 raise PlotError(f"{run}: no {name} in run.log")
             delays.append(float(match.group(1)) * 1e9)
-        points.append((spice_number(settings[-1]), *delays))
+        points.append((overdrive, *delays))
+    if len(points) < 2:
+        raise PlotError(f"{folder}: {len(points)} runs of the comparator bench at centred common mode")
     return sorted(points)
 
 
@@ -230,6 +238,7 @@ def plot_overdrive(args):
     axis.semilogx(millivolts, points[:, 1], "o-", color="tab:blue", markersize=4, label="output rising")
     axis.semilogx(millivolts, points[:, 2], "s-", color="tab:green", markersize=4, label="output falling")
     axis.plot([10], [15], "v", color="tab:red", markersize=7, label="limit at 10 mV (15 ns)")
+    axis.set_xticks(millivolts, [f"{value:g}" for value in millivolts])
     axis.set_xlabel("overdrive (mV)")
     axis.set_ylabel("delay (ns)")
     axis.set_ylim(bottom=0)

@@ -131,17 +131,19 @@ def test_corner_values_in_corner_order_and_complete(tmp_path):
 
 
 def test_overdrive_runs_read_from_deck_and_log(tmp_path):
-    print("reading two overdrive runs written out of order")
-    for name, overdrive, rise, fall in (("typical_overdrive_5m", "5m", 12e-9, 13e-9),
-                                        ("typical_overdrive_20m", "20m", 8e-9, 7e-9)):
+    print("reading two overdrive runs written out of order, beside one with the common mode moved")
+    for name, shift, overdrive, rise, fall in (("typical_cm_shift_0.0_overdrive_5m", "0.0", "5m", 12e-9, 13e-9),
+                                               ("typical_cm_shift_-0.3_overdrive_5m", "-0.3", "5m", 30e-9, 31e-9),
+                                               ("typical_overdrive_20m", "0", "20m", 8e-9, 7e-9)):
         folder = tmp_path / "spec" / "comp" / name
         folder.mkdir(parents=True)
-        (folder / "run.sp").write_text(f"* deck\n.param overdrive=10m\n.param overdrive={overdrive}\n")
+        (folder / "run.sp").write_text(f"* deck\n.param cm_shift=0\n.param overdrive=10m\n"
+                                       f".param cm_shift={shift}\n.param overdrive={overdrive}\n")
         (folder / "run.log").write_text(f"step_rise_s = {rise:e} targ= 1 trig= 0\n"
                                         f"step_fall_s = {fall:e} targ= 1 trig= 0\n")
     points = plots.overdrive_delays(tmp_path)
     assert points == [pytest.approx((0.005, 12.0, 13.0)), pytest.approx((0.02, 8.0, 7.0))]
-    (tmp_path / "spec" / "comp" / "typical_overdrive_5m" / "run.log").write_text("step_rise_s = 1e-9\n")
+    (tmp_path / "spec" / "comp" / "typical_cm_shift_0.0_overdrive_5m" / "run.log").write_text("step_rise_s = 1e-9\n")
     with pytest.raises(plots.PlotError):
         plots.overdrive_delays(tmp_path)
 

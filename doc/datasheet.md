@@ -6,7 +6,7 @@ hopbridge is a current-mode hysteretic half-bridge output stage for IHP SG13G2, 
 
 An RC network across the coil, from SWK to FB, gives a sense voltage V(SNS) - V(FB) of 1 mV for each mA of coil current. The peak comparator compares it with VTHP and the valley comparator with VTHV, and you supply both thresholds referred to FB. When the sense voltage rises to VTHP, the high side turns off and the low side turns on. When it falls to VTHV, the high side turns on again. The coil current therefore rides a band whose centre and width you set with the two thresholds, at 1 mA for each mV. An idle band of 60 mV (VTHP = FB + 30 mV and VTHV = FB - 30 mV) switches at about 1.3 MHz at the typical corner.
 
-After each switch edge the driver ignores the opposite comparator for a fixed blanking window of about 35 ns, so the ringing of the edge cannot trip it. The two switches are never on together, because each driver senses the other switch's gate and turns its own switch on only once the outgoing switch is off. The dead time runs from the outgoing gate at half its swing to the incoming gate at half its swing, and the body diode of the incoming switch carries the coil current during it.
+After each switch edge the driver ignores the opposite comparator for a fixed blanking window of about 35 ns, so the ringing of the edge cannot trip it. The two switches are never on together, because the driver senses both gate voltages and turns the incoming switch on only once the outgoing one is off. The dead time runs from the outgoing gate at half its swing to the incoming gate at half its swing, and the body diode of the incoming switch carries the coil current during it.
 
 The sense network reproduces the coil current exactly only where its time constant equals L/DCR of the coil (10 us). The kit's rhigh and cap_cmim move the time constant from about 5.4 us (fast_hot) to 16 us (slow_cold). At audio frequencies the sense gain stays within 5 % of 1 mV/mA at every corner. Within one switching cycle, however, the sense ramp follows the time constant, so the coil-current band and the idle frequency move with the corner while the sense voltage still trips at the thresholds. The trip errors below are read on the sense voltage against the thresholds at their source.
 
@@ -88,15 +88,66 @@ The supplies can come up in either order. A supply monitor in the VDDH domain fo
 The Source column gives the netlist behind each figure. "Extracted layout" is the comparator alone, simulated from its extracted layout. "Schematic, comparator extracted" is the whole macro with every block as transistors, where both comparators are extracted and the other blocks are schematics. "Schematic (comparator core)" covers the offset, which comes from mismatch on the schematic, and the common-mode loop, which cannot be opened inside a flat extracted netlist. Model figures come from the event-driven Python model, whose parameters are taken from transistor runs at the same corner. ngspice has no periodic noise analysis, so the noise figures are estimates from .noise. The offset sigma is taken over 30 mismatch samples at the typical corner.
 
 <!-- results table: written by doc/datasheet_table.py, edit the generator, not the table -->
+
+The figures below come from three development runs of `signoff sim` at the typical corner alone (bridge and sense benches on commit 401d589, comp bench on db849dd), which are not a sign-off. A blank cell is a corner at which the row is not run. The status is the one that the run printed for the row, where "on the schematic" means that at least one block of the bench is simulated from its schematic.
+
+| Row | Limit | Unit | Typical | Slow, cold | Slow, hot | Fast, cold | Fast, hot | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Comparator delay, 10 mV step | at most 15 | ns | 9.974 |  |  |  |  | extracted layout | met on the schematic |
+| Comparator delay, 10 mV step, input common mode VDDH/2 - 0.3 V | at most 15 | ns | 10.06 |  |  |  |  | extracted layout | met on the schematic |
+| Comparator delay, 10 mV step, input common mode VDDH/2 + 0.3 V | at most 15 | ns | 9.904 |  |  |  |  | extracted layout | met on the schematic |
+| Kickback at the threshold pin | at most 2 | mV |  |  |  |  |  | extracted layout | not in this run |
+| Offset sigma, untrimmed | at most 3 | mV |  |  |  |  |  | schematic (comparator core) | not in this run |
+| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 | uVrms |  |  |  |  |  | extracted layout | not in this run |
+| Phase margin, common-mode loop | at least 45 | deg |  |  |  |  |  | schematic (comparator core) | not in this run |
+| Trip error, 12 idle cycles | at most 8 | mA | 2.324 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Sense to switch delay | at most 25 | ns | 11.78 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Dead time, shortest | at least 2 | ns | 3.274 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Dead time, longest | at most 10 | ns | 3.34 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Both switches on | at most 0 | ns | 0 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Wake-up | at most 10 | us | 5.405 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Idle current, both supplies | at most 2.4 | mA | 1.365 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Idle switching frequency | 1.25 to 1.5 (stretch) | MHz | 1.27 |  |  |  |  | schematic, comparator extracted | met on the schematic (stretch) |
+| Power-down current | at most 10 | uA |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Trip error, 20 kHz tone | at most 8 | mA |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Ripple, model against transistors | at most 10 | % |  |  |  |  |  | model | not in this run |
+| THD+N, 1 kHz, 0.2 Vrms | at most -80 (stretch) | dB |  |  |  |  |  | model | not in this run |
+| Rejection of 217 Hz on VDDH | at least 70 (stretch) | dB |  |  |  |  |  | model | not in this run |
+| Idle output noise, 20 Hz to 20 kHz | none (stretch) | uVrms |  |  |  |  |  | model | not in this run |
+| Sequencer bench, failed checks | at most 0 |  |  |  |  |  |  | RTL | not in this run |
+| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  |  | RTL | not in this run |
+| Sequencer setup slack | at least 0 | ns |  |  |  |  |  | routed netlist (OpenROAD flow) | not in this run |
+| Sequencer hold slack | at least 0 | ns |  |  |  |  |  | routed netlist (OpenROAD flow) | not in this run |
+| Sequencer routing violations | at most 0 |  |  |  |  |  |  | routed netlist (OpenROAD flow) | not in this run |
+| Hold error in power-down | -50 to 50 | mV |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Order faults, VDDH first | at most 0 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Both switches on, VDDH first | at most 0 | ns |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Order faults, VDDL first | at most 0 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Both switches on, VDDL first | at most 0 | ns |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Order faults, VDDL dropped | at most 0 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Both switches on, VDDL dropped | at most 0 | ns |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Sense gain at 1 kHz | 0.95 to 1.05 | mV/mA | 0.9997 |  |  |  |  | schematic | met on the schematic |
+| High-side on-resistance | at most 2 | Ohm |  |  |  |  |  | schematic | not in this run |
+| Low-side on-resistance | at most 2 | Ohm |  |  |  |  |  | schematic | not in this run |
+| Lowest VDDL at which a shifter flips | at most 1.08 | V |  |  |  |  |  | schematic | not in this run |
+| Monitor release above the shifter flip | at least 0 | mV |  |  |  |  |  | schematic | not in this run |
+| Blanking window, shortest | 20 to 60 | ns |  |  |  |  |  | schematic | not in this run |
+| Drivers enabled, VDDH first | at least 1 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Drivers enabled, VDDL first | at least 1 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Drivers enabled, VDDL dropped | at least 1 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
+| Output offset at PD release | -50 to 50 | mV | -0.09525 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Largest drain-source voltage, low side | at most 4.8 | V | 4.027 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Largest drain-source voltage, high side | at most 4.8 | V | 3.945 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+
 <!-- end of results table -->
 
 ## Plots
 
-The plots are drawn by `make plots` (doc/plots.py) from the raw files and figures of one run, which each plot names. The comparator's overdrive plot comes from `make overdrive`, and the model sweeps from `make model-sweeps`.
+The plots are drawn by `make plots` (doc/plots.py) from the raw files and figures of one run, which each plot names. The comparator's overdrive plot comes from `make overdrive`, and the model sweeps from `make model-sweeps`. In this revision the idle, wake-up and overdrive plots come from development runs at typical. The plots over the corners and of the model need a whole sign-off run and the model's sweeps, and are not drawn yet.
 
 ![Idle switching at typical](idle_switching.png)
 
-The switch node, the coil current and the sense voltage against both thresholds over the last idle cycles of the bridge run at typical. The sense voltage overshoots each threshold by the slope times the delay from sense to switch.
+The switch node, the coil current and the sense voltage against both thresholds over the last idle cycles of the bridge run at typical. The sense voltage passes each threshold by its slope times the delay from sense to switch. The FB pad rings for a few nanoseconds after each switch edge, and the sense voltage follows it through the sense capacitor while the thresholds, behind their 10 kOhm sources, do not. The spikes on the thresholds are that ringing, and the blanking window masks the opposite comparator meanwhile.
 
 ![Wake-up at typical](wake_up.png)
 
@@ -108,7 +159,7 @@ The worst trip error and the longest delay from sense to switch over 24 idle tri
 
 ![Comparator delay against overdrive](comparator_overdrive.png)
 
-The delay of the extracted comparator for an input step of each overdrive at typical, through the sense network on one input and 10 kOhm on the other.
+The delay of the extracted comparator for an input step of each overdrive at typical, through the sense network on one input and 10 kOhm on the other. The rising step starts 10 mV under the threshold and the falling step starts at the overdrive above it, so the two edges start from different states.
 
 ![Model output spectra](model_spectra.png)
 
