@@ -89,7 +89,7 @@ The Source column gives the netlist behind each figure. "Extracted layout" is th
 
 <!-- results table: written by doc/datasheet_table.py, edit the generator, not the table -->
 
-The figures below come from three development runs of `signoff sim` at the typical corner alone (bridge and sense benches on commit 401d589, comp bench on db849dd), which are not a sign-off. A blank cell is a corner at which the row is not run. The status is the one that the run printed for the row, where "on the schematic" means that at least one block of the bench is simulated from its schematic.
+The figures below come from four development runs of `signoff sim` at the typical corner alone (bridge and sense benches on commit 401d589, both comp benches on db849dd), which are not a sign-off. A blank cell is a corner at which the row is not run. The status is the one that the run printed for the row, where "on the schematic" means that at least one block of the bench is simulated from its schematic.
 
 | Row | Limit | Unit | Typical | Slow, cold | Slow, hot | Fast, cold | Fast, hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -138,6 +138,7 @@ The figures below come from three development runs of `signoff sim` at the typic
 | Output offset at PD release | -50 to 50 | mV | -0.09525 |  |  |  |  | schematic, comparator extracted | met on the schematic |
 | Largest drain-source voltage, low side | at most 4.8 | V | 4.027 |  |  |  |  | schematic, comparator extracted | met on the schematic |
 | Largest drain-source voltage, high side | at most 4.8 | V | 3.945 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Comparator delay, drawn comparator alone | at most 15 | ns | 9.974 |  |  |  |  | extracted layout | met |
 
 <!-- end of results table -->
 
