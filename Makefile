@@ -11,12 +11,23 @@ BENCH ?= bridge
 
 all: rtl
 
-# sequencer for co-simulation
-rtl: build/rtl/hb_sequencer.vvp
+# sequencer for co-simulation, and as kit cells for the power-down bench
+rtl: build/rtl/hb_sequencer.vvp build/rtl/hb_sequencer_cells.spice
 
 build/rtl/hb_sequencer.vvp: rtl/hb_sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+STDCELL_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+
+build/rtl/hb_sequencer_cells.v: rtl/hb_sequencer.sv tools/hb_sequencer_cells.tcl
+	mkdir -p build/rtl
+	SEQ_RTL=$< SEQ_OUT=$@ SEQ_LIB=$(STDCELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+		SEQ_LATCH_MAP=$(FLOW_HOME)/platforms/ihp-sg13g2/cells_latch.v TMPDIR=/tmp \
+		yosys -q -l build/rtl/hb_sequencer_cells.log -c tools/hb_sequencer_cells.tcl
+
+build/rtl/hb_sequencer_cells.spice: build/rtl/hb_sequencer_cells.v hopbridge/cellnet.py
+	$(PYTHON) -m hopbridge.cellnet $< $(STDCELL_DIR)/spice/sg13g2_stdcell.spice $@
 
 # drawn comparator
 layout: build/gds/hb_comparator.gds

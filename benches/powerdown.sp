@@ -1,6 +1,7 @@
 hopbridge power-down current and hold
 
 .include $ROOT/spice/hb_top.spice
+.include $ROOT/build/rtl/hb_sequencer_cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
 

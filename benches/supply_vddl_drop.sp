@@ -1,6 +1,7 @@
 hopbridge supply sequencing, VDDL dropped while running
 
 .include $ROOT/spice/hb_top.spice
+.include $ROOT/spice/hb_sequencer_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
 

@@ -138,3 +138,12 @@ Unitless figures
 
 CPU time
    ``rusage totaltime`` prints nothing in this ngspice build. Every bench ends with ``rusage time`` (the analysis CPU time) and ``rusage accept`` (accepted time points), which the run log keeps.
+
+Sequencer
+---------
+
+Liberty of the flow's platform
+   The flow's ihp-sg13g2 platform carries its own copy of the cell Liberty, an older revision than the kit's (other footprint names and pin capacitance ranges). Every view that the flow and the timing script read (``SLOW_LIB_FILES``, ``FAST_LIB_FILES``, ``LIB_FILES``) is now taken from the kit, the same files that ``make rtl`` maps the power-down netlist onto.
+
+Cost of the cells in the power-down bench
+   The power-down bench runs the pad clock, and the sequencer's 44 synthesised cells add 592 transistors. At fast_hot the run went from 204 s to 496 s of analysis CPU for about the same 9,450 accepted points, and ``ipd_ua`` from 6.25 uA to 7.60 uA, of which 1.47 uA is drawn from VDDL (``signoff sim signoff/hopbridge.toml powerdown --corner fast_hot``). The other whole-bridge benches keep the co-simulated RTL.

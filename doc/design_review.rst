@@ -91,8 +91,8 @@ Second review
    * - 4
      - The power-down current left out the sequencer, whose clock kept running in power-down.
      - medium
-     - Still open and listed. The pad clock is now stopped at its first gate (a kit AND cell at transistor level) while PD is high and once awake, but the sequencer's own flip-flops are RTL under co-simulation and draw no current in the benches.
-     - ``powerdown`` (``ipd_ua``, ``ipd_vddl_ua``), the routed sequencer's current to come
+     - Fixed. The pad clock is stopped at its first gate (a kit AND cell at transistor level) while PD is high and once awake. The power-down bench simulates the sequencer as its synthesised kit cells at transistor level, with the pad clock running, so its flip-flops and clock-gate latch draw their leakage. The clock-tree and hold buffers that the flow adds later are not in that netlist.
+     - ``powerdown`` (``ipd_ua``, ``ipd_vddl_ua``)
 
 Review of the first circuit
 ---------------------------

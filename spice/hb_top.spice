@@ -8,14 +8,9 @@
 XGATECLK CLK_BUF CLK CLK_RUN VDDL AGND sg13g2_and2_1
 XBUFPD PD_BUF PD VDDL AGND sg13g2_buf_1
 
-* sequencer RTL under co-simulation
-* Note that the bridges reference node 0, so the logic sees the board ground rather than AGND.
-ASEQIN [CLK_BUF PD_BUF RESET_L] [CLK_D PD_D RESET_D] seq_in
-.model seq_in adc_bridge in_low={0.5*vddl} in_high={0.5*vddl}
-ASEQ [CLK_D PD_D RESET_D] [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D CLK_RUN_D] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/hb_sequencer.vvp"]
-ASEQOUT [BIAS_EN_D COMP_EN_D DRV_EN_D PD_N_D CLK_RUN_D] [BIAS_EN_Q COMP_EN_Q DRV_EN_Q PD_N_Q CLK_RUN] seq_out
-.model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
+* sequencer
+* The bench includes its form, co-simulated RTL or kit cells, both with these pins.
+XSEQ CLK_BUF PD_BUF RESET_L BIAS_EN_Q COMP_EN_Q DRV_EN_Q PD_N_Q CLK_RUN VDDL AGND hb_sequencer
 
 * output buffers, one per enable
 XBUFBIAS BIAS_EN BIAS_EN_Q VDDL AGND sg13g2_buf_1

@@ -51,7 +51,7 @@ hopbridge is a current-mode hysteretic half-bridge output stage on IHP SG13G2, a
 | hb_bias | spice/hb_bias.spice | IREF diode and mirrors to the comparators and the blanking delay, cut while disabled |
 | hb_decap | spice/hb_decap.spice | Damped decoupling of VDDL and VDDH to AGND |
 | hb_pad_damp | spice/hb_pad_damp.spice | Series RC on the SWK and FB Kelvin pads, which settles their bondwire ringing after each switch edge |
-| hb_sequencer | rtl/hb_sequencer.sv | Clears every enable at once on PD or reset, then bias, comparators at 3.0 us, drivers and pd_n at 5.0 us, then stops its clock |
+| hb_sequencer | rtl/hb_sequencer.sv, spice/hb_sequencer_cosim.spice | Clears every enable at once on PD or reset, then bias, comparators at 3.0 us, drivers and pd_n at 5.0 us, then stops its clock. Co-simulated RTL in every bench but the power-down bench, which simulates its synthesised kit cells at transistor level |
 
 ## Results
 
@@ -97,7 +97,7 @@ The switch node passes each rail by up to about 1 V on every soft edge, while th
 
 ## Commands
 
-You need the `signoff` command on your PATH, with ngspice, Icarus Verilog, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`, and a Python with the `klayout` module as `$PYTHON_EXE` for the layout script. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
+You need the `signoff` command on your PATH, with ngspice, Icarus Verilog, Yosys, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`, and a Python with the `klayout` module as `$PYTHON_EXE` for the layout script. `signoff` is the project's sign-off tool, and only a run whose last line reads SIGNOFF PASS is signed off.
 
 Run the whole bridge at the typical corner and print its figures:
 
@@ -107,7 +107,7 @@ Build everything, run the tests and the whole sign-off, then print the open item
 
     make check
 
-`make sim BENCH=comp CORNER=slow_cold` runs any one bench at one corner. Every open item stands in `signoff/pending` with its reason.
+`make sim BENCH=comp CORNER=slow_cold` runs any one bench at one corner. `make sim BENCH=seq_flow` takes the sequencer through the stock OpenROAD flow in build/flow/hb_sequencer and prints its worst setup and hold slack over the slow and fast corners (5 % derate) and the violations left on the routed layout. Every open item stands in `signoff/pending` with its reason.
 
 `make layout` draws the comparator into build/gds/hb_comparator.gds, and `make check` runs it first. These targets are not part of CI:
 
@@ -125,6 +125,8 @@ Build everything, run the tests and the whole sign-off, then print the open item
 | layout/ | The comparator's layout script and its plot script |
 | sweeps/ | Configuration of the crossed corners, run outside CI |
 | rtl/ | The sequencer, synthesisable SystemVerilog |
+| flow/ | The sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
+| tools/ | The Yosys script that maps the sequencer onto kit cells for the power-down bench |
 | benches/ | ngspice testbenches and the shared board |
 | hopbridge/ | Python measurement scripts run after the benches |
 | tests/ | Tests of the measurement scripts, planted faults |
