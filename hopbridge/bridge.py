@@ -45,10 +45,11 @@ class MeasureError(ValueError):
     pass
 
 
-def pick_vectors(raw):
-    """Map the raw file's vectors onto the names used here."""
+def pick_vectors(raw, wanted=None):
+    """Map the raw file's vectors onto the names used here, all of them or those wanted."""
     picked = {}
-    for name, candidates in VECTORS.items():
+    for name in wanted or VECTORS:
+        candidates = VECTORS[name]
         for candidate in candidates:
             if candidate in raw:
                 picked[name] = raw[candidate]

@@ -18,8 +18,13 @@ def ramp(time, centre, low, high, width=1e-9):
 
 
 def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
-           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle"):
-    """Build the vectors of an idle run; the sense turns exactly a delay after each threshold crossing."""
+           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle", centre=0.0):
+    """Build the vectors of an idle run; the sense turns exactly a delay after each threshold crossing.
+
+    The band is centred on centre (V of sense, A of coil current), and the coil current follows the
+    sense at 1 mV/mA.
+    """
+    top, bottom = centre + THRESHOLD, centre - THRESHOLD
 
     # events of the loop, low side on first
     edges = [("fall", DRIVE_START)]
@@ -27,14 +32,14 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
     level, direction, now = 0.0, -1, DRIVE_START
     for _ in range(2 * cycles + 1):
         if direction < 0:
-            cross = now + (level + THRESHOLD) / SLOPE
+            cross = now + max(level - bottom, 0.0) / SLOPE
             turn = cross + valley_delay
-            level = -THRESHOLD - SLOPE * valley_delay
+            level -= SLOPE * (turn - now)
             edges.append(("rise", turn))
         else:
-            cross = now + (THRESHOLD - level) / SLOPE
+            cross = now + max(top - level, 0.0) / SLOPE
             turn = cross + peak_delay
-            level = THRESHOLD + SLOPE * peak_delay
+            level += SLOPE * (turn - now)
             edges.append(("fall", turn))
         sense.append((turn, level))
         direction, now = -direction, turn
@@ -78,10 +83,10 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
         "v(pgnd)": np.zeros_like(time),
         "v(xdut.sns)": out + sns_rel,
         "v(fb)": out,
-        "v(vthp)": out + THRESHOLD,
-        "v(vthv)": out - THRESHOLD,
-        "v(thp_s)": out + THRESHOLD,
-        "v(thv_s)": out - THRESHOLD,
+        "v(vthp)": out + top,
+        "v(vthv)": out + bottom,
+        "v(thp_s)": out + top,
+        "v(thv_s)": out + bottom,
         "v(out)": out,
         "v(xdut.gp)": gp,
         "v(xdut.gn)": gn,
@@ -89,5 +94,5 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
         "v(xdut.drv_en_h)": drv_en,
         "i(vsuph)": np.full_like(time, -supply_ma[0] * 1e-3),
         "i(vsupl)": np.full_like(time, -supply_ma[1] * 1e-3),
-        "i(lcoil)": np.zeros_like(time),
+        "i(lcoil)": sns_rel,
     }
