@@ -13,7 +13,7 @@ GATE_ON_V = 0.5
 SETTLING_CYCLES = 2
 # shortest blanking window the driver row allows
 BLANKING_MIN_S = 20e-9
-# no comparator and driver reach the switch node faster than this
+# no comparator and driver turn the outgoing gate off faster than this
 LOOP_DELAY_MIN_S = 2e-9
 # the switch node has reached its far rail within this time of the outgoing gate, or never will
 ARRIVAL_WINDOW_S = 15e-9
@@ -135,28 +135,41 @@ def cycles_in(rises, falls, start, stop):
     return found
 
 
-def acted_crossing(times, previous_edge, edge):
-    """The threshold crossing that caused edge, or None.
+def acted_crossing(times, previous_edge, turn_off):
+    """The threshold crossing that turned the outgoing gate off at turn_off, or None.
 
     The pads ring for a few nanoseconds after a hard edge and can carry the sense across the other
-    threshold, which the blanking window hides from the latch. The crossing acted on is therefore the
-    last one after the shortest blanking window and early enough to have reached the switch node.
+    threshold, which the blanking window hides from the latch. On a hard edge the outgoing gate's own
+    turn-off rings them too, a whole dead time before the switch node moves. The crossing acted on is
+    therefore the last one after the shortest blanking window and early enough to have turned the
+    outgoing gate off.
     """
-    inside = times[(times > previous_edge + BLANKING_MIN_S) & (times <= edge - LOOP_DELAY_MIN_S)]
+    inside = times[(times > previous_edge + BLANKING_MIN_S) & (times <= turn_off - LOOP_DELAY_MIN_S)]
     return inside[-1] if len(inside) else None
+
+
+def last_before(times, edge):
+    """The last of times at or before edge."""
+    earlier = times[times <= edge]
+    if len(earlier) == 0:
+        raise MeasureError(f"no gate turn-off before the edge at {edge:.3e} s")
+    return earlier[-1]
 
 
 def trip_figures(v, cycles):
     """Trip errors in mA and sense-to-switch delays in ns for each peak and valley of the cycles."""
     time = v["time"]
     sense = v["sns"] - v["fb"]
+    gate_mid = 0.5 * (v["vddh"] + v["pgnd"])
+    high_off = crossings(time, v["gp"] - gate_mid, +1)
+    low_off = crossings(time, v["gn"] - gate_mid, -1)
     errors, delays = [], []
     for rise, fall, next_rise in cycles:
         # peak while the high side is on
         peak_time, peak = extremum(time, sense, rise, fall + 0.5 * (next_rise - fall), "max")
         programmed = np.interp(peak_time, time, v["thp_s"] - v["out"])
         errors.append((peak - programmed) * 1e3 / SENSE_GAIN_MV_PER_MA)
-        over = acted_crossing(crossings(time, v["sns"] - v["vthp"], +1), rise, fall)
+        over = acted_crossing(crossings(time, v["sns"] - v["vthp"], +1), rise, last_before(high_off, fall))
         if over is None:
             raise MeasureError(f"no peak threshold crossing before the edge at {fall:.3e} s")
         delays.append((fall - over) * 1e9)
@@ -165,7 +178,7 @@ def trip_figures(v, cycles):
         valley_time, valley = extremum(time, sense, 0.5 * (rise + fall), next_rise + 0.5 * (next_rise - fall), "min")
         programmed = np.interp(valley_time, time, v["thv_s"] - v["out"])
         errors.append((valley - programmed) * 1e3 / SENSE_GAIN_MV_PER_MA)
-        under = acted_crossing(crossings(time, v["sns"] - v["vthv"], -1), fall, next_rise)
+        under = acted_crossing(crossings(time, v["sns"] - v["vthv"], -1), fall, last_before(low_off, next_rise))
         if under is None:
             raise MeasureError(f"no valley threshold crossing before the edge at {next_rise:.3e} s")
         delays.append((next_rise - under) * 1e9)

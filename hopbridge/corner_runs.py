@@ -44,11 +44,14 @@ PROBE_FLAT = "xpeak.xcore_third"
 LOOP_VECTORS = ("time", "sw", "vddh", "pgnd", "sns", "fb", "vthp", "vthv", "thp_s", "thv_s", "out",
                 "gp", "gn", "i_coil")
 LOOP_CYCLES = 6
-# The run covers the settling cycles, the measured ones and this many more, each this much longer
-# than the sense slope alone gives, for the trip excess and the output's drift.
-LOOP_SPARE_CYCLES = 1
-LOOP_PERIOD_MARGIN = 1.15
-LOOP_RELEASE_S = 1.5e-6
+# The first cycle starts from zero coil current, and the trips of the next one already lie on the
+# slow drift that the output's charging gives every cycle.
+LOOP_SETTLING_CYCLES = 1
+# The run covers the settling and measured cycles and this many more, each this much longer than
+# the sense slope alone gives, for the trip excess and the output's drift.
+LOOP_SPARE_CYCLES = 0.5
+LOOP_PERIOD_MARGIN = 1.2
+LOOP_RELEASE_S = 1.0e-6
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 FAILURE_LINE = re.compile(
@@ -187,7 +190,7 @@ def loop_stop_time(tau, vdd, band_top, band_bottom):
     """End of the loop run: wake, the first rise to the peak, then every cycle that the measure needs."""
     slope = 0.5 * vdd / tau
     period = 2 * (band_top - band_bottom) / slope
-    cycles = bridge.SETTLING_CYCLES + LOOP_CYCLES + LOOP_SPARE_CYCLES
+    cycles = LOOP_SETTLING_CYCLES + LOOP_CYCLES + LOOP_SPARE_CYCLES
     return LOOP_RELEASE_S + max(band_top, 0.0) / slope + cycles * period * LOOP_PERIOD_MARGIN
 
 
@@ -243,7 +246,7 @@ def measure_loop(v):
     rises, falls = bridge.switch_edges(time, v["sw"], mid)
     if len(rises) == 0:
         raise MeasureError("no switch-node edge")
-    cycles = bridge.cycles_in(rises, falls, rises[0], time[-1])[bridge.SETTLING_CYCLES:]
+    cycles = bridge.cycles_in(rises, falls, rises[0], time[-1])[LOOP_SETTLING_CYCLES:]
     if len(cycles) < LOOP_CYCLES:
         raise MeasureError(f"{len(cycles)} settled cycles, {LOOP_CYCLES} needed")
     start, stop = cycles[0][0], cycles[-1][2]
@@ -255,6 +258,14 @@ def measure_loop(v):
     delay = {"peak": delays[0::2] * 1e-9, "valley": delays[1::2] * 1e-9}
     hard = trip_kinds(v, cycles)
     soft = "peak" if hard == "valley" else "valley"
+
+    # The extremum comes a fraction of a nanosecond after the switch-node edge, when the edge
+    # rings the sense pads. The sense at the edge itself is given beside it.
+    sense = v["sns"] - v["fb"]
+    at_edge = {"peak": [], "valley": []}
+    for _, fall, next_rise in cycles:
+        at_edge["peak"].append(np.interp(fall, time, sense - (v["thp_s"] - v["out"])))
+        at_edge["valley"].append(-np.interp(next_rise, time, sense - (v["thv_s"] - v["out"])))
 
     # coil current ripple, each peak to the valley after it
     ripples = []
@@ -278,6 +289,8 @@ def measure_loop(v):
         "excess_soft_v": float(np.mean(excess[soft])),
         "excess_hard_max_v": float(np.max(excess[hard])),
         "excess_soft_max_v": float(np.max(excess[soft])),
+        "excess_hard_at_edge_v": float(np.mean(at_edge[hard])),
+        "excess_soft_at_edge_v": float(np.mean(at_edge[soft])),
         "sense_to_switch_hard_s": float(np.mean(delay[hard])),
         "sense_to_switch_soft_s": float(np.mean(delay[soft])),
         "dead_hard_s": float(np.mean(dead_after[hard])) * 1e-9,

@@ -84,6 +84,28 @@ def test_pad_ringing_after_the_opposite_edge_is_not_the_trip():
     assert figures["trip_error_valley_ma"] == pytest.approx(-SLOPE * 10e-9 * 1e3, abs=0.05)
 
 
+def test_ringing_in_a_hard_dead_time_is_not_the_trip():
+    print("gates turn off 4 ns before each switch edge, and the sense rings back across the valley threshold")
+    vectors = synthetic_bridge.bridge()
+    time = vectors["time"]
+    for gate in ("v(xdut.gp)", "v(xdut.gn)"):
+        vectors[gate] = np.interp(time + 2e-9, time, vectors[gate])
+    sw = vectors["v(sw)"]
+    mid = synthetic_bridge.MID
+    rises = time[1:][(sw[:-1] < mid) & (sw[1:] >= mid)]
+    ring = np.zeros_like(time)
+    for rise in rises:
+        inside = (time > rise - 3.5e-9) & (time < rise - 2.5e-9)
+        ring[inside] = 0.003 * np.sin(np.pi * (time[inside] - (rise - 3.5e-9)) / 1e-9)
+    vectors["v(xdut.sns)"] = vectors["v(xdut.sns)"] + ring
+    v = bridge.pick_vectors(vectors)
+    rises, falls = bridge.switch_edges(time, v["sw"], np.full_like(time, mid))
+    cycles = bridge.cycles_in(rises, falls, rises[0], time[-1])[bridge.SETTLING_CYCLES:]
+    _, delays = bridge.trip_figures(v, cycles)
+    assert delays[1::2] == pytest.approx(np.full(len(cycles), 10.0), abs=0.3)
+    assert delays[0::2] == pytest.approx(np.full(len(cycles), 20.0), abs=0.3)
+
+
 def test_overlap_is_measured():
     print("planting 3 ns with both switches on")
     time = np.arange(0, 100e-9, 0.1e-9)

@@ -31,6 +31,8 @@ def test_known_ripple_frequency_and_excess():
     assert figures["excess_hard_v"] == pytest.approx(SLOPE * 10e-9, abs=1e-5)
     assert figures["excess_soft_max_v"] == pytest.approx(SLOPE * 20e-9, abs=1e-5)
     assert figures["excess_hard_max_v"] == pytest.approx(SLOPE * 10e-9, abs=1e-5)
+    assert figures["excess_soft_at_edge_v"] == pytest.approx(SLOPE * 20e-9, abs=1e-5)
+    assert figures["excess_hard_at_edge_v"] == pytest.approx(SLOPE * 10e-9, abs=1e-5)
     ripple = 2 * THRESHOLD + SLOPE * 30e-9
     assert figures["ripple_a"] == pytest.approx(ripple, abs=1e-4)
     assert figures["fsw_hz"] == pytest.approx(SLOPE / (2 * ripple), rel=0.01)
@@ -165,5 +167,5 @@ def test_loop_length_follows_the_sense_time_constant():
     long = corner_runs.loop_stop_time(10e-6, 3.3, 0.07, 0.01) - corner_runs.LOOP_RELEASE_S
     assert long == pytest.approx(2 * short, rel=1e-9)
     period = 2 * 0.06 / (1.65 / 10e-6)
-    cycles = bridge.SETTLING_CYCLES + corner_runs.LOOP_CYCLES + corner_runs.LOOP_SPARE_CYCLES
+    cycles = corner_runs.LOOP_SETTLING_CYCLES + corner_runs.LOOP_CYCLES + corner_runs.LOOP_SPARE_CYCLES
     assert long > cycles * period

@@ -3,7 +3,7 @@ hopbridge model: short transistor loop with an off-centre band
 * thresholds above the output node, and the run's timing
 * The run's end follows the corner's sense time constant and is set by the script that writes the deck.
 .param band_top=70m band_bottom=10m
-.param t_bias=20n t_comp=0.5u t_release=1.5u t_stop=9u
+.param t_bias=20n t_comp=0.4u t_release=1u t_stop=8u
 
 * The board instantiates hb_top, so the loop's own macro takes that name here. It leaves out the
 * sequencer, the level shifters and the supply monitor, and four sources at VDDH level through
