@@ -1,4 +1,4 @@
-"""Corner runs of the model bench: block parameters and a short transistor loop."""
+"""Corner runs of the model bench."""
 
 import math
 import os
@@ -24,7 +24,8 @@ PARAMETER_DECKS = {
              "comp_delay_rise_slow_s", "comp_delay_rise_fast_s",
              "comp_delay_fall_slow_s", "comp_delay_fall_fast_s"),
     "offset": ("comp_offset_v", "comp_flip_up_v", "comp_flip_down_v"),
-    "noise": ("comp_noise_audio_v", "comp_noise_density_v_per_rthz", "comp_noise_wide_v"),
+    "noise": ("comp_noise_audio_v", "comp_noise_density_v_per_rthz", "comp_noise_wide_v",
+              "comp_noise_third_wide_v"),
     "stage": ("drv_off_hs_s", "drv_off_ls_s", "drv_off_hs_negative_s", "drv_off_ls_negative_s",
               "dead_hs_ls_soft_s", "dead_hs_ls_hard_s", "dead_ls_hs_soft_s", "dead_ls_hs_hard_s",
               "ron_hs_ohm", "ron_ls_ohm", "diode_hs_v", "diode_ls_v", "blanking_s"),
@@ -47,10 +48,13 @@ LOOP_CYCLES = 6
 # The first cycle starts from zero coil current, and the trips of the next one already lie on the
 # slow drift that the output's charging gives every cycle.
 LOOP_SETTLING_CYCLES = 1
+# Each trip overshoots its threshold by the sense slope times about this long (comparator, driver
+# and, on a hard edge, the dead time).
+LOOP_TRIP_DELAY_S = 18e-9
 # The run covers the settling and measured cycles and this many more, each this much longer than
-# the sense slope alone gives, for the trip excess and the output's drift.
+# predicted, for the output's drift.
 LOOP_SPARE_CYCLES = 0.5
-LOOP_PERIOD_MARGIN = 1.2
+LOOP_PERIOD_MARGIN = 1.1
 LOOP_RELEASE_S = 1.0e-6
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -189,7 +193,7 @@ def parameter_runs(directory, header=None, netlist=None):
 def loop_stop_time(tau, vdd, band_top, band_bottom):
     """End of the loop run: wake, the first rise to the peak, then every cycle that the measure needs."""
     slope = 0.5 * vdd / tau
-    period = 2 * (band_top - band_bottom) / slope
+    period = 2 * (band_top - band_bottom + 2 * slope * LOOP_TRIP_DELAY_S) / slope
     cycles = LOOP_SETTLING_CYCLES + LOOP_CYCLES + LOOP_SPARE_CYCLES
     return LOOP_RELEASE_S + max(band_top, 0.0) / slope + cycles * period * LOOP_PERIOD_MARGIN
 

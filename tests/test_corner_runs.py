@@ -162,10 +162,10 @@ def test_deck_gets_includes_and_parameters():
 
 
 def test_loop_length_follows_the_sense_time_constant():
-    print("twice the time constant gives twice the cycle time after release")
-    short = corner_runs.loop_stop_time(5e-6, 3.3, 0.07, 0.01) - corner_runs.LOOP_RELEASE_S
-    long = corner_runs.loop_stop_time(10e-6, 3.3, 0.07, 0.01) - corner_runs.LOOP_RELEASE_S
-    assert long == pytest.approx(2 * short, rel=1e-9)
-    period = 2 * 0.06 / (1.65 / 10e-6)
-    cycles = corner_runs.LOOP_SETTLING_CYCLES + corner_runs.LOOP_CYCLES + corner_runs.LOOP_SPARE_CYCLES
-    assert long > cycles * period
+    print("a slower sense network gives a longer run, which holds every cycle that the measure needs")
+    release = corner_runs.LOOP_RELEASE_S
+    cycles = corner_runs.LOOP_SETTLING_CYCLES + corner_runs.LOOP_CYCLES
+    for tau in (5e-6, 10e-6, 16e-6):
+        period = 2 * 0.06 / (1.65 / tau)
+        assert corner_runs.loop_stop_time(tau, 3.3, 0.07, 0.01) - release > (cycles + 0.5) * period
+    assert corner_runs.loop_stop_time(16e-6, 3.3, 0.07, 0.01) > 1.5 * corner_runs.loop_stop_time(8e-6, 3.3, 0.07, 0.01)
