@@ -53,7 +53,7 @@ LOOP_SETTLING_CYCLES = 1
 LOOP_TRIP_DELAY_S = 18e-9
 # The run covers the settling and measured cycles and this many more, each this much longer than
 # predicted, for the output's drift.
-LOOP_SPARE_CYCLES = 0.5
+LOOP_SPARE_CYCLES = 0.25
 LOOP_PERIOD_MARGIN = 1.1
 LOOP_RELEASE_S = 1.0e-6
 
@@ -191,11 +191,16 @@ def parameter_runs(directory, header=None, netlist=None):
 
 
 def loop_stop_time(tau, vdd, band_top, band_bottom):
-    """End of the loop run: wake, the first rise to the peak, then every cycle that the measure needs."""
+    """End of the loop run, from the sense slope at the corner.
+
+    After release the sense rises from zero to the peak and falls to the valley, whose edge may be
+    the first that the measure counts. The settling and measured cycles follow.
+    """
     slope = 0.5 * vdd / tau
-    period = 2 * (band_top - band_bottom + 2 * slope * LOOP_TRIP_DELAY_S) / slope
+    swing = band_top - band_bottom + 2 * slope * LOOP_TRIP_DELAY_S
+    wake = (max(band_top, 0.0) + swing) / slope
     cycles = LOOP_SETTLING_CYCLES + LOOP_CYCLES + LOOP_SPARE_CYCLES
-    return LOOP_RELEASE_S + max(band_top, 0.0) / slope + cycles * period * LOOP_PERIOD_MARGIN
+    return LOOP_RELEASE_S + wake + cycles * 2 * swing / slope * LOOP_PERIOD_MARGIN
 
 
 def loop_run(directory, band_top=0.07, band_bottom=0.01, header=None, netlist=None):
@@ -225,15 +230,26 @@ def loop_figures(path):
     return measure_loop(bridge.pick_vectors(read_raw(path), LOOP_VECTORS))
 
 
-def trip_kinds(v, cycles):
-    """Which trip of the cycles is the hard one: "valley" or "peak".
+def hard_edge(turn_offs, turn_ons, edge):
+    """Whether the incoming gate turned on before the switch node crossed mid-rail at edge.
 
-    A peak trip turns the high side off, which is hard when the coil current flows into SW. A valley
-    trip turns the low side off, which is hard when it flows out of SW.
+    On a soft edge the coil current carries the node across within the dead time. On a hard edge it
+    holds the node at its rail, or lets it drift too slowly, until the incoming switch pulls it over.
     """
-    time, current = v["time"], v["i_coil"]
-    peak_hard = [np.interp(fall, time, current) < 0 for _, fall, _ in cycles]
-    valley_hard = [np.interp(next_rise, time, current) > 0 for _, _, next_rise in cycles]
+    turn_off = bridge.last_before(turn_offs, edge)
+    return bool(np.any((turn_ons > turn_off) & (turn_ons <= edge)))
+
+
+def trip_kinds(v, cycles):
+    """Which trip of the cycles ends in the hard edge: "valley" or "peak"."""
+    time = v["time"]
+    gate_mid = 0.5 * (v["vddh"] + v["pgnd"])
+    high_off = bridge.crossings(time, v["gp"] - gate_mid, +1)
+    high_on = bridge.crossings(time, v["gp"] - gate_mid, -1)
+    low_off = bridge.crossings(time, v["gn"] - gate_mid, -1)
+    low_on = bridge.crossings(time, v["gn"] - gate_mid, +1)
+    peak_hard = [hard_edge(high_off, low_on, fall) for _, fall, _ in cycles]
+    valley_hard = [hard_edge(low_off, high_on, next_rise) for _, _, next_rise in cycles]
     if all(valley_hard) and not any(peak_hard):
         return "valley"
     if all(peak_hard) and not any(valley_hard):
@@ -288,7 +304,7 @@ def measure_loop(v):
 
     return {
         "ripple_a": float(np.mean(ripples)),
-        "fsw_hz": len(cycles) / (stop - start),
+        "fsw_hz": float(len(cycles) / (stop - start)),
         "excess_hard_v": float(np.mean(excess[hard])),
         "excess_soft_v": float(np.mean(excess[soft])),
         "excess_hard_max_v": float(np.max(excess[hard])),
@@ -299,7 +315,7 @@ def measure_loop(v):
         "sense_to_switch_soft_s": float(np.mean(delay[soft])),
         "dead_hard_s": float(np.mean(dead_after[hard])) * 1e-9,
         "dead_soft_s": float(np.mean(dead_after[soft])) * 1e-9,
-        "coil_mean_a": bridge.interval_mean(time, v["i_coil"], start, stop),
+        "coil_mean_a": float(bridge.interval_mean(time, v["i_coil"], start, stop)),
         "out_drift_v": float(np.interp(stop, time, v["out"]) - np.interp(start, time, v["out"])),
         "settled_cycles": len(cycles),
     }

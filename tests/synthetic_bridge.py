@@ -18,11 +18,12 @@ def ramp(time, centre, low, high, width=1e-9):
 
 
 def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
-           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle", centre=0.0):
+           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle", centre=0.0, hard=None):
     """Build the vectors of an idle run; the sense turns exactly a delay after each threshold crossing.
 
     The band is centred on centre (V of sense, A of coil current), and the coil current follows the
-    sense at 1 mV/mA.
+    sense at 1 mV/mA. Edges of the kind hard ("rise" or "fall") move the switch node only after the
+    incoming gate has turned on; the others move it 2 ns after the outgoing gate.
     """
     top, bottom = centre + THRESHOLD, centre - THRESHOLD
 
@@ -56,15 +57,17 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
     gp = np.full_like(time, VDD)
     gn = np.zeros_like(time)
     for kind, at in edges:
-        after = time >= at - 5e-9
+        after = time >= at - 12e-9
+        dead = dead_fall if kind == "fall" else dead_rise
+        turn_off = at - 0.5e-9 - dead if kind == hard else at - 2e-9
         if kind == "fall":
             sw = np.where(after, ramp(time, at, VDD if at > DRIVE_START else MID, 0), sw)
-            gp = np.where(after, ramp(time, at - 2e-9, 0 if at > DRIVE_START else VDD, VDD), gp)
-            gn = np.where(after, ramp(time, at - 2e-9 + dead_fall, 0, VDD), gn)
+            gp = np.where(after, ramp(time, turn_off, 0 if at > DRIVE_START else VDD, VDD), gp)
+            gn = np.where(after, ramp(time, turn_off + dead, 0, VDD), gn)
         else:
             sw = np.where(after, ramp(time, at, 0, VDD), sw)
-            gn = np.where(after, ramp(time, at - 2e-9, VDD, 0), gn)
-            gp = np.where(after, ramp(time, at - 2e-9 + dead_rise, VDD, 0), gp)
+            gn = np.where(after, ramp(time, turn_off, VDD, 0), gn)
+            gp = np.where(after, ramp(time, turn_off + dead, VDD, 0), gp)
     if entry:
         off = time >= entry + 5e-9
         gp = np.where(off, np.maximum(gp, ramp(time, entry + 8e-9, 0, VDD)), gp)

@@ -19,9 +19,9 @@ def loop_of(vectors):
     return corner_runs.measure_loop(picked)
 
 
-def synthetic_loop(peak_delay=20e-9, valley_delay=10e-9, centre=ABOVE):
+def synthetic_loop(peak_delay=20e-9, valley_delay=10e-9, centre=ABOVE, hard="rise"):
     return synthetic_bridge.bridge(peak_delay=peak_delay, valley_delay=valley_delay, mode="tone",
-                                   centre=centre)
+                                   centre=centre, hard=hard)
 
 
 def test_known_ripple_frequency_and_excess():
@@ -38,6 +38,8 @@ def test_known_ripple_frequency_and_excess():
     assert figures["fsw_hz"] == pytest.approx(SLOPE / (2 * ripple), rel=0.01)
     assert figures["sense_to_switch_soft_s"] == pytest.approx(20e-9, abs=0.3e-9)
     assert figures["sense_to_switch_hard_s"] == pytest.approx(10e-9, abs=0.3e-9)
+    assert figures["dead_hard_s"] == pytest.approx(6e-9, abs=0.1e-9)
+    assert figures["dead_soft_s"] == pytest.approx(4e-9, abs=0.1e-9)
     assert figures["coil_mean_a"] == pytest.approx(ABOVE + SLOPE * 5e-9, abs=2e-4)
     assert figures["settled_cycles"] >= corner_runs.LOOP_CYCLES
 
@@ -53,8 +55,8 @@ def test_unequal_excess_in_both_orders():
 
 
 def test_band_below_zero_makes_the_peak_trip_hard():
-    print("band -70 to -10 mA, so the peak trip turns the high side off against the current")
-    figures = loop_of(synthetic_loop(peak_delay=20e-9, valley_delay=10e-9, centre=-ABOVE))
+    print("band -70 to -10 mA, where the node stays up after the peak trip until the low side turns on")
+    figures = loop_of(synthetic_loop(peak_delay=20e-9, valley_delay=10e-9, centre=-ABOVE, hard="fall"))
     assert figures["excess_hard_v"] == pytest.approx(SLOPE * 20e-9, abs=1e-5)
     assert figures["excess_soft_v"] == pytest.approx(SLOPE * 10e-9, abs=1e-5)
 
@@ -84,11 +86,21 @@ def test_largest_excess_of_each_kind():
 def test_band_across_zero_has_no_hard_edge():
     print("an idle band across zero, with two soft trips a cycle")
     with pytest.raises(bridge.MeasureError):
-        loop_of(synthetic_loop(centre=0.0))
+        loop_of(synthetic_loop(centre=0.0, hard=None))
+
+
+def test_hard_edge_found_from_the_switch_node():
+    print("the same band with the hard edge on the peak trip, then on the valley trip")
+    figures = loop_of(synthetic_loop(hard="fall"))
+    assert figures["excess_hard_v"] == pytest.approx(SLOPE * 20e-9, abs=1e-5)
+    assert figures["excess_soft_v"] == pytest.approx(SLOPE * 10e-9, abs=1e-5)
+    figures = loop_of(synthetic_loop(hard="rise"))
+    assert figures["excess_hard_v"] == pytest.approx(SLOPE * 10e-9, abs=1e-5)
+    assert figures["excess_soft_v"] == pytest.approx(SLOPE * 20e-9, abs=1e-5)
 
 
 def test_too_few_cycles_fail():
-    vectors = synthetic_bridge.bridge(mode="tone", centre=ABOVE, cycles=5)
+    vectors = synthetic_bridge.bridge(mode="tone", centre=ABOVE, hard="rise", cycles=5)
     with pytest.raises(bridge.MeasureError):
         loop_of(vectors)
 
