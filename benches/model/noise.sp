@@ -45,8 +45,8 @@ set gain_10k = "$&gain"
 noise v(xpeak.xcore.third) vthps dec 20 20 100meg 1
 echo "comp_noise_wide_v = $&inoise_total"
 
-* The input-referred density rises above the comparator's bandwidth, where its gain falls. The
-* third stage's own noise to 100 MHz over the in-band gain is printed beside it.
+* The input-referred density rises above the comparator's bandwidth, where its gain falls, so the
+* noise at the third stage's output to 100 MHz over the gain at 10 kHz is printed beside it.
 let third = onoise_total / $gain_10k
 echo "comp_noise_third_wide_v = $&third"
 .endc
