@@ -18,8 +18,14 @@ def ramp(time, centre, low, high, width=1e-9):
 
 
 def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
-           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle"):
-    """Build the vectors of an idle run; the sense turns exactly a delay after each threshold crossing."""
+           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle", centre=0.0, hard=None):
+    """Build the vectors of an idle run; the sense turns exactly a delay after each threshold crossing.
+
+    The band is centred on centre (V of sense, A of coil current), and the coil current follows the
+    sense at 1 mV/mA. Edges of the kind hard ("rise" or "fall") move the switch node only after the
+    incoming gate has turned on; the others move it 2 ns after the outgoing gate.
+    """
+    top, bottom = centre + THRESHOLD, centre - THRESHOLD
 
     # events of the loop, low side on first
     edges = [("fall", DRIVE_START)]
@@ -27,14 +33,14 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
     level, direction, now = 0.0, -1, DRIVE_START
     for _ in range(2 * cycles + 1):
         if direction < 0:
-            cross = now + (level + THRESHOLD) / SLOPE
+            cross = now + max(level - bottom, 0.0) / SLOPE
             turn = cross + valley_delay
-            level = -THRESHOLD - SLOPE * valley_delay
+            level -= SLOPE * (turn - now)
             edges.append(("rise", turn))
         else:
-            cross = now + (THRESHOLD - level) / SLOPE
+            cross = now + max(top - level, 0.0) / SLOPE
             turn = cross + peak_delay
-            level = THRESHOLD + SLOPE * peak_delay
+            level += SLOPE * (turn - now)
             edges.append(("fall", turn))
         sense.append((turn, level))
         direction, now = -direction, turn
@@ -51,15 +57,17 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
     gp = np.full_like(time, VDD)
     gn = np.zeros_like(time)
     for kind, at in edges:
-        after = time >= at - 5e-9
+        after = time >= at - 12e-9
+        dead = dead_fall if kind == "fall" else dead_rise
+        turn_off = at - 0.5e-9 - dead if kind == hard else at - 2e-9
         if kind == "fall":
             sw = np.where(after, ramp(time, at, VDD if at > DRIVE_START else MID, 0), sw)
-            gp = np.where(after, ramp(time, at - 2e-9, 0 if at > DRIVE_START else VDD, VDD), gp)
-            gn = np.where(after, ramp(time, at - 2e-9 + dead_fall, 0, VDD), gn)
+            gp = np.where(after, ramp(time, turn_off, 0 if at > DRIVE_START else VDD, VDD), gp)
+            gn = np.where(after, ramp(time, turn_off + dead, 0, VDD), gn)
         else:
             sw = np.where(after, ramp(time, at, 0, VDD), sw)
-            gn = np.where(after, ramp(time, at - 2e-9, VDD, 0), gn)
-            gp = np.where(after, ramp(time, at - 2e-9 + dead_rise, VDD, 0), gp)
+            gn = np.where(after, ramp(time, turn_off, VDD, 0), gn)
+            gp = np.where(after, ramp(time, turn_off + dead, VDD, 0), gp)
     if entry:
         off = time >= entry + 5e-9
         gp = np.where(off, np.maximum(gp, ramp(time, entry + 8e-9, 0, VDD)), gp)
@@ -78,10 +86,10 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
         "v(pgnd)": np.zeros_like(time),
         "v(xdut.sns)": out + sns_rel,
         "v(fb)": out,
-        "v(vthp)": out + THRESHOLD,
-        "v(vthv)": out - THRESHOLD,
-        "v(thp_s)": out + THRESHOLD,
-        "v(thv_s)": out - THRESHOLD,
+        "v(vthp)": out + top,
+        "v(vthv)": out + bottom,
+        "v(thp_s)": out + top,
+        "v(thv_s)": out + bottom,
         "v(out)": out,
         "v(xdut.gp)": gp,
         "v(xdut.gn)": gn,
@@ -89,5 +97,5 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
         "v(xdut.drv_en_h)": drv_en,
         "i(vsuph)": np.full_like(time, -supply_ma[0] * 1e-3),
         "i(vsupl)": np.full_like(time, -supply_ma[1] * 1e-3),
-        "i(lcoil)": np.zeros_like(time),
+        "i(lcoil)": sns_rel,
     }
