@@ -9,7 +9,10 @@ import time
 
 from dataclasses import replace
 
-from hopbridge.model import Loop, Parameters, Stimulus, band_noise, thd_n_db, tone_amplitude
+import numpy as np
+
+from hopbridge.model import (Loop, Parameters, Stimulus, band_noise, spectrum, thd_n_db,
+                             tone_amplitude)
 
 # bounds of the project's own model rows
 # Each trip's excess beyond its threshold is slope x (comparator delay + driver delay), plus the
@@ -75,40 +78,53 @@ def predicted_trip_error(parameters, offset, duration=30e-6, settle=6e-6):
     return worst
 
 
-def audio_figures(parameters):
-    """THD+N at 1 kHz, rejection of the 217 Hz supply square wave, and idle noise."""
-    figures = {}
-
-    # THD+N, 0.2 Vrms at 1 kHz into 32 Ohm
-    run = Loop(parameters, Stimulus(duration=SETTLE + THD_RECORD, closed_loop=True, tone_v=TONE_V,
-                                    sample_hz=SAMPLE_HZ, settle=SETTLE)).run()
-    figures["thd_n_db"] = thd_n_db(run.samples, SAMPLE_HZ, 1e3)
-    figures["tone_out_vrms"] = tone_amplitude(run.samples, SAMPLE_HZ, 1e3) / math.sqrt(2)
-
-    # rejection: fundamental of the square wave on VDDH against the load's 217 Hz
-    record = PSRR_PERIODS / SUPPLY_HZ
+def thd_n(parameters, level_vrms=0.2, frequency=1e3, record=THD_RECORD):
+    """THD+N of a tone at the load, 20 Hz to 20 kHz, and the load's samples."""
     run = Loop(parameters, Stimulus(duration=SETTLE + record, closed_loop=True,
-                                    supply_step_v=SUPPLY_STEP_V, supply_hz=SUPPLY_HZ,
+                                    tone_v=level_vrms * math.sqrt(2), tone_hz=frequency,
+                                    sample_hz=SAMPLE_HZ, settle=SETTLE)).run()
+    return thd_n_db(run.samples, SAMPLE_HZ, frequency), run.samples
+
+
+def rejection(parameters, frequency=SUPPLY_HZ, periods=PSRR_PERIODS):
+    """Fundamental of a square wave on VDDH against the same frequency at the load, in dB."""
+    record = max(periods / frequency, 2e-3)
+    run = Loop(parameters, Stimulus(duration=SETTLE + record, closed_loop=True,
+                                    supply_step_v=SUPPLY_STEP_V, supply_hz=frequency,
                                     sample_hz=SAMPLE_HZ, settle=SETTLE)).run()
     supply = 4 / math.pi * SUPPLY_STEP_V / 2
-    load = tone_amplitude(run.samples, SAMPLE_HZ, SUPPLY_HZ)
-    figures["psrr_db"] = 20 * math.log10(supply / max(load, 1e-15))
+    load = tone_amplitude(run.samples, SAMPLE_HZ, frequency)
+    return 20 * math.log10(supply / max(load, 1e-15)), run.samples
+
+
+def audio_figures(parameters, spectra=None):
+    """THD+N at 1 kHz, rejection of the 217 Hz supply square wave, and idle noise."""
+    figures = {}
+    figures["thd_n_db"], thd_samples = thd_n(parameters)
+    figures["psrr_db"], psrr_samples = rejection(parameters)
 
     # idle noise at the load, 20 Hz to 20 kHz
     run = Loop(parameters, Stimulus(duration=SETTLE + NOISE_RECORD, closed_loop=True,
                                     sample_hz=SAMPLE_HZ, settle=SETTLE)).run()
     figures["idle_noise_uvrms"] = band_noise(run.samples, SAMPLE_HZ) * 1e6
+
+    # spectra for the datasheet's plots
+    if spectra:
+        arrays = {}
+        for name, samples in (("thd", thd_samples), ("psrr", psrr_samples), ("noise", run.samples)):
+            arrays[f"{name}_frequency_hz"], arrays[f"{name}_amplitude_v"] = spectrum(samples, SAMPLE_HZ)
+        np.savez_compressed(spectra, **arrays)
     return figures
 
 
-def model_figures(parameters, loop):
+def model_figures(parameters, loop, spectra=None):
     figures = compare(parameters, loop)
     nominal = predicted_trip_error(parameters, parameters.comp_offset_v)
     sigma3 = max(predicted_trip_error(parameters, parameters.comp_offset_v + 3 * OFFSET_SIGMA_V),
                  predicted_trip_error(parameters, parameters.comp_offset_v - 3 * OFFSET_SIGMA_V))
     figures["trip_error_ma"] = nominal * 1e3
     figures["trip_error_3sigma_ma"] = sigma3 * 1e3
-    figures.update(audio_figures(parameters))
+    figures.update(audio_figures(parameters, spectra))
     return figures
 
 
@@ -146,7 +162,8 @@ def main(argv=None):
 
     # model
     print("model bench: loop model", flush=True)
-    for name, value in model_figures(parameters, loop).items():
+    spectra = os.path.join(os.environ["SIGNOFF_DIR"], "model_audio.npz") if not args.cases else None
+    for name, value in model_figures(parameters, loop, spectra).items():
         print(f"{name} = {value:.4g}")
     print(f"model_cpu_s = {time.process_time() - started:.1f}")
     return 0
