@@ -24,6 +24,7 @@ PARAMETER_DECKS = {
              "comp_delay_rise_slow_s", "comp_delay_rise_fast_s",
              "comp_delay_fall_slow_s", "comp_delay_fall_fast_s"),
     "offset": ("comp_offset_v", "comp_flip_up_v", "comp_flip_down_v"),
+    "pin": ("threshold_lag_s",),
     "noise": ("comp_noise_audio_v", "comp_noise_density_v_per_rthz", "comp_noise_wide_v",
               "comp_noise_third_wide_v"),
     "stage": ("drv_off_hs_s", "drv_off_ls_s", "drv_off_hs_negative_s", "drv_off_ls_negative_s",
@@ -36,7 +37,7 @@ DELAY_RANGE_S = (0.1e-9, 200e-9)
 DELAY_KEYS = ("comp_delay_rise_slow_s", "comp_delay_rise_fast_s", "comp_delay_fall_slow_s",
               "comp_delay_fall_fast_s", "drv_off_hs_s", "drv_off_ls_s", "drv_off_hs_negative_s",
               "drv_off_ls_negative_s", "dead_hs_ls_soft_s", "dead_hs_ls_hard_s", "dead_ls_hs_soft_s",
-              "dead_ls_hs_hard_s", "blanking_s")
+              "dead_ls_hs_hard_s", "blanking_s", "threshold_lag_s")
 
 # the comparator's third stage, probed by the noise servo
 PROBE_SCHEMATIC = "xpeak.xcore.third"
@@ -56,6 +57,7 @@ LOOP_TRIP_DELAY_S = 18e-9
 LOOP_SPARE_CYCLES = 0.25
 LOOP_PERIOD_MARGIN = 1.1
 LOOP_RELEASE_S = 1.0e-6
+LOOP_OUTPUT_F = 1e-6
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 FAILURE_LINE = re.compile(
@@ -203,6 +205,17 @@ def loop_stop_time(tau, vdd, band_top, band_bottom):
     return LOOP_RELEASE_S + wake + cycles * 2 * swing / slope * LOOP_PERIOD_MARGIN
 
 
+def output_start(band_top, band_bottom, stop):
+    """Output's start against VDDH/2: half the drift that the band's mean current gives the run.
+
+    Until the 32 Ohm load takes it over, the coil's mean current charges the 1 uF output alone.
+    Without this the output ends 0.44 V high at slow_cold, outside the comparators' common-mode
+    range.
+    """
+    mean_current = 0.5 * (band_top + band_bottom) / bridge.SENSE_GAIN_MV_PER_MA    # mV/mA is V/A
+    return -0.5 * mean_current * (stop - LOOP_RELEASE_S) / LOOP_OUTPUT_F
+
+
 def loop_run(directory, band_top=0.07, band_bottom=0.01, header=None, netlist=None):
     """The short transistor loop at the corner and its figures, in SI units."""
     header, netlist = corner_files(header, netlist)
@@ -212,8 +225,10 @@ def loop_run(directory, band_top=0.07, band_bottom=0.01, header=None, netlist=No
     text, sense_cpu = run_deck(directory, "sense", header, netlist)
     tau = parse_figures(text, ("sense_tau_s",))["sense_tau_s"]
     stop = loop_stop_time(tau, vdd, band_top, band_bottom)
+    start = output_start(band_top, band_bottom, stop)
     params = {"band_top": f"{band_top:.6g}", "band_bottom": f"{band_bottom:.6g}",
-              "t_release": f"{LOOP_RELEASE_S:.6g}", "t_stop": f"{stop:.6g}"}
+              "t_release": f"{LOOP_RELEASE_S:.6g}", "t_stop": f"{stop:.6g}",
+              "out_start": f"{start:.6g}"}
     raw_path = Path(directory) / "loop.raw"
     if raw_path.exists():
         raw_path.unlink()
@@ -221,7 +236,8 @@ def loop_run(directory, band_top=0.07, band_bottom=0.01, header=None, netlist=No
 
     figures = loop_figures(raw_path)
     figures.update({"vdd": vdd, "band_top": band_top, "band_bottom": band_bottom,
-                    "loop_stop_s": stop, "cpu_s": cpu + sense_cpu})
+                    "loop_stop_s": stop, "release_s": LOOP_RELEASE_S, "out_start_v": start,
+                    "skipped_cycles": LOOP_SETTLING_CYCLES, "cpu_s": cpu + sense_cpu})
     return figures
 
 
@@ -240,14 +256,17 @@ def hard_edge(turn_offs, turn_ons, edge):
     return bool(np.any((turn_ons > turn_off) & (turn_ons <= edge)))
 
 
-def trip_kinds(v, cycles):
-    """Which trip of the cycles ends in the hard edge: "valley" or "peak"."""
+def gate_edges(v):
+    """Gate 50 % crossings: high side off and on, low side off and on."""
     time = v["time"]
     gate_mid = 0.5 * (v["vddh"] + v["pgnd"])
-    high_off = bridge.crossings(time, v["gp"] - gate_mid, +1)
-    high_on = bridge.crossings(time, v["gp"] - gate_mid, -1)
-    low_off = bridge.crossings(time, v["gn"] - gate_mid, -1)
-    low_on = bridge.crossings(time, v["gn"] - gate_mid, +1)
+    return (bridge.crossings(time, v["gp"] - gate_mid, +1), bridge.crossings(time, v["gp"] - gate_mid, -1),
+            bridge.crossings(time, v["gn"] - gate_mid, -1), bridge.crossings(time, v["gn"] - gate_mid, +1))
+
+
+def trip_kinds(v, cycles):
+    """Which trip of the cycles ends in the hard edge: "valley" or "peak"."""
+    high_off, high_on, low_off, low_on = gate_edges(v)
     peak_hard = [hard_edge(high_off, low_on, fall) for _, fall, _ in cycles]
     valley_hard = [hard_edge(low_off, high_on, next_rise) for _, _, next_rise in cycles]
     if all(valley_hard) and not any(peak_hard):
@@ -255,6 +274,19 @@ def trip_kinds(v, cycles):
     if all(peak_hard) and not any(valley_hard):
         return "peak"
     raise MeasureError("the settled cycles do not have one hard and one soft trip each")
+
+
+def reversal_times(v, cycles, hard):
+    """Where the switch node turns the sense ramp round, before the pads ring.
+
+    A soft edge reverses it as the outgoing gate turns off, a hard edge only as the incoming gate
+    turns on at the end of the dead time.
+    """
+    high_off, high_on, low_off, low_on = gate_edges(v)
+    peak = [bridge.last_before(low_on if hard == "peak" else high_off, fall) for _, fall, _ in cycles]
+    valley = [bridge.last_before(high_on if hard == "valley" else low_off, next_rise)
+              for _, _, next_rise in cycles]
+    return {"peak": peak, "valley": valley}
 
 
 def measure_loop(v):
@@ -287,6 +319,13 @@ def measure_loop(v):
         at_edge["peak"].append(np.interp(fall, time, sense - (v["thp_s"] - v["out"])))
         at_edge["valley"].append(-np.interp(next_rise, time, sense - (v["thv_s"] - v["out"])))
 
+    # the sense where the switch node reverses it
+    reversal = reversal_times(v, cycles, hard)
+    at_reversal = {
+        "peak": [np.interp(t, time, sense - (v["thp_s"] - v["out"])) for t in reversal["peak"]],
+        "valley": [-np.interp(t, time, sense - (v["thv_s"] - v["out"])) for t in reversal["valley"]],
+    }
+
     # coil current ripple, each peak to the valley after it
     ripples = []
     for rise, fall, next_rise in cycles:
@@ -311,6 +350,8 @@ def measure_loop(v):
         "excess_soft_max_v": float(np.max(excess[soft])),
         "excess_hard_at_edge_v": float(np.mean(at_edge[hard])),
         "excess_soft_at_edge_v": float(np.mean(at_edge[soft])),
+        "excess_hard_at_reversal_v": float(np.mean(at_reversal[hard])),
+        "excess_soft_at_reversal_v": float(np.mean(at_reversal[soft])),
         "sense_to_switch_hard_s": float(np.mean(delay[hard])),
         "sense_to_switch_soft_s": float(np.mean(delay[soft])),
         "dead_hard_s": float(np.mean(dead_after[hard])) * 1e-9,

@@ -42,6 +42,7 @@ class Parameters:
     dead_ls_hs_hard_s: float
     blanking_s: float
     comp_offset_v: float
+    threshold_lag_s: float
     comp_noise_audio_v: float
     comp_noise_wide_v: float
 
@@ -131,6 +132,7 @@ class Trip:
     hard: bool
     threshold: float
     extremum: float
+    coil: float = 0.0   # coil current at the same reversal
 
     @property
     def excess(self):
@@ -143,18 +145,28 @@ class Trip:
 @dataclass
 class Result:
     trips: list = field(default_factory=list)
-    coil_peaks: list = field(default_factory=list)
-    coil_valleys: list = field(default_factory=list)
     sample_times: np.ndarray = None
     samples: np.ndarray = None
     duration: float = 0.0
 
+    def cycles(self, skipped, count):
+        """The recorded trips of whole cycles, each a peak and the valley after it.
+
+        The first recorded trip is the valley that turns the high side on from rest, so cycle k
+        holds trips 2k + 1 and 2k + 2, as a switch-node edge counts them.
+        """
+        chosen = self.trips[1 + 2 * skipped:1 + 2 * (skipped + count)]
+        if len(chosen) < 2 * count:
+            raise ValueError(f"{len(chosen) // 2} cycles recorded, {count} needed")
+        return Result(trips=chosen, duration=self.duration)
+
     def ripple(self):
         """Mean peak-to-peak coil current over the recorded cycles."""
-        count = min(len(self.coil_peaks), len(self.coil_valleys))
-        if count < 2:
+        peaks = [trip.coil for trip in self.trips if trip.edge == "peak"]
+        valleys = [trip.coil for trip in self.trips if trip.edge == "valley"]
+        if min(len(peaks), len(valleys)) < 2:
             raise ValueError("fewer than two recorded cycles")
-        return float(np.mean(self.coil_peaks[:count]) - np.mean(self.coil_valleys[:count]))
+        return float(np.mean(peaks) - np.mean(valleys))
 
     def frequency(self):
         peaks = [trip.time for trip in self.trips if trip.edge == "peak"]
@@ -169,11 +181,11 @@ class Result:
             raise ValueError(f"no {'hard' if hard else 'soft'} trips recorded")
         return float(np.mean(chosen))
 
-    def trip_error(self):
+    def trip_error(self, ring_hard=0.0, ring_soft=0.0):
         """Worst distance of any recorded trip's extremum from its programmed threshold."""
         if not self.trips:
             raise ValueError("no trips recorded")
-        return max(abs(trip.excess) for trip in self.trips)
+        return max(abs(trip.excess + (ring_hard if trip.hard else ring_soft)) for trip in self.trips)
 
 
 class System:
@@ -357,7 +369,9 @@ class Loop:
         system = segment.system
         lam = system.eigenvalues
         sign = 1.0 if edge == "peak" else -1.0
-        weights = system.vectors[SENSE] * segment.modes
+        # The threshold pins lag their sources by R C, so a moving output node shifts both trip
+        # levels by lag x d(out)/dt; the sense's own drag on the pins is in the ramp delays.
+        weights = (system.vectors[SENSE] + self.p.threshold_lag_s * system.vectors[OUT] * lam) * segment.modes
         c0 = system.steady[SENSE] - level_shift
         c1 = c2 = 0.0
         if self.s.closed_loop:
@@ -497,8 +511,7 @@ class Loop:
             else:
                 coil_extremum = min(coil_at_off, state[COIL])
             if time >= s.settle:
-                result.trips.append(Trip(time, edge, hard, threshold_at_trip, extremum))
-                (result.coil_peaks if edge == "peak" else result.coil_valleys).append(coil_extremum)
+                result.trips.append(Trip(time, edge, hard, threshold_at_trip, extremum, coil_extremum))
 
             mask_end = latch + p.blanking_s
             edge = "valley" if edge == "peak" else "peak"

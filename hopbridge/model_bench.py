@@ -11,8 +11,8 @@ from dataclasses import replace
 
 import numpy as np
 
-from hopbridge.model import (Loop, Parameters, Stimulus, band_noise, spectrum, thd_n_db,
-                             tone_amplitude)
+from hopbridge.model import (COUPLE, OUT, STATES, Loop, Parameters, Stimulus, band_noise,
+                             spectrum, thd_n_db, tone_amplitude)
 
 # bounds of the project's own model rows
 # Each trip's excess beyond its threshold is slope x (comparator delay + driver delay), plus the
@@ -27,6 +27,11 @@ TRIP_ERROR_BOUND_MA = 8.0
 # offset sigma of the comparator, offset bench, 30 mismatch samples, schematic core
 # (.ci/run on a clean clone of e070fd1)
 OFFSET_SIGMA_V = 0.841e-3
+
+# loop figures the model is held to: the sense where the switch node turns it round, before the
+# pads ring after the edge
+LOOP_EXCESS = {"hard": "excess_hard_at_reversal_v", "soft": "excess_soft_at_reversal_v"}
+LOOP_EXTREMUM = {"hard": "excess_hard_v", "soft": "excess_soft_v"}
 
 # bands of the comparison and of the trip-error prediction, V on the sense node (1 mV/mA)
 LOOP_BAND = (0.07, 0.01)
@@ -50,31 +55,54 @@ def percent_error(model, transistors):
     return 100 * abs(model - transistors) / abs(transistors)
 
 
-def compare(parameters, loop, duration=40e-6, settle=8e-6):
-    """Model against the transistor loop on its band: ripple and each edge's excess."""
+def compare(parameters, loop):
+    """Model against the transistor loop on its band: ripple and each edge's excess.
+
+    The model starts as the loop does at its release, from rest with the output where the loop
+    pre-charged it, and is read on the same cycles, because the output drifts while the coil's
+    mean current charges it.
+    """
+    duration = loop["loop_stop_s"] - loop["release_s"]
     run = Loop(parameters, Stimulus(duration=duration, band_top=loop["band_top"],
-                                    band_bottom=loop["band_bottom"], noise=False,
-                                    settle=settle)).run()
+                                    band_bottom=loop["band_bottom"], noise=False)).run(
+        state=rest_state(parameters, loop["out_start_v"]))
+    cycles = run.cycles(int(loop["skipped_cycles"]), int(loop["settled_cycles"]))
     figures = {
-        "model_ripple_ma": run.ripple() * 1e3,
-        "model_excess_hard_ma": run.excess(hard=True) * 1e3,
-        "model_excess_soft_ma": run.excess(hard=False) * 1e3,
-        "model_fsw_mhz": run.frequency() * 1e-6,
+        "model_ripple_ma": cycles.ripple() * 1e3,
+        "model_excess_hard_ma": cycles.excess(hard=True) * 1e3,
+        "model_excess_soft_ma": cycles.excess(hard=False) * 1e3,
     }
-    figures["ripple_error_pct"] = percent_error(run.ripple(), loop["ripple_a"])
-    figures["excess_error_hard_pct"] = percent_error(run.excess(hard=True), loop["excess_hard_v"])
-    figures["excess_error_soft_pct"] = percent_error(run.excess(hard=False), loop["excess_soft_v"])
+    figures["ripple_error_pct"] = percent_error(cycles.ripple(), loop["ripple_a"])
+    for kind in ("hard", "soft"):
+        figures[f"excess_error_{kind}_pct"] = percent_error(cycles.excess(hard=kind == "hard"),
+                                                            loop[LOOP_EXCESS[kind]])
     return figures
 
 
-def predicted_trip_error(parameters, offset, duration=30e-6, settle=6e-6):
-    """Worst trip error over the idle band and a band wholly above and below zero."""
+def rest_state(parameters, out_start=0.0):
+    state = np.zeros(STATES)
+    state[OUT] = state[COUPLE] = parameters.vdd / 2 + out_start
+    return state
+
+
+def pad_ring(loop):
+    """The pads' ring after each edge, beyond the reversal, from the transistor loop."""
+    return {kind: max(loop[LOOP_EXTREMUM[kind]] - loop[LOOP_EXCESS[kind]], 0.0)
+            for kind in ("hard", "soft")}
+
+
+def predicted_trip_error(parameters, offset, ring, duration=30e-6, settle=6e-6):
+    """Worst trip error over the idle band and a band wholly above and below zero.
+
+    Each trip's extremum is the model's reversal plus the pads' ring that the transistor loop
+    shows on an edge of its kind.
+    """
     corner = replace(parameters, comp_offset_v=offset)
     worst = 0.0
     for top, bottom in PREDICTION_BANDS:
         run = Loop(corner, Stimulus(duration=duration, band_top=top, band_bottom=bottom,
                                     settle=settle)).run()
-        worst = max(worst, run.trip_error())
+        worst = max(worst, run.trip_error(ring_hard=ring["hard"], ring_soft=ring["soft"]))
     return worst
 
 
@@ -119,9 +147,11 @@ def audio_figures(parameters, spectra=None):
 
 def model_figures(parameters, loop, spectra=None):
     figures = compare(parameters, loop)
-    nominal = predicted_trip_error(parameters, parameters.comp_offset_v)
-    sigma3 = max(predicted_trip_error(parameters, parameters.comp_offset_v + 3 * OFFSET_SIGMA_V),
-                 predicted_trip_error(parameters, parameters.comp_offset_v - 3 * OFFSET_SIGMA_V))
+    ring = pad_ring(loop)
+    figures["ring_hard_mv"], figures["ring_soft_mv"] = ring["hard"] * 1e3, ring["soft"] * 1e3
+    nominal = predicted_trip_error(parameters, parameters.comp_offset_v, ring)
+    sigma3 = max(predicted_trip_error(parameters, parameters.comp_offset_v + 3 * OFFSET_SIGMA_V, ring),
+                 predicted_trip_error(parameters, parameters.comp_offset_v - 3 * OFFSET_SIGMA_V, ring))
     figures["trip_error_ma"] = nominal * 1e3
     figures["trip_error_3sigma_ma"] = sigma3 * 1e3
     figures.update(audio_figures(parameters, spectra))
@@ -153,12 +183,14 @@ def main(argv=None):
             json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": values,
                        "loop": loop}, handle, indent=1, sort_keys=True)
     parameters = Parameters.from_dict(values)
-    for name in ("ripple_a", "excess_hard_v", "excess_soft_v", "band_top", "band_bottom"):
+    for name in ("ripple_a", "excess_hard_v", "excess_soft_v", "excess_hard_at_reversal_v",
+                 "excess_soft_at_reversal_v", "band_top", "band_bottom", "loop_stop_s", "release_s",
+                 "out_start_v", "skipped_cycles", "settled_cycles"):
         if name not in loop or not math.isfinite(float(loop[name])):
             raise SystemExit(f"model bench: transistor loop figure {name} is missing")
     print(f"loop_ripple_ma = {loop['ripple_a'] * 1e3:.4g}")
-    print(f"loop_excess_hard_ma = {loop['excess_hard_v'] * 1e3:.4g}")
-    print(f"loop_excess_soft_ma = {loop['excess_soft_v'] * 1e3:.4g}")
+    for kind in ("hard", "soft"):
+        print(f"loop_excess_{kind}_ma = {loop[LOOP_EXCESS[kind]] * 1e3:.4g}")
 
     # model
     print("model bench: loop model", flush=True)

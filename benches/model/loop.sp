@@ -56,8 +56,10 @@ VCLKS clk_s 0 dc 0
 VTHPS thp_s out dc {band_top}
 VTHVS thv_s out dc {band_bottom}
 
-* output pre-charged to VDDH/2
-.ic v(out)={vdd/2}
+* output pre-charged below VDDH/2 by the script, so that its drift while the coil's mean current
+* charges it carries the measured cycles across VDDH/2
+.param out_start=0
+.ic v(out)={vdd/2+out_start}
 
 .save v(sw) v(vddh) v(pgnd) v(xdut.sns) v(fb) v(vthp) v(vthv) v(thp_s) v(thv_s) v(out)
 .save v(xdut.gp) v(xdut.gn) i(lcoil)
