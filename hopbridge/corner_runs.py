@@ -29,7 +29,8 @@ PARAMETER_DECKS = {
               "comp_noise_third_wide_v"),
     "stage": ("drv_off_hs_s", "drv_off_ls_s", "drv_off_hs_negative_s", "drv_off_ls_negative_s",
               "dead_hs_ls_soft_s", "dead_hs_ls_hard_s", "dead_ls_hs_soft_s", "dead_ls_hs_hard_s",
-              "ron_hs_ohm", "ron_ls_ohm", "diode_hs_v", "diode_ls_v", "blanking_s"),
+              "ron_hs_ohm", "ron_ls_ohm", "diode_hs_v", "diode_ls_v", "blanking_s",
+              "switch_node_c_f"),
 }
 
 # Delays outside these bounds mean that a measure took the wrong edge.
@@ -188,6 +189,7 @@ def parameter_runs(directory, header=None, netlist=None):
     for key in DELAY_KEYS:
         if not low < figures[key] < high:
             raise CornerRunError(f"{key} = {figures[key]:.4g} s lies outside {low:g} to {high:g} s")
+    figures["vdd"] = header_vdd(header)
     figures["parameter_cpu_s"] = total
     return figures
 

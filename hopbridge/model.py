@@ -41,6 +41,7 @@ class Parameters:
     dead_ls_hs_soft_s: float
     dead_ls_hs_hard_s: float
     blanking_s: float
+    switch_node_c_f: float
     comp_offset_v: float
     threshold_lag_s: float
     comp_noise_audio_v: float
@@ -488,24 +489,37 @@ class Loop:
             state, time = advance(config, state, time, min(off, s.duration))
             if time >= s.duration:
                 break
-            system = self.system(config, self.supply(time))
+            supply = self.supply(time)
+            system = self.system(config, supply)
             switch_current = float(system.current @ state[:MODAL] + system.current_source)
-            coil_at_off, sense_at_off = state[COIL], state[SENSE]
+            coil_at_off = state[COIL]
 
-            # dead time: soft edges commutate to the far diode, hard edges stay on the near one
+            # dead time: the coil current swings the node to the far diode if it can within the
+            # dead time (soft edge); otherwise the node stays at its rail, on the near diode where
+            # the current flows that way, until the incoming switch pulls it over (hard edge)
             if edge == "peak":
-                hard = switch_current < 0
-                dead = p.dead_hs_ls_hard_s if hard else p.dead_hs_ls_soft_s
-                config, incoming = (HS_DIODE if hard else LS_DIODE), LS
+                near, near_diode, far, incoming = HS, HS_DIODE, LS_DIODE, LS
+                toward, far_drop = switch_current > 0, p.diode_ls_v
+                dead_soft, dead_hard = p.dead_hs_ls_soft_s, p.dead_hs_ls_hard_s
             else:
-                hard = switch_current > 0
-                dead = p.dead_ls_hs_hard_s if hard else p.dead_ls_hs_soft_s
-                config, incoming = (LS_DIODE if hard else HS_DIODE), HS
-            state, time = advance(config, state, time, min(time + dead, s.duration))
+                near, near_diode, far, incoming = LS, LS_DIODE, HS_DIODE, HS
+                toward, far_drop = switch_current < 0, p.diode_hs_v
+                dead_soft, dead_hard = p.dead_ls_hs_soft_s, p.dead_ls_hs_hard_s
+            swing = p.switch_node_c_f * (supply + far_drop) / max(abs(switch_current), 1e-9)
+            hard = not toward or swing > dead_soft
+            end = time + (dead_hard if hard else dead_soft)
+
+            # A swing counts as a step at its middle, which integrates to the same sense.
+            if hard:
+                state, time = advance(near if toward else near_diode, state, time, min(end, s.duration))
+            else:
+                state, time = advance(near, state, time, min(time + 0.5 * swing, s.duration))
+                sense_at_swing = state[SENSE]
+                state, time = advance(far, state, time, min(end, s.duration))
             config = incoming
 
             # the extremum is where the switch node reverses the sense slope
-            extremum = state[SENSE] if hard else sense_at_off
+            extremum = state[SENSE] if hard else sense_at_swing
             if edge == "peak":
                 coil_extremum = max(coil_at_off, state[COIL])
             else:

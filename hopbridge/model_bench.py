@@ -11,6 +11,8 @@ from dataclasses import replace
 
 import numpy as np
 
+from hopbridge import corner_runs
+from hopbridge.corner_runs import output_start
 from hopbridge.model import (COUPLE, OUT, STATES, Loop, Parameters, Stimulus, band_noise,
                              spectrum, thd_n_db, tone_amplitude)
 
@@ -62,11 +64,8 @@ def compare(parameters, loop):
     pre-charged it, and is read on the same cycles, because the output drifts while the coil's
     mean current charges it.
     """
-    duration = loop["loop_stop_s"] - loop["release_s"]
-    run = Loop(parameters, Stimulus(duration=duration, band_top=loop["band_top"],
-                                    band_bottom=loop["band_bottom"], noise=False)).run(
-        state=rest_state(parameters, loop["out_start_v"]))
-    cycles = run.cycles(int(loop["skipped_cycles"]), int(loop["settled_cycles"]))
+    cycles = band_run(parameters, loop, loop["band_top"], loop["band_bottom"], loop["out_start_v"],
+                      noise=False)
     figures = {
         "model_ripple_ma": cycles.ripple() * 1e3,
         "model_excess_hard_ma": cycles.excess(hard=True) * 1e3,
@@ -79,10 +78,17 @@ def compare(parameters, loop):
     return figures
 
 
-def rest_state(parameters, out_start=0.0):
+def band_run(parameters, loop, top, bottom, out_start, noise=True):
+    """The model on one band, from rest as the transistor loop starts, read on the loop's cycles.
+
+    The run is half as long again as the loop's, so that a slower model still has the cycles.
+    """
+    duration = 1.5 * (loop["loop_stop_s"] - loop["release_s"])
     state = np.zeros(STATES)
     state[OUT] = state[COUPLE] = parameters.vdd / 2 + out_start
-    return state
+    run = Loop(parameters, Stimulus(duration=duration, band_top=top, band_bottom=bottom,
+                                    noise=noise)).run(state=state)
+    return run.cycles(int(loop["skipped_cycles"]), int(loop["settled_cycles"]))
 
 
 def pad_ring(loop):
@@ -91,18 +97,19 @@ def pad_ring(loop):
             for kind in ("hard", "soft")}
 
 
-def predicted_trip_error(parameters, offset, ring, duration=30e-6, settle=6e-6):
+def predicted_trip_error(parameters, offset, ring, loop):
     """Worst trip error over the idle band and a band wholly above and below zero.
 
-    Each trip's extremum is the model's reversal plus the pads' ring that the transistor loop
-    shows on an edge of its kind.
+    Each band runs as the transistor loop does, with the output started below or above VDDH/2
+    by half its drift. Each trip's extremum is the model's reversal plus the pads' ring that the
+    transistor loop shows on an edge of its kind.
     """
     corner = replace(parameters, comp_offset_v=offset)
     worst = 0.0
     for top, bottom in PREDICTION_BANDS:
-        run = Loop(corner, Stimulus(duration=duration, band_top=top, band_bottom=bottom,
-                                    settle=settle)).run()
-        worst = max(worst, run.trip_error(ring_hard=ring["hard"], ring_soft=ring["soft"]))
+        start = output_start(top, bottom, loop["loop_stop_s"])
+        cycles = band_run(corner, loop, top, bottom, start)
+        worst = max(worst, cycles.trip_error(ring_hard=ring["hard"], ring_soft=ring["soft"]))
     return worst
 
 
@@ -149,9 +156,10 @@ def model_figures(parameters, loop, spectra=None):
     figures = compare(parameters, loop)
     ring = pad_ring(loop)
     figures["ring_hard_mv"], figures["ring_soft_mv"] = ring["hard"] * 1e3, ring["soft"] * 1e3
-    nominal = predicted_trip_error(parameters, parameters.comp_offset_v, ring)
-    sigma3 = max(predicted_trip_error(parameters, parameters.comp_offset_v + 3 * OFFSET_SIGMA_V, ring),
-                 predicted_trip_error(parameters, parameters.comp_offset_v - 3 * OFFSET_SIGMA_V, ring))
+    nominal = predicted_trip_error(parameters, parameters.comp_offset_v, ring, loop)
+    sigma3 = max(predicted_trip_error(parameters, offset, ring, loop)
+                 for offset in (parameters.comp_offset_v + 3 * OFFSET_SIGMA_V,
+                                parameters.comp_offset_v - 3 * OFFSET_SIGMA_V))
     figures["trip_error_ma"] = nominal * 1e3
     figures["trip_error_3sigma_ma"] = sigma3 * 1e3
     figures.update(audio_figures(parameters, spectra))
@@ -171,7 +179,6 @@ def main(argv=None):
             recorded = json.load(handle)
         values, loop = recorded["parameters"], recorded["loop"]
     else:
-        from hopbridge import corner_runs
         directory = os.environ.get("SIGNOFF_DIR")
         if not directory:
             raise SystemExit("model bench: SIGNOFF_DIR is not set")

@@ -20,6 +20,7 @@ def ideal(vdd=3.3, **changes):
         comp_delay_rise_slow_s=0.0, comp_delay_rise_fast_s=0.0, comp_delay_fall_slow_s=0.0,
         comp_delay_fall_fast_s=0.0, drv_off_hs_s=0.0, drv_off_ls_s=0.0, dead_hs_ls_soft_s=0.0,
         dead_hs_ls_hard_s=0.0, dead_ls_hs_soft_s=0.0, dead_ls_hs_hard_s=0.0, blanking_s=0.0,
+        switch_node_c_f=0.0,
         comp_offset_v=0.0, threshold_lag_s=0.0, comp_noise_audio_v=0.0, comp_noise_wide_v=0.0)
     values.update(changes)
     return Parameters.from_dict(values)

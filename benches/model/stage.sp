@@ -100,6 +100,13 @@ let ron_hs = v_hs / i_hs
 echo "ron_ls_ohm = $&ron_ls"
 echo "ron_hs_ohm = $&ron_hs"
 
+* switch-node capacitance from the soft edge's swing, 80 % to 20 % of VDDH at 50 mA
+let sw_share = v(sw) / v(vddh)
+meas tran swing_start when sw_share=0.8 fall=1 td=150n
+meas tran swing_end when sw_share=0.2 fall=1 td=150n
+let node_c = 50m * (swing_end - swing_start) / (0.6 * v(vddh)[0])
+echo "switch_node_c_f = $&node_c"
+
 * body diodes at 40 mA, both gates off
 meas tran diode_hs find hs_drop at=500n
 meas tran diode_ls find ls_drop at=580n
