@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= typical
 BENCH ?= bridge
 
-.PHONY: all rtl layout layout-png test check bridge offcentre sim signoff pending clean crossed overdrive datasheet-table plots
+.PHONY: all rtl layout layout-png test check bridge offcentre sim signoff pending clean crossed overdrive datasheet-table plots model-cases model-sweeps
 
 all: rtl
 
@@ -128,3 +128,16 @@ plots:
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py --run $(RUN) --name "$(RUN_NAME)" --overdrive $(OVERDRIVE_RUN) \
 		--overdrive-name "$(OVERDRIVE_NAME)" --sweeps $(SWEEPS) --sweeps-name "$(SWEEPS_NAME)" $(PLOTS)
+
+# model inputs of one run's model bench, kept as test cases
+MODEL_CORNERS := typical slow_cold fast_hot
+model-cases:
+	mkdir -p tests/cases/model
+	for corner in $(MODEL_CORNERS); do \
+		cp $(RUN)/spec/model/$$corner/model_inputs.json tests/cases/model/$$corner.json || exit 1; \
+	done
+
+# long model records at typical, not part of CI
+model-sweeps:
+	mkdir -p build/model
+	$(PYTHON) -m hopbridge.model_sweeps tests/cases/model/typical.json $(SWEEPS) | tee build/model/sweeps.log

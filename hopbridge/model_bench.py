@@ -13,7 +13,7 @@ import numpy as np
 
 from hopbridge import corner_runs
 from hopbridge.corner_runs import output_start
-from hopbridge.model import (COUPLE, OUT, STATES, Loop, Parameters, Stimulus, band_noise,
+from hopbridge.model import (COUPLE, OUT, STATES, Loop, Parameters, Result, Stimulus, band_noise,
                              spectrum, thd_n_db, tone_amplitude)
 
 # bounds of the project's own model rows
@@ -98,19 +98,23 @@ def pad_ring(loop):
 
 
 def predicted_trip_error(parameters, offset, ring, loop):
-    """Worst trip error over the idle band and a band wholly above and below zero.
+    """Worst trip error over the idle band and a band wholly above and below zero, and the worst
+    of the hard edges alone.
 
     Each band runs as the transistor loop does, with the output started below or above VDDH/2
     by half its drift. Each trip's extremum is the model's reversal plus the pads' ring that the
     transistor loop shows on an edge of its kind.
     """
     corner = replace(parameters, comp_offset_v=offset)
-    worst = 0.0
+    worst = worst_hard = 0.0
     for top, bottom in PREDICTION_BANDS:
         start = output_start(top, bottom, loop["loop_stop_s"])
         cycles = band_run(corner, loop, top, bottom, start)
         worst = max(worst, cycles.trip_error(ring_hard=ring["hard"], ring_soft=ring["soft"]))
-    return worst
+        hard = Result(trips=[trip for trip in cycles.trips if trip.hard])
+        if hard.trips:
+            worst_hard = max(worst_hard, hard.trip_error(ring_hard=ring["hard"]))
+    return worst, worst_hard
 
 
 def thd_n(parameters, level_vrms=0.2, frequency=1e3, record=THD_RECORD):
@@ -156,11 +160,12 @@ def model_figures(parameters, loop, spectra=None):
     figures = compare(parameters, loop)
     ring = pad_ring(loop)
     figures["ring_hard_mv"], figures["ring_soft_mv"] = ring["hard"] * 1e3, ring["soft"] * 1e3
-    nominal = predicted_trip_error(parameters, parameters.comp_offset_v, ring, loop)
-    sigma3 = max(predicted_trip_error(parameters, offset, ring, loop)
+    nominal, nominal_hard = predicted_trip_error(parameters, parameters.comp_offset_v, ring, loop)
+    sigma3 = max(predicted_trip_error(parameters, offset, ring, loop)[0]
                  for offset in (parameters.comp_offset_v + 3 * OFFSET_SIGMA_V,
                                 parameters.comp_offset_v - 3 * OFFSET_SIGMA_V))
     figures["trip_error_ma"] = nominal * 1e3
+    figures["trip_error_hard_ma"] = nominal_hard * 1e3
     figures["trip_error_3sigma_ma"] = sigma3 * 1e3
     figures.update(audio_figures(parameters, spectra))
     return figures
@@ -187,7 +192,8 @@ def main(argv=None):
         print("model bench: transistor loop", flush=True)
         loop = corner_runs.loop_run(directory, band_top=LOOP_BAND[0], band_bottom=LOOP_BAND[1])
         with open(os.path.join(directory, "model_inputs.json"), "w") as handle:
-            json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": values,
+            json.dump({"generator": "python3 -m hopbridge.model_bench under signoff (model bench)",
+                       "corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": values,
                        "loop": loop}, handle, indent=1, sort_keys=True)
     parameters = Parameters.from_dict(values)
     for name in ("ripple_a", "excess_hard_v", "excess_soft_v", "excess_hard_at_reversal_v",

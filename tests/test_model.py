@@ -2,7 +2,8 @@
 
 import json
 import math
-from dataclasses import replace
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -128,3 +129,52 @@ def test_percent_error_refuses_zero():
         model_bench.percent_error(1.0, 0.0)
     assert model_bench.percent_error(1.1, 1.0) == pytest.approx(10.0)
     assert model_bench.percent_error(0.9, 1.0) == pytest.approx(10.0)
+
+
+# recorded corner runs: the model bench's own model_inputs.json, copied by make model-cases
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def recorded(corner):
+    with open(CASES / f"{corner}.json") as handle:
+        return json.load(handle)
+
+
+@pytest.mark.parametrize("corner", ["fast_hot", "slow_cold"])
+def test_wrong_delays_fail_the_excess_rows(corner):
+    # a right model holds both rows; zeroed or doubled delays miss them
+    case = recorded(corner)
+    parameters = Parameters.from_dict(case["parameters"])
+    print(f"{corner}: model against its recorded transistor loop")
+    right = model_bench.compare(parameters, case["loop"])
+    assert right["excess_error_hard_pct"] <= model_bench.EXCESS_BOUND_PCT
+    assert right["excess_error_soft_pct"] <= model_bench.EXCESS_BOUND_PCT
+    assert right["ripple_error_pct"] <= 10
+    for factor in (0, 2):
+        print(f"{corner}: delays scaled by {factor}")
+        wrong = model_bench.compare(parameters.scaled_delays(factor), case["loop"])
+        assert wrong["excess_error_hard_pct"] > model_bench.EXCESS_BOUND_PCT
+        assert wrong["excess_error_soft_pct"] > model_bench.EXCESS_BOUND_PCT
+
+
+def test_excess_rows_hold_the_derived_bound():
+    with open(Path(__file__).parents[1] / "signoff" / "hopbridge.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    for name in ("model_excess_hard", "model_excess_soft"):
+        assert rows[name]["max"] == model_bench.EXCESS_BOUND_PCT
+
+
+def test_pad_ring_keeps_each_kind():
+    for hard, soft in ((1.0e-3, 0.5e-3), (0.5e-3, 1.0e-3)):
+        loop = {"excess_hard_v": 3e-3 + hard, "excess_hard_at_reversal_v": 3e-3,
+                "excess_soft_v": 2e-3 + soft, "excess_soft_at_reversal_v": 2e-3}
+        ring = model_bench.pad_ring(loop)
+        assert ring["hard"] == pytest.approx(hard)
+        assert ring["soft"] == pytest.approx(soft)
+
+
+def test_ring_adds_to_its_own_edge_kind():
+    trips = [Trip(0, "peak", False, 0.03, 0.034), Trip(1, "valley", True, -0.03, -0.035)]
+    assert Result(trips=trips).trip_error(ring_hard=1e-3) == pytest.approx(0.006)
+    assert Result(trips=trips).trip_error(ring_soft=2e-3) == pytest.approx(0.006)
+    assert Result(trips=trips[::-1]).trip_error(ring_hard=1e-3, ring_soft=3e-3) == pytest.approx(0.007)
