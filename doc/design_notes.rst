@@ -147,3 +147,23 @@ Liberty of the flow's platform
 
 Cost of the cells in the power-down bench
    The power-down bench runs the pad clock, and the sequencer's 44 synthesised cells add 592 transistors. At fast_hot the run went from 204 s to 496 s of analysis CPU for about the same 9,450 accepted points, and ``ipd_ua`` from 6.25 uA to 7.60 uA, of which 1.47 uA is drawn from VDDL (``signoff sim signoff/hopbridge.toml powerdown --corner fast_hot``). The other whole-bridge benches keep the co-simulated RTL.
+
+Loop model
+----------
+
+The model (``hopbridge/model.py``) solves the board, the sense network and the loop filter exactly between events, in modal form. The model bench (``hopbridge/model_bench.py``) takes every parameter from short decks at the corner (``benches/model/``) and holds the model to a short transistor loop on the same board. Figures below come from ``signoff sim signoff/hopbridge.toml model`` at each corner, commit 08362e8.
+
+Loop filter integrators in the state matrix
+   The first model kept the loop filter's two integrators in the state matrix with a small leak, so that the matrix could be diagonalised. Their steady states were then of order 1e11, and the modal weights cancelled to within 1e-5 V, which is larger than the trip resolution needed. The integrals of the filter's error are now taken in closed form over the same modes, with no leak.
+
+Soft trips early against the comparator's own delay
+   The soft-edge excess of the transistor loop was 30 % (fast_hot) to 300 % (slow_cold) below the model's. A fit over the loop's quiet stretches showed the threshold pins lagging their sources by 6.1 to 7.9 ns of the output node's slope. The 10 kOhm sources drive the pins' 0.5 pF pads, which the comparator deck did not have, so a rising output shifts both trip levels down. A deck (``benches/model/pin.sp``) now measures that lag with the pads at 5.8 ns, and the model moves both trip levels by the lag times d(out)/dt.
+
+Output drift across the comparators' common-mode range
+   The band from 10 to 70 mA carries a mean 40 mA into the output, which rose by 0.44 V over the loop at slow_cold. The comparators then ran up to 0.57 V above VDDH/2, outside their specified range, and the trips there drifted away from the model. The loop and the model now start the output below VDDH/2 by half the drift that the band's mean current gives the run (0.24 V at slow_cold), so the measured cycles straddle VDDH/2.
+
+Small currents counted as soft edges
+   At slow_cold the valley current drifts to a few milliamps below zero, and the model commutated the node at once, so it took those valleys for soft edges. The loop's node barely moves in the dead time. The stage deck now measures the switch node's capacitance from its swing (4.5 pF at 50 mA), and the model commutates the node only where the current can swing it within the dead time. Every corner's soft excess then lands within 30 % of the loop (27.5 % at slow_cold).
+
+Pads' ring in the trip extremum
+   After each edge the FB and SWK pads ring the sense by 0.5 to 1.7 mV beyond the point where the switch node turns the sense round. The model leaves that ring out and is compared with the loop at the reversal point (the outgoing gate on a soft edge, the incoming gate on a hard one). Its trip-error prediction adds the ring that the loop shows on each edge kind at the corner.

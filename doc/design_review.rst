@@ -126,8 +126,8 @@ The first circuit was read as a review reads it, from its netlists and the wavef
    * - DR-13
      - Hard edges, where the band does not cross zero, are never simulated beyond typical.
      - medium
-     - Not built yet. The model bench's transistor loop runs an off-centre band with one hard edge at every corner.
-     - ``model``, listed in ``signoff/pending``
+     - The model bench's transistor loop runs a band from 10 to 70 mA, with the hard edge at the valley, at every corner, and the model is held to it. The model then predicts the trip error over the idle band and bands wholly above and below zero. On hard edges it reads 7.74 mA at fast_hot, under the 8 mA that a row of the project's own holds there.
+     - ``model`` at every corner (``model_trip_error``, ``model_hard_edge_trip_error`` at fast_hot)
    * - DR-14
      - The tone run alone set the length of CI.
      - medium
@@ -136,8 +136,8 @@ The first circuit was read as a review reads it, from its netlists and the wavef
    * - DR-15
      - A 10 % ripple comparison cannot tell a right model from a wrong one.
      - medium
-     - Not built yet. The model is also held to each trip's excess beyond its threshold on hard and soft edges.
-     - ``model``, listed in ``signoff/pending``
+     - The model is also held to each trip's mean excess beyond its threshold, hard and soft edges apart, within 30 % of the transistor loop. Over the five corners it lands within 0.9 to 27.5 %. With its delays zeroed or doubled it misses by 60 % or more at every corner.
+     - ``model`` at every corner (``model_excess_hard``, ``model_excess_soft``), ``tests/test_model.py`` (delays zeroed and doubled at fast_hot and slow_cold)
    * - DR-16
      - The stability bench held the load drains at AC ground, which took the loads' output resistance out of the loop.
      - medium
@@ -147,7 +147,7 @@ The first circuit was read as a review reads it, from its netlists and the wavef
      - At 1.98 mV of offset sigma a 3 sigma part trips 10.5 mA off at fast_hot.
      - medium
      - The input pair keeps its 192 um2 of gate at L = 0.8 um instead of 0.4 um, because the kit's length mismatch dominated. The sigma is 0.841 mV over 30 samples.
-     - ``offset`` (30 samples), and the model's trip error at 3 sigma, listed in ``signoff/pending``
+     - ``offset`` (30 samples), and the model's ``trip_error_3sigma_ma`` at every corner. It reads 10.26 mA at fast_hot and 8.04 mA at fast_cold, so it is listed in ``signoff/pending``
    * - DR-18
      - A bridge run with the band off centre stopped with "timestep too small" at the pad clock gate.
      - medium
