@@ -97,6 +97,14 @@ Every bench that instantiates hb_comparator simulates its extracted netlist, bot
 
 The switch node passes each rail by up to about 1 V on every soft edge, while the body diode carries the coil current for the rest of the dead time. The largest drain-source voltage of each switch over the whole bridge run is held to 4.8 V, 10 % under the 5.3 V minimum drain-source breakdown that the kit's process specification gives for hv devices (HV-NMOS and HV-PMOS sections). The same sections give 3.3 V as the hv gate voltage maximum. At VDDH = 3.6 V every switch and driver gate already runs beyond it, and the off switch's gate-drain overlap also sees the overshoot. Lifetime under these conditions is not characterised.
 
+## Loop model
+
+`hopbridge/model.py` is an event-driven sliding-mode model of the loop. Between events it solves the board exactly in modal form: the coil with its DCR and loss, the output capacitor, the coupling capacitor and load, the sense network, the switches' on-resistance, the body diodes and the switch node's swing. Events are the comparators' trips, with their offset, noise and ramp-dependent delay, the driver's delay, the blanking window and the dead time of soft and hard edges. Upstream sits an ideal second-order loop filter, G(s) = 0.63 A/V (1 + 2 pi 20 kHz / s)^2, which sets both thresholds from the audio input and the output.
+
+The `model` bench (`hopbridge/model_bench.py`) takes every parameter from short transistor decks at the corner (`benches/model/`). These give the sense R and C, the comparator's delay on two ramps, its nominal offset and noise, the threshold pins' lag, the driver's delays and dead times, the on-resistances, the diodes and the switch node's capacitance. The bench then runs a short transistor loop on the same board with the band at 10 to 70 mA, where the valley trip is a hard edge. The model is held to that loop on the ripple (10 %, the specification's row) and on the mean excess of each trip beyond its threshold, hard and soft edges apart (30 %, a row of the project's own). Then it predicts the trip error over the idle band and bands wholly above and below zero, with the corner's nominal offset and with 3 sigma of the offset bench's sigma, and prints THD+N, rejection of the 217 Hz supply square wave and idle noise.
+
+`make model-sweeps` runs THD+N against level and frequency and rejection against frequency at typical, from the inputs that a model bench recorded in `tests/cases/model/`. The planted fault tests/faults/slow_low_side_sensing.patch draws the low-side gate-sensing inverter twice as long, which adds about 3 ns to the dead time before the high side turns on. The dead time stays within its row, but the model's hard-edge trip error at fast_hot rises above 8 mA.
+
 ## Sequencer logic
 
 The sequencer has two benches of its own in `signoff/hopbridge.toml`, and each compiles rtl/hb_sequencer.sv with Icarus Verilog when it runs. Both run once, at the typical corner, because no process, supply or temperature bears on a logic simulation.
