@@ -106,6 +106,9 @@ CONDITIONS = {
 }
 
 
+STATISTIC = re.compile(r"(sigma|mean|3sigma|sigma/mean) of \d+ samples")
+
+
 class TableError(ValueError):
     pass
 
@@ -166,10 +169,16 @@ def _cells(line):
 
 
 def split_where(where):
-    """Corner and the remaining condition of a values.csv place, such as 'slow_cold cm_shift=-0.3'."""
-    corner, _, condition = where.partition(" ")
+    """Corner and the remaining condition of a values.csv place, such as 'slow_cold cm_shift=-0.3'.
+
+    A statistic over mismatch samples ('typical, sigma of 30 samples') is the corner's figure.
+    """
+    place, _, statistic = where.partition(",")
+    corner, _, condition = place.strip().partition(" ")
     if corner not in CORNERS:
         raise TableError(f"unknown corner in {where!r}")
+    if statistic and not STATISTIC.fullmatch(statistic.strip()):
+        raise TableError(f"unknown statistic in {where!r}")
     return corner, condition.strip()
 
 

@@ -167,3 +167,12 @@ def test_model_inputs_missing_or_garbled_fail(tmp_path):
         plots.sweep_curve(json.loads(sweeps.read_text()), "thd_vs_frequency", sweeps)
     with pytest.raises(plots.PlotError):
         plots.sweep_curve(json.loads(sweeps.read_text()), "rejection_vs_frequency", sweeps)
+
+
+def test_statistic_place_is_the_corner_figure():
+    assert table.split_where("typical, sigma of 30 samples") == ("typical", "")
+    assert table.split_where("slow_cold cm_shift=-0.3") == ("slow_cold", "cm_shift=-0.3")
+    with pytest.raises(table.TableError):
+        table.split_where("typical, median of 30 samples")
+    with pytest.raises(table.TableError):
+        table.split_where("nokit_corner")

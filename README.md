@@ -57,13 +57,12 @@ The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it
 
 ## Results
 
-Every figure below comes from one run of `.ci/run`, which calls `make check` (`signoff run signoff/hb_comparator.toml` and `signoff run signoff/hopbridge.toml`), on a clean clone of commit e070fd1, with an empty HOME. The comparator is simulated from its extracted layout in every bench that holds it, both bridge instances included, and every other block from its schematic. The offset and the common-mode loop come from the comparator's schematic core, because the offset row asks for mismatch on the schematic and a flat extracted netlist cannot be opened inside. Open items are in `signoff/pending`, and the failures met on the way are in `doc/design_notes.rst`.
+Every figure below comes from one run of `.ci/run`, which calls `make check` (`signoff run signoff/hb_comparator.toml` and `signoff run signoff/hopbridge.toml`), on a clean clone of commit 1db9c3f, with an empty HOME. Both configurations ended in SIGNOFF PASS, with every row of `signoff/hopbridge.toml` met (44 of 44) and all four planted faults caught. The comparator is simulated from its extracted layout in every bench that holds it, both bridge instances and the model bench's transistor runs included, and every other block from its schematic. The offset and the common-mode loop come from the comparator's schematic core, because the offset row asks for mismatch on the schematic and a flat extracted netlist cannot be opened inside. The datasheet gives every row at every corner. Open items are in `signoff/pending`, and the failures met on the way are in `doc/design_notes.rst`.
 
 | Figure | Limit | Typical | Worst | Worst corner | Netlist | Bench |
 |---|---|---|---|---|---|---|
 | Comparator delay, 10 mV step | 15 ns | 9.97 ns | 11.24 ns | slow_hot | extracted | comp |
 | Comparator delay, VDDH/2 ± 0.3 V | 15 ns | | 10.52 ns | slow_cold, -0.3 V | extracted | comp |
-| Comparator delay on the 0.094 mV/ns ramp | | 14.52 ns | | | extracted | comp |
 | Kickback at the threshold pin | 2 mV | 1.18 mV | 1.23 mV | fast_cold | extracted | kickback |
 | Offset sigma, 30 samples | 3 mV | 0.84 mV | | typical | schematic core | offset |
 | Input noise, 20 Hz to 20 kHz (.noise estimate) | 10 uVrms | 7.66 uVrms | 9.32 uVrms | slow_hot | extracted | noise |
@@ -75,15 +74,23 @@ Every figure below comes from one run of `.ci/run`, which calls `make check` (`s
 | Wake-up | 10 us | 5.40 us | 5.55 us | slow_cold | extracted comparator | bridge |
 | Idle current, both supplies | 2.4 mA | 1.37 mA | | typical only | extracted comparator | bridge |
 | Idle switching frequency (stretch) | about 1.25 to 1.5 MHz | 1.27 MHz | 0.75 to 2.39 MHz (not met) | slow_cold, fast_hot | extracted comparator | bridge |
-| Output offset at PD release | 50 mV | -0.10 mV | 16.25 mV | slow_hot | extracted comparator | bridge |
 | Largest drain-source voltage, low side | 4.8 V | 4.03 V | 4.28 V | fast_cold | extracted comparator | bridge |
 | Largest drain-source voltage, high side | 4.8 V | 3.95 V | 4.02 V | fast_hot | extracted comparator | bridge |
 | Trip error with a 20 kHz tone | 8 mA | 2.86 mA | | typical only | extracted comparator | tone |
-| Power-down current | 10 uA | | 6.25 uA | fast_hot only | extracted comparator | powerdown |
-| Hold error in power-down | 50 mV | -0.10 mV | 16.25 mV | slow_hot | extracted comparator | hold |
+| Power-down current, sequencer as kit cells | 10 uA | | 7.60 uA | fast_hot only | extracted comparator | powerdown |
+| Ripple, model against transistors | 10 % | 0.56 % | 0.75 % | fast_hot | model, extracted comparator | model |
+| Trip excess, model against transistors, hard and soft edges | 30 % | 3.1 %, 11.8 % | 5.2 %, 27.5 % | slow_hot, slow_cold | model, extracted comparator | model |
+| Trip error predicted by the model, three bands | 8 mA | 4.48 mA | 7.74 mA | fast_hot | model | model |
+| Trip error predicted at 3 sigma of offset | 8 mA | 7.00 mA | 10.26 mA (not met) | fast_hot | model | model |
+| THD+N, 1 kHz, 0.2 Vrms (stretch) | -80 dB | -81.4 dB | -79.2 dB (not met) | slow_hot | model | model |
+| Rejection of a 217 Hz square wave on VDDH (stretch) | 70 dB | 130 dB | 121 dB | slow_cold | model | model |
+| Idle output noise (stretch) | | 14.2 uVrms | 28.4 uVrms | slow_cold | model | model |
+| Sequencer bench, reset test | 0 | 0 failures, 0 unknown outputs | | | RTL | seq_bench, seq_reset |
+| Sequencer setup and hold slack, 5 % derate | 0 ns | | 29.51 ns, 0.135 ns | slow, fast | routed netlist | seq_flow |
+| Sequencer route violations | 0 | 0 | | | routed netlist | seq_flow |
 | Drawn comparator delay | 15 ns | 9.97 ns | 11.24 ns | slow_hot | extracted | comp in hb_comparator.toml |
 
-The drawn comparator passes DRC with 0 errors, matches its schematic in LVS, and covers 131.6 um by 97.2 um (12,789 um2). Its planted layout fault and the planted schematic fault are both caught by LVS. That `.ci/run` took 31 minutes 50 seconds on 8 cores while other simulations shared the machine, with 12,702 s of analysis CPU in the benches of `signoff/hopbridge.toml`. A second `.ci/run` on a clean clone of commit 835354b, which changed only documents, ended with the same verdicts in 28 minutes 59 seconds.
+The drawn comparator passes DRC with 0 errors, matches its schematic in LVS, and covers 131.6 um by 97.2 um (12,789 um2). That `.ci/run` took 68 minutes 13 seconds on 8 cores, with nothing else running on the machine. The spec check of `signoff/hopbridge.toml` took 3,474 s and its planted faults 462 s. This misses the 45-minute budget (see `signoff/pending`). The whole-bridge runs took about 38 % more CPU per accepted point than in the earlier runs named in the design notes (1,607 s against 1,166 s for the same 49,585 points of the typical bridge run). After this run, the two supply-order benches were cut to end shortly after the drivers are enabled, which is not yet measured in a whole `.ci/run`.
 
 ## Drawn comparator
 

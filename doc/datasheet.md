@@ -79,7 +79,7 @@ When PD falls, the sequencer enables the blocks in a fixed order, timed on CLK.
 
 The wake-up time in the results runs from PD falling through 0.6 V to that first switch-node edge. Once the drivers are enabled, the sequencer gates CLK off at its input, so you can stop the clock. CLK may also stop while PD is high.
 
-When PD rises, every enable is cleared at once, without the clock. The drivers hold GP at VDDH and GN at PGND, so both switches are off, and the sense capacitor is shorted. A divider of two 1 MOhm rhigh legs then holds SW, and with it the output, at VDDH/2, so the 220 uF coupling capacitor stays charged for the next wake-up. The power-down current is given at fast_hot, where it is largest. In the bench the sequencer runs as RTL, so that figure leaves out the sequencer's own flip-flops.
+When PD rises, every enable is cleared at once, without the clock. The drivers hold GP at VDDH and GN at PGND, so both switches are off, and the sense capacitor is shorted. A divider of two 1 MOhm rhigh legs then holds SW, and with it the output, at VDDH/2, so the 220 uF coupling capacitor stays charged for the next wake-up. The power-down current is given at fast_hot, where it is largest. In that bench the sequencer is simulated as its synthesised kit cells at transistor level with the pad clock running, so the figure includes its flip-flops and clock gate.
 
 The supplies can come up in either order. A supply monitor in the VDDH domain forces every level shifter to its off state while VDDL is low, and holds the sequencer in reset until VDDL has been good for at least 1 us. If VDDL drops while the bridge runs, both switches turn off, and the macro wakes again in the same order once VDDL returns with PD low.
 
@@ -89,62 +89,66 @@ The Source column gives the netlist behind each figure. "Extracted layout" is th
 
 <!-- results table: written by doc/datasheet_table.py, edit the generator, not the table -->
 
-The figures below come from four development runs of `signoff sim` at the typical corner alone (bridge and sense benches on commit 401d589, both comp benches on db849dd), which are not a sign-off. A blank cell is a corner at which the row is not run. The status is the one that the run printed for the row, where "on the schematic" means that at least one block of the bench is simulated from its schematic.
+The figures below come from the signoff runs of .ci/run on a clean clone of 1db9c3f. A blank cell is a corner at which the row is not run. The status is the one that the run printed for the row, where "on the schematic" means that at least one block of the bench is simulated from its schematic.
 
 | Row | Limit | Unit | Typical | Slow, cold | Slow, hot | Fast, cold | Fast, hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Comparator delay, 10 mV step | at most 15 | ns | 9.974 |  |  |  |  | extracted layout | met on the schematic |
-| Comparator delay, 10 mV step, input common mode VDDH/2 - 0.3 V | at most 15 | ns | 10.06 |  |  |  |  | extracted layout | met on the schematic |
-| Comparator delay, 10 mV step, input common mode VDDH/2 + 0.3 V | at most 15 | ns | 9.904 |  |  |  |  | extracted layout | met on the schematic |
-| Kickback at the threshold pin | at most 2 | mV |  |  |  |  |  | extracted layout | not in this run |
-| Offset sigma, untrimmed | at most 3 | mV |  |  |  |  |  | schematic (comparator core) | not in this run |
-| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 | uVrms |  |  |  |  |  | extracted layout | not in this run |
-| Phase margin, common-mode loop | at least 45 | deg |  |  |  |  |  | schematic (comparator core) | not in this run |
-| Trip error, 12 idle cycles | at most 8 | mA | 2.324 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Sense to switch delay | at most 25 | ns | 11.78 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Dead time, shortest | at least 2 | ns | 3.274 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Dead time, longest | at most 10 | ns | 3.34 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Both switches on | at most 0 | ns | 0 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Wake-up | at most 10 | us | 5.405 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Comparator delay, 10 mV step | at most 15 | ns | 9.974 | 10.43 | 11.24 | 9.099 | 9.963 | extracted layout | met on the schematic |
+| Comparator delay, 10 mV step, input common mode VDDH/2 - 0.3 V | at most 15 | ns |  | 10.52 |  |  |  | extracted layout | met on the schematic |
+| Comparator delay, 10 mV step, input common mode VDDH/2 + 0.3 V | at most 15 | ns |  | 10.33 |  |  |  | extracted layout | met on the schematic |
+| Kickback at the threshold pin | at most 2 | mV | 1.183 | 1.215 | 1.125 | 1.226 | 1.144 | extracted layout | met on the schematic |
+| Offset sigma, untrimmed | at most 3 | mV | 0.8415 |  |  |  |  | schematic (comparator core) | met on the schematic |
+| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 | uVrms | 7.664 | 6.863 | 9.322 | 6.474 | 8.843 | extracted layout | met on the schematic |
+| Phase margin, common-mode loop | at least 45 | deg | 55.7 | 53.45 | 56.52 | 55.71 | 58.74 | schematic (comparator core) | met on the schematic |
+| Trip error, 12 idle cycles | at most 8 | mA | 2.324 | 1.31 | 2.193 | 2.995 | 4.75 | schematic, comparator extracted | met on the schematic |
+| Sense to switch delay | at most 25 | ns | 11.78 | 12.5 | 14.48 | 10.09 | 12.02 | schematic, comparator extracted | met on the schematic |
+| Dead time, shortest | at least 2 | ns | 3.274 | 3.093 | 5.285 | 2.286 | 3.828 | schematic, comparator extracted | met on the schematic |
+| Dead time, longest | at most 10 | ns | 3.34 | 3.201 | 5.339 | 2.291 | 3.87 | schematic, comparator extracted | met on the schematic |
+| Both switches on | at most 0 | ns | 0 | 0 | 0 | 0 | 0 | schematic, comparator extracted | met on the schematic |
+| Wake-up | at most 10 | us | 5.405 | 5.548 | 5.446 | 5.348 | 5.309 | schematic, comparator extracted | met on the schematic |
 | Idle current, both supplies | at most 2.4 | mA | 1.365 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Idle switching frequency | 1.25 to 1.5 (stretch) | MHz | 1.27 |  |  |  |  | schematic, comparator extracted | met on the schematic (stretch) |
-| Power-down current | at most 10 | uA |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Trip error, 20 kHz tone | at most 8 | mA |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Ripple, model against transistors | at most 10 | % |  |  |  |  |  | model | not in this run |
-| THD+N, 1 kHz, 0.2 Vrms | at most -80 (stretch) | dB |  |  |  |  |  | model | not in this run |
-| Rejection of 217 Hz on VDDH | at least 70 (stretch) | dB |  |  |  |  |  | model | not in this run |
-| Idle output noise, 20 Hz to 20 kHz | none (stretch) | uVrms |  |  |  |  |  | model | not in this run |
-| Sequencer bench, failed checks | at most 0 |  |  |  |  |  |  | RTL | not in this run |
-| Sequencer outputs unknown after reset | at most 0 |  |  |  |  |  |  | RTL | not in this run |
-| Sequencer setup slack | at least 0 | ns |  |  |  |  |  | routed netlist (OpenROAD flow) | not in this run |
-| Sequencer hold slack | at least 0 | ns |  |  |  |  |  | routed netlist (OpenROAD flow) | not in this run |
-| Sequencer routing violations | at most 0 |  |  |  |  |  |  | routed netlist (OpenROAD flow) | not in this run |
-| Hold error in power-down | -50 to 50 | mV |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Order faults, VDDH first | at most 0 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Both switches on, VDDH first | at most 0 | ns |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Order faults, VDDL first | at most 0 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Both switches on, VDDL first | at most 0 | ns |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Order faults, VDDL dropped | at most 0 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Both switches on, VDDL dropped | at most 0 | ns |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Sense gain at 1 kHz | 0.95 to 1.05 | mV/mA | 0.9997 |  |  |  |  | schematic | met on the schematic |
-| High-side on-resistance | at most 2 | Ohm |  |  |  |  |  | schematic | not in this run |
-| Low-side on-resistance | at most 2 | Ohm |  |  |  |  |  | schematic | not in this run |
-| Lowest VDDL at which a shifter flips | at most 1.08 | V |  |  |  |  |  | schematic | not in this run |
-| Monitor release above the shifter flip | at least 0 | mV |  |  |  |  |  | schematic | not in this run |
-| Blanking window, shortest | 20 to 60 | ns |  |  |  |  |  | schematic | not in this run |
-| Drivers enabled, VDDH first | at least 1 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Drivers enabled, VDDL first | at least 1 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Drivers enabled, VDDL dropped | at least 1 |  |  |  |  |  |  | schematic, comparator extracted | not in this run |
-| Output offset at PD release | -50 to 50 | mV | -0.09525 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Largest drain-source voltage, low side | at most 4.8 | V | 4.027 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Largest drain-source voltage, high side | at most 4.8 | V | 3.945 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Comparator delay, drawn comparator alone | at most 15 | ns | 9.974 |  |  |  |  | extracted layout | met |
+| Idle switching frequency | 1.25 to 1.5 (stretch) | MHz | 1.27 | 0.7518 | 1.067 | 1.731 | 2.389 | schematic, comparator extracted | missed on the schematic (stretch) |
+| Power-down current | at most 10 | uA |  |  |  |  | 7.599 | schematic, comparator extracted | met on the schematic |
+| Trip error, 20 kHz tone | at most 8 | mA | 2.86 |  |  |  |  | schematic, comparator extracted | met on the schematic |
+| Ripple, model against transistors | at most 10 | % | 0.5564 | 0.4295 | 0.4012 | 0.6918 | 0.7547 | model | met on the schematic |
+| THD+N, 1 kHz, 0.2 Vrms | at most -80 (stretch) | dB | -81.38 | -81.76 | -79.18 | -84.87 | -82.91 | model | missed on the schematic (stretch) |
+| Rejection of 217 Hz on VDDH | at least 70 (stretch) | dB | 130.4 | 120.9 | 125.6 | 134.8 | 144.5 | model | met on the schematic (stretch) |
+| Idle output noise, 20 Hz to 20 kHz | none (stretch) | uVrms | 14.17 | 28.4 | 18.28 | 11.17 | 13.4 | model | measured on the schematic (stretch) |
+| Sequencer bench, failed checks | at most 0 |  | 0 |  |  |  |  | RTL | met |
+| Sequencer outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | RTL | met |
+| Sequencer setup slack | at least 0 | ns | 29.51 |  |  |  |  | routed netlist (OpenROAD flow) | met |
+| Sequencer hold slack | at least 0 | ns | 0.1351 |  |  |  |  | routed netlist (OpenROAD flow) | met |
+| Sequencer routing violations | at most 0 |  | 0 |  |  |  |  | routed netlist (OpenROAD flow) | met |
+| Hold error in power-down | -50 to 50 | mV | -0.09704 | -0.1249 | 16.25 | -0.08495 | -0.335 | schematic, comparator extracted | met on the schematic |
+| Order faults, VDDH first | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Both switches on, VDDH first | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Order faults, VDDL first | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Both switches on, VDDL first | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Order faults, VDDL dropped | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Both switches on, VDDL dropped | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Sense gain at 1 kHz | 0.95 to 1.05 | mV/mA | 0.9997 | 0.9965 | 0.9993 | 1 | 1.001 | schematic | met on the schematic |
+| High-side on-resistance | at most 2 | Ohm | 1.056 | 1.327 | 1.73 | 0.7016 | 0.9535 | schematic | met on the schematic |
+| Low-side on-resistance | at most 2 | Ohm | 0.9688 | 0.8534 | 1.517 | 0.6993 | 1.177 | schematic | met on the schematic |
+| Lowest VDDL at which a shifter flips | at most 1.08 | V | 0.6902 | 0.7951 | 0.6778 | 0.6566 | 0.543 | schematic | met on the schematic |
+| Monitor release above the shifter flip | at least 0 | mV | 153.8 | 108 | 180.2 | 148.4 | 235.6 | schematic | met on the schematic |
+| Blanking window, shortest | 20 to 60 | ns | 34.41 | 34.06 | 35.63 | 33.39 | 34.49 | schematic | met on the schematic |
+| Drivers enabled, VDDH first | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Drivers enabled, VDDL first | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Drivers enabled, VDDL dropped | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met on the schematic |
+| Output offset at PD release | -50 to 50 | mV | -0.09525 | -0.125 | 16.25 | -0.0682 | -0.2746 | schematic, comparator extracted | met on the schematic |
+| Largest drain-source voltage, low side | at most 4.8 | V | 4.027 | 3.902 | 3.696 | 4.281 | 4.106 | schematic, comparator extracted | met on the schematic |
+| Largest drain-source voltage, high side | at most 4.8 | V | 3.945 | 3.854 | 3.653 | 4.01 | 4.022 | schematic, comparator extracted | met on the schematic |
+| Hard-edge trip excess, model against transistors | at most 30 | % | 3.145 | 0.9145 | 5.199 | 2.042 | 3.718 | model | met on the schematic |
+| Soft-edge trip excess, model against transistors | at most 30 | % | 11.82 | 27.47 | 11.01 | 8.071 | 7.834 | model | met on the schematic |
+| Trip error predicted over three bands, nominal offset | at most 8 | mA | 4.48 | 2.972 | 4.301 | 5.518 | 7.738 | model | met on the schematic |
+| Trip error predicted on hard edges, nominal offset | at most 8 | mA |  |  |  |  | 7.738 | model | met on the schematic |
+| Comparator delay, drawn comparator alone | at most 15 | ns | 9.974 | 10.43 | 11.24 | 9.099 | 9.963 | extracted layout | met |
 
 <!-- end of results table -->
 
 ## Plots
 
-The plots are drawn by `make plots` (doc/plots.py) from the raw files and figures of one run, which each plot names. The comparator's overdrive plot comes from `make overdrive`, and the model sweeps from `make model-sweeps`. In this revision the idle, wake-up and overdrive plots come from development runs at typical. The plots over the corners and of the model need a whole sign-off run and the model's sweeps, and are not drawn yet.
+The plots are drawn by `make plots` (doc/plots.py) from the raw files and figures of one run, which each plot names. All of them come from the signoff runs of `.ci/run` on a clean clone of 1db9c3f, except the comparator's overdrive plot, which comes from `make overdrive` at the same commit, and the model sweeps, which come from `make model-sweeps`.
 
 ![Idle switching at typical](idle_switching.png)
 
@@ -168,7 +172,13 @@ Output spectra of the loop model at typical, with a 1 kHz tone at 0.2 Vrms, at i
 
 ![Model sweeps](model_sweeps.png)
 
-THD+N of the loop model against output level and frequency, and its rejection of VDDH against frequency.
+THD+N of the loop model against output level and frequency, and its rejection of VDDH against frequency. `make model-sweeps` at 1db9c3f read the typical corner's parameters and transistor loop, as a model bench run recorded them in tests/cases/model/typical.json, and took 403 s of CPU. At low levels THD+N follows the idle noise floor, and at 1 Vrms the output comes within 0.24 V of the rails.
+
+| Sweep | Points |
+|---|---|
+| THD+N at 1 kHz against level (Vrms: dB) | 0.01: -55.5, 0.03: -65.2, 0.1: -75.6, 0.2: -81.4, 0.5: -88.9, 1.0: -76.4 |
+| THD+N at 0.2 Vrms against frequency (Hz: dB) | 100: -82.1, 300: -79.6, 1k: -81.4, 3k: -81.7, 6k: -81.6 |
+| Rejection of a 500 mVpp square wave on VDDH (Hz: dB) | 100: 139.3, 217: 130.4, 1k: 106.3, 5k: 79.4, 20k: 60.9 |
 
 ![Comparator layout](hb_comparator_layout.png)
 
@@ -184,6 +194,6 @@ The same sections give 3.3 V as the maximum gate voltage of hv devices. At VDDH 
 
 The specification gives the idle frequency as about 1.25 to 1.5 MHz. It is a stretch goal, met at typical only. Because the sense time constant follows rhigh and cap_cmim, the frequency at a 60 mV band is lowest at slow_cold and highest at fast_hot (see the results).
 
-A band that lies wholly above or below zero, as with a large signal, makes one edge in each cycle hard. The coil current then holds the switch node at the far rail's diode for the whole dead time while the sense voltage keeps moving, so each nanosecond of dead time adds up to about 0.5 mA to that trip's error. With the band at +10 to +70 mA and the comparator extracted, the hard-edge trips at typical are 4.97 mA off (`make offcentre`, outside the sign-off).
+A band that lies wholly above or below zero, as with a large signal, makes one edge in each cycle hard. The coil current then holds the switch node at the far rail's diode for the whole dead time while the sense voltage keeps moving, so each nanosecond of dead time adds up to about 0.5 mA to that trip's error. The loop model, held to a transistor loop with such a band at every corner, predicts a hard-edge trip error of 7.74 mA at fast_hot with the nominal offset, just under the 8 mA of the trip row. With 3 sigma of offset added it predicts 10.26 mA at fast_hot and 8.04 mA at fast_cold, so a part at the edge of the offset distribution can trip beyond 8 mA on hard edges at fast corners.
 
 The input common mode of the comparator is verified at VDDH/2 ± 0.3 V at 3.0 V, slow_cold only.
