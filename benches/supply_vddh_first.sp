@@ -25,7 +25,9 @@ VTHVS thv_s out dc -30m
 .save v(sw) v(vddh) v(pgnd) v(xdut.gp) v(xdut.gn)
 .save v(xdut.bias_en_h) v(xdut.comp_en_h) v(xdut.drv_en_h)
 
-.tran 0.1n 22u 0 2n
+* The run ends 1.6 us after the drivers are enabled at slow_cold (18.4 us), which takes in the
+* first switch edges. Steady switching is held by the bridge bench at every corner.
+.tran 0.1n 20u 0 2n
 
 .control
 set filetype=binary
