@@ -16,15 +16,14 @@ from hopbridge.corner_runs import output_start
 from hopbridge.model import (COUPLE, OUT, STATES, Loop, Parameters, Result, Stimulus, band_noise,
                              spectrum, thd_n_db, tone_amplitude)
 
-# bounds of the project's own model rows
+# bound of the project's own excess rows
 # Each trip's excess beyond its threshold is slope x (comparator delay + driver delay), plus the
 # dead time on a hard edge. A model with its delays zeroed or doubled misses that excess by
-# 60 to 100% (the dead time keeps part of it on the hard edge), while a right model differs
-# from the transistor loop by the ramp-delay fit (under 5%), the switch node's swing time that
-# it leaves out (about 1 ns in 12 to 20, under 10%) and the loop's sampled extremum (1%).
-# 30% lies between the two.
+# 60 to 100% (the dead time keeps part of it on the hard edge). A right model differs from the
+# transistor loop by the ramp-delay fit (under 5%), the threshold pins' lag, which a separate
+# deck measures (its 0.5 to 1 ns spread in 12 to 20 ns, under 10%), and the loop's reversal,
+# read at the gate's 50% point rather than where the node turns (a few %). 30% lies between.
 EXCESS_BOUND_PCT = 30.0
-TRIP_ERROR_BOUND_MA = 8.0
 
 # offset sigma of the comparator, offset bench, 30 mismatch samples, schematic core
 # (.ci/run on a clean clone of e070fd1)
@@ -46,7 +45,6 @@ SETTLE = 1e-3
 THD_RECORD = 10e-3              # ten periods of 1 kHz, 100 Hz bins
 PSRR_PERIODS = 4                # of the 217 Hz square wave
 NOISE_RECORD = 20e-3            # 50 Hz bins on a flat floor
-TONE_V = 0.2 * math.sqrt(2)
 SUPPLY_STEP_V = 0.5
 SUPPLY_HZ = 217.0
 
