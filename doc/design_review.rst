@@ -131,7 +131,7 @@ The first circuit was read as a review reads it, from its netlists and the wavef
    * - DR-14
      - The tone run alone set the length of CI.
      - medium
-     - The tone run covers a quarter period from a zero crossing to the crest, the Kelvin pads are damped so each switch edge costs about a third fewer points, and the switch instances are merged. The tone run fell from 107,333 to 48,413 points, and the whole CI took 31 minutes 50 seconds with other simulations beside it and 28 minutes 59 seconds in a second clean-clone run.
+     - The tone run covers a quarter period from a zero crossing to the crest, the Kelvin pads are damped so each switch edge costs about a third fewer points, and the switch instances are merged. The tone run fell from 107,333 to 48,413 points, and the whole CI took 31 minutes 50 seconds with other simulations beside it and 28 minutes 59 seconds in a second clean-clone run. With the model bench, its fault, the flow and the gate-level power-down run added, a clean-clone run of 1db9c3f took 68 minutes 13 seconds, which is listed in ``signoff/pending`` (see the design notes).
      - Every bench prints ``rusage`` CPU time and accepted points
    * - DR-15
      - A 10 % ripple comparison cannot tell a right model from a wrong one.
