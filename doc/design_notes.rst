@@ -126,7 +126,7 @@ CPU time after the cuts
    The five bridge corners took 1143 to 1205 s each. All benches of ``signoff/hopbridge.toml`` took 12,702 s together, against 16,101 s before, and the whole CI took 31 minutes 50 seconds while other simulations shared the machine. A second clean-clone run of 835354b took 28 minutes 59 seconds, inside the 30-minute aim. Each clock edge during wake-up still costs about 125 points, about 28 % of a bridge run.
 
 CI time with the model and the sequencer's flow
-   ``.ci/run`` on a clean clone of 1db9c3f took 68 minutes 13 seconds, against the 45-minute budget. Its spec check took 3,474 s and its two faults of ``signoff/hopbridge.toml`` 462 s. Three things added up. The model bench costs 565 to 738 s a corner (parameter decks about 70 s, the transistor loop about 350 s, the model itself 45 to 130 s), and its planted fault reruns it at fast_hot. The power-down bench with the sequencer as kit cells takes 558 s, and the flow runs on all eight cores for about 160 s. And every whole-bridge run took about 38 % more CPU per accepted point than before: the typical bridge run took 1,607 s for the same 49,585 points that took 1,166 s in the run of e070fd1. The supply-order benches started only once the bridge runs had freed their slots, 30 minutes in, and took 1,024 to 1,676 s each, mostly in the 60 to 75 % of their points before the drivers are enabled. After that run they were cut to end 1.6 us (VDDH first) and 1.8 us (VDDL first) after the drivers are enabled at slow_cold, in place of 3.6 and 5.3 us. Run alone with ``signoff sim`` at typical and slow_cold, the four runs met every row with 135,926 accepted points in place of 167,447.
+   ``.ci/run`` on a clean clone of 1db9c3f took 68 minutes 13 seconds, against the 45-minute budget. Its spec check took 3,474 s and its two faults of ``signoff/hopbridge.toml`` 462 s. Three things added up. The model bench costs 565 to 738 s a corner (parameter decks about 70 s, the transistor loop about 350 s, the model itself 45 to 130 s), and its planted fault reruns it at fast_hot. The power-down bench with the sequencer as kit cells takes 558 s, and the flow runs on all eight cores for about 160 s. And every whole-bridge run took about 38 % more CPU per accepted point than before: the typical bridge run took 1,607 s for the same 49,585 points that took 1,166 s in the run of e070fd1. The supply-order benches started only once the bridge runs had freed their slots, 30 minutes in, and took 1,024 to 1,676 s each, mostly in the 60 to 75 % of their points before the drivers are enabled. After that run they were cut to end 1.6 us (VDDH first) and 1.8 us (VDDL first) after the drivers are enabled at slow_cold, in place of 3.6 and 5.3 us. Run alone with ``signoff sim`` at typical and slow_cold, the four runs met every row with 135,926 accepted points in place of 167,447. In ``.ci/run`` on a clean clone of aec27b8 they took 649 to 983 s each, and the whole run 55 minutes 43 seconds (spec check 2,654 s, faults 591 s), still over the budget.
 
 Crossed corners
 ---------------
