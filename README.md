@@ -90,7 +90,7 @@ Every figure below comes from one run of `.ci/run`, which calls `make check` (`s
 | Sequencer route violations | 0 | 0 | | | routed netlist | seq_flow |
 | Drawn comparator delay | 15 ns | 9.97 ns | 11.24 ns | slow_hot | extracted | comp in hb_comparator.toml |
 
-The drawn comparator passes DRC with 0 errors, matches its schematic in LVS, and covers 131.6 um by 97.2 um (12,789 um2). That `.ci/run` took 68 minutes 13 seconds on 8 cores, with nothing else running on the machine. The spec check of `signoff/hopbridge.toml` took 3,474 s and its planted faults 462 s. This misses the 45-minute budget (see `signoff/pending`). The whole-bridge runs took about 38 % more CPU per accepted point than in the earlier runs named in the design notes (1,607 s against 1,166 s for the same 49,585 points of the typical bridge run). After this run, the two supply-order benches were cut to end shortly after the drivers are enabled. A second `.ci/run`, on a clean clone of aec27b8, again ended with both configurations at SIGNOFF PASS and every figure above unchanged but the supply-order runs' own. It took 55 minutes 43 seconds, with 2,654 s for the spec check and 591 s for the faults, which still misses the 45-minute budget.
+The drawn comparator passes DRC with 0 errors, matches its schematic in LVS, and covers 131.6 um by 97.2 um (12,789 um2). That `.ci/run` took 68 minutes 13 seconds on 8 cores, with nothing else running on the machine. The spec check of `signoff/hopbridge.toml` took 3,474 s and its planted faults 462 s. This misses the 45-minute budget (see `signoff/pending`). The whole-bridge runs took about 38 % more CPU per accepted point than in the earlier runs named in the design notes (1,607 s against 1,166 s for the same 49,585 points of the typical bridge run). After this run, the two supply-order benches were cut to end shortly after the drivers are enabled. A second `.ci/run`, on a clean clone of aec27b8, again ended with both configurations at SIGNOFF PASS, and its spec/values.csv equals the first run's in every figure. It took 55 minutes 43 seconds, with 2,654 s for the spec check and 591 s for the faults, which still misses the 45-minute budget.
 
 ## Drawn comparator
 
