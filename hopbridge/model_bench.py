@@ -37,7 +37,7 @@ LOOP_EXTREMUM = {"hard": "excess_hard_v", "soft": "excess_soft_v"}
 # bands of the comparison and of the trip-error prediction, V on the sense node (1 mV/mA)
 LOOP_BAND = (0.07, 0.01)
 IDLE_BAND = (0.03, -0.03)
-PREDICTION_BANDS = (IDLE_BAND, (0.07, 0.01), (-0.01, -0.07))
+PREDICTION_BANDS = (IDLE_BAND, LOOP_BAND, (-0.01, -0.07))
 
 # audio records
 SAMPLE_HZ = 256e3
