@@ -20,11 +20,11 @@ build/rtl/hb_sequencer.vvp: rtl/hb_sequencer.sv
 
 STDCELL_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-build/rtl/hb_sequencer_cells.v: rtl/hb_sequencer.sv tools/hb_sequencer_cells.tcl
+build/rtl/hb_sequencer_cells.v: rtl/hb_sequencer.sv flow/hb_sequencer/hb_sequencer_cells.tcl
 	mkdir -p build/rtl
 	SEQ_RTL=$< SEQ_OUT=$@ SEQ_LIB=$(STDCELL_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
 		SEQ_LATCH_MAP=$(FLOW_HOME)/platforms/ihp-sg13g2/cells_latch.v TMPDIR=/tmp \
-		yosys -q -l build/rtl/hb_sequencer_cells.log -c tools/hb_sequencer_cells.tcl
+		yosys -q -l build/rtl/hb_sequencer_cells.log -c flow/hb_sequencer/hb_sequencer_cells.tcl
 
 build/rtl/hb_sequencer_cells.spice: build/rtl/hb_sequencer_cells.v hopbridge/cellnet.py
 	$(PYTHON) -m hopbridge.cellnet $< $(STDCELL_DIR)/spice/sg13g2_stdcell.spice $@
@@ -60,7 +60,7 @@ JOBS ?= 2
 
 # Setting cm_shift to its default replaces the common-mode row's own two values, which would
 # otherwise triple the runs. signoff sim exits 1 because the delay rows miss 15 ns below 10 mV of
-# overdrive, where they do not apply, so only a higher status stops here. doc/plots.py refuses
+# overdrive, where they do not apply, so only a higher status stops here. hopbridge/plots.py refuses
 # any run that printed no step delays.
 overdrive: rtl layout
 	@status=0; signoff sim $(CONFIG) comp --corner typical --at cm_shift=0 --at overdrive=$(OVERDRIVES) \
@@ -95,7 +95,7 @@ CROSSED_BENCHES := sense bias switch driver shifter monitor hold comp kickback n
 
 crossed: rtl layout
 	mkdir -p build/crossed
-	signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 2 \
+	signoff sim signoff/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) -j 2 \
 		--out build/crossed/run | tee build/crossed/crossed.log
 
 # sequencer logic benches, each built from source
@@ -120,13 +120,13 @@ PLOTS ?=
 
 datasheet-table:
 	@test -n "$(RUN_NAME)" || { echo "error: set RUN_NAME to the run that made $(RUN)"; exit 2; }
-	$(PYTHON) doc/datasheet_table.py --run $(CONFIG) $(RUN) --run signoff/hb_comparator.toml $(COMPARATOR_RUN) \
+	$(PYTHON) -m hopbridge.datasheet_table --run $(CONFIG) $(RUN) --run signoff/hb_comparator.toml $(COMPARATOR_RUN) \
 		--name "$(RUN_NAME)"
 
 plots:
 	@test -n "$(RUN_NAME)" || { echo "error: set RUN_NAME to the run that made $(RUN)"; exit 2; }
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	$(PYTHON) doc/plots.py --run $(RUN) --name "$(RUN_NAME)" --overdrive $(OVERDRIVE_RUN) \
+	$(PYTHON) -m hopbridge.plots --run $(RUN) --name "$(RUN_NAME)" --overdrive $(OVERDRIVE_RUN) \
 		--overdrive-name "$(OVERDRIVE_NAME)" --sweeps $(SWEEPS) --sweeps-name "$(SWEEPS_NAME)" $(PLOTS)
 
 # model inputs of one run's model bench, kept as test cases

@@ -40,7 +40,7 @@ Stability bench needs the core by name
    signoff brings in a cell's netlist only where the deck instantiates that cell by name, and the core subcircuit is defined inside the comparator's file. The bench therefore keeps a closed comparator beside the opened core, which also checks that the break keeps the operating point.
 
 Noise margin at slow devices against fast passives
-   At slow_hot the noise bench read 9.75 uVrms, and at the crossed corner of slow devices at 125 C against fast passives it read 10.07 uVrms, a miss (``signoff sim sweeps/crossed.toml noise --corner slow_devices_fast_passives``). Fast passives lower the rppd averaging resistors and so the first stage's gain, which lets the flicker noise of the second-stage PMOS mirrors through. The mirrors now have twice the gate area at the same W/L (4.2 um by 1 um) and the averaging resistors are 42 um long (10.8 kOhm), which gives 9.32 uVrms at slow_hot and 9.43 uVrms at the crossed corner on the extracted comparator. The ramp delays grew by at most 0.51 ns. Four times the mirror area alone, or rppd of 54 um, cost up to 1.2 ns of ramp delay, and a 80 uA second-stage tail gave no noise gain and slowed the slow ramp at fast_hot by 6.7 ns, so these were rejected.
+   At slow_hot the noise bench read 9.75 uVrms, and at the crossed corner of slow devices at 125 C against fast passives it read 10.07 uVrms, a miss (``signoff sim signoff/crossed.toml noise --corner slow_devices_fast_passives``). Fast passives lower the rppd averaging resistors and so the first stage's gain, which lets the flicker noise of the second-stage PMOS mirrors through. The mirrors now have twice the gate area at the same W/L (4.2 um by 1 um) and the averaging resistors are 42 um long (10.8 kOhm), which gives 9.32 uVrms at slow_hot and 9.43 uVrms at the crossed corner on the extracted comparator. The ramp delays grew by at most 0.51 ns. Four times the mirror area alone, or rppd of 54 um, cost up to 1.2 ns of ramp delay, and a 80 uA second-stage tail gave no noise gain and slowed the slow ramp at fast_hot by 6.7 ns, so these were rejected.
 
 Comparator layout
 -----------------
@@ -131,7 +131,7 @@ CI time with the model and the sequencer's flow
 Crossed corners
 ---------------
 
-``make crossed`` runs every block bench at six corners of ``sweeps/crossed.toml`` that the locked corners do not cover: slow devices cold at 3.6 V, fast devices hot at 3.0 V, slow devices against fast passives, fast devices against slow passives, and the two skewed processes cold at 3.0 V. The one miss was the input noise at slow devices against fast passives (10.07 uVrms), mended as described under the comparator. On the final design every row holds at all six: comparator delay at most 10.51 ns, kickback at most 1.26 mV, noise at most 9.43 uVrms, phase margin at least 53.3 deg, hold error at most 9.8 mV, on-resistance at most 1.73 Ohm, shifter flip at most 0.80 V, monitor margin at least 108 mV and blanking at least 29.0 ns. The driver's dead time there is 2.26 to 5.31 ns.
+``make crossed`` runs every block bench at six corners of ``signoff/crossed.toml`` that the locked corners do not cover: slow devices cold at 3.6 V, fast devices hot at 3.0 V, slow devices against fast passives, fast devices against slow passives, and the two skewed processes cold at 3.0 V. The one miss was the input noise at slow devices against fast passives (10.07 uVrms), mended as described under the comparator. On the final design every row holds at all six: comparator delay at most 10.51 ns, kickback at most 1.26 mV, noise at most 9.43 uVrms, phase margin at least 53.3 deg, hold error at most 9.8 mV, on-resistance at most 1.73 Ohm, shifter flip at most 0.80 V, monitor margin at least 108 mV and blanking at least 29.0 ns. The driver's dead time there is 2.26 to 5.31 ns.
 
 Benches
 -------

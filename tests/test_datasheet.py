@@ -1,24 +1,12 @@
 """Tests of the datasheet table and the plot readers."""
 
-import importlib.util
 import json
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "doc" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-table = load("datasheet_table")
-plots = load("plots")
+from hopbridge import datasheet_table as table
+from hopbridge import plots
 
 CONFIG = """
 [[spec]]

@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.md"
-BEGIN = "<!-- results table: written by doc/datasheet_table.py, edit the generator, not the table -->"
+BEGIN = "<!-- results table: written by hopbridge/datasheet_table.py, edit the generator, not the table -->"
 END = "<!-- end of results table -->"
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")

@@ -10,11 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from hopbridge.bridge import PD_THRESHOLD_V, crossings, pick_vectors, switch_edges
+from hopbridge.rawfile import read_raw
 
-from hopbridge.bridge import PD_THRESHOLD_V, crossings, pick_vectors, switch_edges  # noqa: E402
-from hopbridge.rawfile import read_raw  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 SIZE_IN = (8.0, 5.0)

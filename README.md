@@ -143,7 +143,7 @@ Build everything, run the tests and the whole sign-off, then print the open item
 | Target | What it does |
 |---|---|
 | `make layout-png` | Renders doc/hb_comparator_layout.png from the GDS |
-| `make crossed` | Runs the block benches at the crossed corners of `sweeps/crossed.toml` (supply against process and temperature, passives against devices, skewed devices) |
+| `make crossed` | Runs the block benches at the crossed corners of `signoff/crossed.toml` (supply against process and temperature, passives against devices, skewed devices) |
 | `make offcentre CORNER=fast_hot` | Runs the bridge bench with its band moved wholly above zero (+10 to +70 mA), so one edge a cycle is hard |
 | `make overdrive` | Runs the comparator bench at typical with input steps of 1 to 100 mV overdrive |
 | `make datasheet-table RUN_NAME="..."` | Writes the results table of the datasheet from the files of a sign-off run (`RUN`, default build/signoff/hopbridge) |
@@ -155,12 +155,10 @@ Build everything, run the tests and the whole sign-off, then print the open item
 |---|---|
 | spice/ | One hand-written subcircuit per block, and the top netlist `hb_top` |
 | layout/ | The comparator's layout script and its plot script |
-| sweeps/ | Configuration of the crossed corners, run outside CI |
 | rtl/ | The sequencer, synthesisable SystemVerilog |
-| flow/ | The sequencer's configuration, constraints and scripts for the stock OpenROAD flow |
-| tools/ | The Yosys script that maps the sequencer onto kit cells for the power-down bench |
+| flow/hb_sequencer/ | The sequencer's configuration, constraints and scripts for the stock OpenROAD flow, and the Yosys script that maps it onto kit cells for the power-down bench |
 | benches/ | ngspice testbenches and the shared board |
-| hopbridge/ | Python measurement scripts run after the benches |
-| tests/ | Tests of the measurement scripts, the sequencer's cocotb bench and reset test, planted faults |
-| signoff/ | The sign-off configurations of the macro and the drawn comparator, the locked limits and the pending list |
-| doc/ | Design review, design notes |
+| hopbridge/ | Python measurement scripts run after the benches, the loop model, and the generators of the results tables and plots |
+| tests/ | Tests of the Python code, the sequencer's cocotb bench and reset test, planted faults, and test cases |
+| signoff/ | The sign-off configurations of the macro and the drawn comparator, the crossed corners run outside CI, the locked limits and the pending list |
+| doc/ | Datasheet, design review and design notes, and their plots |

@@ -87,7 +87,7 @@ The supplies can come up in either order. A supply monitor in the VDDH domain fo
 
 The Source column gives the netlist behind each figure. "Extracted layout" is the comparator alone, simulated from its extracted layout. "Schematic, comparator extracted" is the whole macro with every block as transistors, where both comparators are extracted and the other blocks are schematics. "Schematic (comparator core)" covers the offset, which comes from mismatch on the schematic, and the common-mode loop, which cannot be opened inside a flat extracted netlist. Model figures come from the event-driven Python model, whose parameters are taken from transistor runs at the same corner. ngspice has no periodic noise analysis, so the noise figures are estimates from .noise. The offset sigma is taken over 30 mismatch samples at the typical corner.
 
-<!-- results table: written by doc/datasheet_table.py, edit the generator, not the table -->
+<!-- results table: written by hopbridge/datasheet_table.py, edit the generator, not the table -->
 
 The figures below come from the signoff runs of .ci/run on a clean clone of 1db9c3f. A blank cell is a corner at which the row is not run. The status is the one that the run printed for the row, where "on the schematic" means that at least one block of the bench is simulated from its schematic.
 
@@ -148,7 +148,7 @@ The figures below come from the signoff runs of .ci/run on a clean clone of 1db9
 
 ## Plots
 
-The plots are drawn by `make plots` (doc/plots.py) from the raw files and figures of one run, which each plot names. All of them come from the signoff runs of `.ci/run` on a clean clone of 1db9c3f, except the comparator's overdrive plot, which comes from `make overdrive` at the same commit, and the model sweeps, which come from `make model-sweeps`.
+The plots are drawn by `make plots` (hopbridge/plots.py) from the raw files and figures of one run, which each plot names. All of them come from the signoff runs of `.ci/run` on a clean clone of 1db9c3f, except the comparator's overdrive plot, which comes from `make overdrive` at the same commit, and the model sweeps, which come from `make model-sweeps`.
 
 ![Idle switching at typical](idle_switching.png)
 
