@@ -6,10 +6,11 @@ import sys
 import numpy as np
 
 from hopbridge.rawfile import print_figures, run_path
+from hopbridge.waveform import (GATE_ON_V, MeasureError, both_on_time, crossings, cycles_in, extremum,
+                                interval_mean, last_before, signed_worst, switch_edges)
 
 SENSE_GAIN_MV_PER_MA = 1.0
 PD_THRESHOLD_V = 0.6
-GATE_ON_V = 0.5
 SETTLING_CYCLES = 2
 # shortest blanking window the driver row allows
 BLANKING_MIN_S = 20e-9
@@ -41,10 +42,6 @@ VECTORS = {
 }
 
 
-class MeasureError(ValueError):
-    pass
-
-
 def pick_vectors(raw, wanted=None):
     """Map the raw file's vectors onto the names used here, all of them or those wanted."""
     picked = {}
@@ -62,79 +59,6 @@ def pick_vectors(raw, wanted=None):
     return picked
 
 
-def crossings(time, value, direction):
-    """Interpolated times where value crosses zero upward (+1) or downward (-1)."""
-    before, after = value[:-1], value[1:]
-    if direction > 0:
-        index = np.nonzero((before < 0) & (after >= 0))[0]
-    else:
-        index = np.nonzero((before > 0) & (after <= 0))[0]
-    fraction = before[index] / (before[index] - after[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def switch_edges(time, sw, mid):
-    """Rising and falling switch-node edges at mid-rail, with hysteresis of a quarter rail."""
-    rises, falls = [], []
-    state = None
-    level = sw / (2 * mid)
-    for index in range(1, len(time)):
-        if level[index] < 0.25:
-            if state == "high":
-                falls.append(_last_crossing(time, sw - mid, index, -1))
-            state = "low"
-        elif level[index] > 0.75:
-            if state == "low":
-                rises.append(_last_crossing(time, sw - mid, index, +1))
-            state = "high"
-    return np.array(rises), np.array(falls)
-
-
-def _last_crossing(time, value, stop, direction):
-    """Time of the last crossing of zero in the given direction at or before index stop."""
-    for index in range(stop, 0, -1):
-        before, after = value[index - 1], value[index]
-        if (direction > 0 and before < 0 <= after) or (direction < 0 and before > 0 >= after):
-            return time[index - 1] + before / (before - after) * (time[index] - time[index - 1])
-    raise MeasureError("edge without a mid-rail crossing")
-
-
-def extremum(time, value, start, stop, kind):
-    """Time and value of the maximum or minimum of value within [start, stop]."""
-    inside = np.nonzero((time >= start) & (time <= stop))[0]
-    if len(inside) == 0:
-        raise MeasureError(f"no samples between {start} and {stop}")
-    pick = inside[np.argmax(value[inside])] if kind == "max" else inside[np.argmin(value[inside])]
-    return time[pick], value[pick]
-
-
-def interval_mean(time, value, start, stop):
-    """Mean of value over [start, stop] by the trapezoid rule on a fine grid."""
-    grid = np.linspace(start, stop, 20001)
-    return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
-
-
-def both_on_time(time, hs_vgs, ls_vgs, step=10e-12):
-    """Time during which both switches have abs(Vgs) above the on level."""
-    grid = np.arange(time[0], time[-1], step)
-    hs_on = np.interp(grid, time, hs_vgs) > GATE_ON_V
-    ls_on = np.interp(grid, time, ls_vgs) > GATE_ON_V
-    return np.count_nonzero(hs_on & ls_on) * step
-
-
-def cycles_in(rises, falls, start, stop):
-    """Complete cycles (rise, fall, next rise) with every edge inside [start, stop]."""
-    found = []
-    for rise, next_rise in zip(rises[:-1], rises[1:]):
-        if rise < start or next_rise > stop:
-            continue
-        inner = falls[(falls > rise) & (falls < next_rise)]
-        if len(inner) != 1:
-            raise MeasureError(f"cycle at {rise:.3e} s has {len(inner)} falling edges")
-        found.append((rise, inner[0], next_rise))
-    return found
-
-
 def acted_crossing(times, previous_edge, turn_off):
     """The threshold crossing that turned the outgoing gate off at turn_off, or None.
 
@@ -146,14 +70,6 @@ def acted_crossing(times, previous_edge, turn_off):
     """
     inside = times[(times > previous_edge + BLANKING_MIN_S) & (times <= turn_off - LOOP_DELAY_MIN_S)]
     return inside[-1] if len(inside) else None
-
-
-def last_before(times, edge):
-    """The last of times at or before edge."""
-    earlier = times[times <= edge]
-    if len(earlier) == 0:
-        raise MeasureError(f"no gate turn-off before the edge at {edge:.3e} s")
-    return earlier[-1]
 
 
 def trip_figures(v, cycles):
@@ -183,11 +99,6 @@ def trip_figures(v, cycles):
             raise MeasureError(f"no valley threshold crossing before the edge at {next_rise:.3e} s")
         delays.append((next_rise - under) * 1e9)
     return np.array(errors), np.array(delays)
-
-
-def signed_worst(values):
-    """The value of largest magnitude, with its sign."""
-    return float(values[np.argmax(np.abs(values))])
 
 
 def dead_times(v, start, stop):

@@ -11,8 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from hopbridge import bridge
-from hopbridge.bridge import MeasureError
 from hopbridge.rawfile import read_raw
+from hopbridge.waveform import (MeasureError, crossings, cycles_in, extremum, interval_mean, last_before,
+                                switch_edges)
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -254,7 +255,7 @@ def hard_edge(turn_offs, turn_ons, edge):
     On a soft edge the coil current carries the node across within the dead time. On a hard edge it
     holds the node at its rail, or lets it drift too slowly, until the incoming switch pulls it over.
     """
-    turn_off = bridge.last_before(turn_offs, edge)
+    turn_off = last_before(turn_offs, edge)
     return bool(np.any((turn_ons > turn_off) & (turn_ons <= edge)))
 
 
@@ -262,8 +263,8 @@ def gate_edges(v):
     """Gate 50 % crossings: high side off and on, low side off and on."""
     time = v["time"]
     gate_mid = 0.5 * (v["vddh"] + v["pgnd"])
-    return (bridge.crossings(time, v["gp"] - gate_mid, +1), bridge.crossings(time, v["gp"] - gate_mid, -1),
-            bridge.crossings(time, v["gn"] - gate_mid, -1), bridge.crossings(time, v["gn"] - gate_mid, +1))
+    return (crossings(time, v["gp"] - gate_mid, +1), crossings(time, v["gp"] - gate_mid, -1),
+            crossings(time, v["gn"] - gate_mid, -1), crossings(time, v["gn"] - gate_mid, +1))
 
 
 def trip_kinds(v, cycles):
@@ -285,8 +286,8 @@ def reversal_times(v, cycles, hard):
     turns on at the end of the dead time.
     """
     high_off, high_on, low_off, low_on = gate_edges(v)
-    peak = [bridge.last_before(low_on if hard == "peak" else high_off, fall) for _, fall, _ in cycles]
-    valley = [bridge.last_before(high_on if hard == "valley" else low_off, next_rise)
+    peak = [last_before(low_on if hard == "peak" else high_off, fall) for _, fall, _ in cycles]
+    valley = [last_before(high_on if hard == "valley" else low_off, next_rise)
               for _, _, next_rise in cycles]
     return {"peak": peak, "valley": valley}
 
@@ -297,10 +298,10 @@ def measure_loop(v):
     mid = 0.5 * (v["vddh"] + v["pgnd"])
 
     # settled cycles
-    rises, falls = bridge.switch_edges(time, v["sw"], mid)
+    rises, falls = switch_edges(time, v["sw"], mid)
     if len(rises) == 0:
         raise MeasureError("no switch-node edge")
-    cycles = bridge.cycles_in(rises, falls, rises[0], time[-1])[LOOP_SETTLING_CYCLES:]
+    cycles = cycles_in(rises, falls, rises[0], time[-1])[LOOP_SETTLING_CYCLES:]
     if len(cycles) < LOOP_CYCLES:
         raise MeasureError(f"{len(cycles)} settled cycles, {LOOP_CYCLES} needed")
     start, stop = cycles[0][0], cycles[-1][2]
@@ -331,9 +332,9 @@ def measure_loop(v):
     # coil current ripple, each peak to the valley after it
     ripples = []
     for rise, fall, next_rise in cycles:
-        _, peak = bridge.extremum(time, v["i_coil"], rise, fall + 0.5 * (next_rise - fall), "max")
-        _, valley = bridge.extremum(time, v["i_coil"], 0.5 * (rise + fall),
-                                    next_rise + 0.5 * (next_rise - fall), "min")
+        _, peak = extremum(time, v["i_coil"], rise, fall + 0.5 * (next_rise - fall), "max")
+        _, valley = extremum(time, v["i_coil"], 0.5 * (rise + fall),
+                             next_rise + 0.5 * (next_rise - fall), "min")
         ripples.append(peak - valley)
 
     # dead times of the same cycles: "fall" ends at the low side's turn-on, after a peak trip
@@ -358,7 +359,7 @@ def measure_loop(v):
         "sense_to_switch_soft_s": float(np.mean(delay[soft])),
         "dead_hard_s": float(np.mean(dead_after[hard])) * 1e-9,
         "dead_soft_s": float(np.mean(dead_after[soft])) * 1e-9,
-        "coil_mean_a": float(bridge.interval_mean(time, v["i_coil"], start, stop)),
+        "coil_mean_a": float(interval_mean(time, v["i_coil"], start, stop)),
         "out_drift_v": float(np.interp(stop, time, v["out"]) - np.interp(start, time, v["out"])),
         "settled_cycles": len(cycles),
     }

@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from hopbridge.bridge import MeasureError, crossings
 from hopbridge.rawfile import measure_main
+from hopbridge.waveform import MeasureError, crossings
 
 # The sense input counts as moving once it leaves its starting level by this much.
 SENSE_MOVE_V = 1e-3

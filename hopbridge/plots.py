@@ -10,8 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from hopbridge.bridge import PD_THRESHOLD_V, crossings, pick_vectors, switch_edges
+from hopbridge.bridge import PD_THRESHOLD_V, pick_vectors
 from hopbridge.rawfile import read_raw
+from hopbridge.waveform import crossings, switch_edges
 
 ROOT = Path(__file__).resolve().parent.parent
 

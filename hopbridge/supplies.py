@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from hopbridge.bridge import GATE_ON_V, MeasureError, both_on_time, crossings
 from hopbridge.rawfile import measure_main
+from hopbridge.waveform import GATE_ON_V, MeasureError, both_on_time, crossings
 
 # An hv gate needs about a volt before any logic level means anything.
 LOGIC_RAIL_V = 1.0

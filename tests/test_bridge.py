@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hopbridge import bridge
+from hopbridge import bridge, waveform
 from hopbridge.rawfile import RawFileError, read_raw, write_raw
 from tests.synthetic_bridge import DRIVE_START, RELEASE, SLOPE
 from tests import synthetic_bridge
@@ -99,40 +99,31 @@ def test_ringing_in_a_hard_dead_time_is_not_the_trip():
         ring[inside] = 0.003 * np.sin(np.pi * (time[inside] - (rise - 3.5e-9)) / 1e-9)
     vectors["v(xdut.sns)"] = vectors["v(xdut.sns)"] + ring
     v = bridge.pick_vectors(vectors)
-    rises, falls = bridge.switch_edges(time, v["sw"], np.full_like(time, mid))
-    cycles = bridge.cycles_in(rises, falls, rises[0], time[-1])[bridge.SETTLING_CYCLES:]
+    rises, falls = waveform.switch_edges(time, v["sw"], np.full_like(time, mid))
+    cycles = waveform.cycles_in(rises, falls, rises[0], time[-1])[bridge.SETTLING_CYCLES:]
     _, delays = bridge.trip_figures(v, cycles)
     assert delays[1::2] == pytest.approx(np.full(len(cycles), 10.0), abs=0.3)
     assert delays[0::2] == pytest.approx(np.full(len(cycles), 20.0), abs=0.3)
-
-
-def test_overlap_is_measured():
-    print("planting 3 ns with both switches on")
-    time = np.arange(0, 100e-9, 0.1e-9)
-    hs = np.where((time > 40e-9) & (time < 60e-9), 3.3, 0.0)
-    ls = np.where((time > 57e-9) & (time < 80e-9), 3.3, 0.0)
-    assert bridge.both_on_time(time, hs, ls) * 1e9 == pytest.approx(3.0, abs=0.2)
-    assert bridge.both_on_time(time, ls, hs) * 1e9 == pytest.approx(3.0, abs=0.2)
 
 
 def test_reversed_gate_order_fails():
     print("a low side that turns on before the high side ever turns off")
     vectors = synthetic_bridge.bridge()
     vectors["v(xdut.gp)"] = np.full_like(vectors["time"], 0.0)
-    with pytest.raises(bridge.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         figures_of(vectors)
 
 
 def test_too_few_cycles_fail():
     print("an idle run with only 8 cycles")
-    with pytest.raises(bridge.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         figures_of(synthetic_bridge.bridge(cycles=8))
 
 
 def test_missing_vector_fails():
     vectors = synthetic_bridge.bridge()
     del vectors["v(xdut.sns)"]
-    with pytest.raises(bridge.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         figures_of(vectors)
 
 

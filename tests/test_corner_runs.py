@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hopbridge import bridge, corner_runs
+from hopbridge import bridge, corner_runs, waveform
 from hopbridge.corner_runs import CornerRunError
 from hopbridge.rawfile import RawFileError, write_raw
 from tests import synthetic_bridge
@@ -64,7 +64,7 @@ def test_band_below_zero_makes_the_peak_trip_hard():
 def overshoot_once(vectors, kind, extra):
     """Carry one settled trip of the given kind a further extra volts past its threshold."""
     time = vectors["time"]
-    rises, falls = bridge.switch_edges(time, vectors["v(sw)"], np.full_like(time, synthetic_bridge.MID))
+    rises, falls = waveform.switch_edges(time, vectors["v(sw)"], np.full_like(time, synthetic_bridge.MID))
     edge = falls[5] if kind == "peak" else rises[6]
     near = np.abs(time - edge) < 3e-9
     sign = 1 if kind == "peak" else -1
@@ -85,7 +85,7 @@ def test_largest_excess_of_each_kind():
 
 def test_band_across_zero_has_no_hard_edge():
     print("an idle band across zero, with two soft trips a cycle")
-    with pytest.raises(bridge.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         loop_of(synthetic_loop(centre=0.0, hard=None))
 
 
@@ -101,7 +101,7 @@ def test_hard_edge_found_from_the_switch_node():
 
 def test_too_few_cycles_fail():
     vectors = synthetic_bridge.bridge(mode="tone", centre=ABOVE, hard="rise", cycles=5)
-    with pytest.raises(bridge.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         loop_of(vectors)
 
 
@@ -114,7 +114,7 @@ def test_raw_file_missing_vector_garbled_and_absent(tmp_path):
 
     del vectors["i(lcoil)"]
     write_raw(path, vectors)
-    with pytest.raises(bridge.MeasureError):
+    with pytest.raises(waveform.MeasureError):
         corner_runs.loop_figures(path)
 
     write_raw(path, synthetic_loop())

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from hopbridge import kickback
-from hopbridge.bridge import MeasureError
 from hopbridge.rawfile import RawFileError, read_raw, write_raw
+from hopbridge.waveform import MeasureError
 
 VDD = 3.3
 THRESHOLD = VDD / 2

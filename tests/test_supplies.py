@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from hopbridge import supplies
-from hopbridge.bridge import MeasureError
 from hopbridge.rawfile import write_raw
+from hopbridge.waveform import MeasureError
 
 VDD = 3.3
 
