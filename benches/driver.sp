@@ -112,5 +112,6 @@ meas tran sw_min min v(sw) from=100n to=900n
 let n = length(time)
 echo "points = $&n"
 rusage time
+rusage accept
 .endc
 .end

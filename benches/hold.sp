@@ -26,6 +26,7 @@ echo "hold_error_mv = $&hold_error"
 echo "hold_gp_margin_v = $&gp_margin"
 echo "hold_gn_off_v = $&gn_off"
 rusage time
+rusage accept
 .endc
 
 .end

@@ -68,5 +68,6 @@ echo "fall_margin_mv = $&fall_margin_mv"
 let n = length(time)
 echo "points = $&n"
 rusage time
+rusage accept
 .endc
 .end

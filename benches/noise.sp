@@ -49,6 +49,7 @@ echo "noise_source_uvrms = $&source"
 echo "noise_comp_uvrms = $&comparator"
 
 rusage time
+rusage accept
 .endc
 
 .end

@@ -92,5 +92,6 @@ end
 echo "vddl_flip_v = $pass_v"
 
 rusage time
+rusage accept
 .endc
 .end

@@ -3,8 +3,11 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+from hopbridge.runcost import print_log_cost
 
 
 class RawFileError(ValueError):
@@ -78,7 +81,10 @@ def run_path(argument, default_name):
 
 
 def print_figures(path, compute):
-    """Print every figure that compute makes of the raw file as "name = value"; 1 if it can't."""
+    """Print every figure that compute makes of the raw file as "name = value"; 1 if it can't.
+
+    The cost of the run follows, from the run.log beside the raw file.
+    """
     print(f"reading {path}", flush=True)
     try:
         figures = compute(read_raw(path))
@@ -87,7 +93,7 @@ def print_figures(path, compute):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return 0
+    return print_log_cost(Path(path).parent)
 
 
 def measure_main(description, default_name, compute, argv=None):

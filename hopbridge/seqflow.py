@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+from hopbridge.runcost import command_cpu_s, print_cost
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN_DIR = ROOT / "flow" / "hb_sequencer"
 WORK_DIR = ROOT / "build" / "flow" / "hb_sequencer"
@@ -192,6 +194,9 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+
+    # report the cost, in CPU time only because the flow runs no simulation with time points
+    print_cost(command_cpu_s())
     return 0
 
 

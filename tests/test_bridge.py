@@ -1,5 +1,7 @@
 """Tests of the bridge measurements on waveforms with known answers."""
 
+import shutil
+
 import numpy as np
 import pytest
 
@@ -7,6 +9,7 @@ from hopbridge import bridge, waveform
 from hopbridge.rawfile import RawFileError, read_raw, write_raw
 from tests.synthetic_bridge import DRIVE_START, RELEASE, SLOPE
 from tests import synthetic_bridge
+from tests.test_runcost import CASES
 
 
 def figures_of(vectors, mode="idle"):
@@ -127,12 +130,15 @@ def test_missing_vector_fails():
         figures_of(vectors)
 
 
-def test_raw_round_trip_and_garbled_file(tmp_path):
-    print("writing, reading and truncating a raw file")
+def test_raw_round_trip_and_garbled_file(tmp_path, capsys):
+    print("writing, reading and truncating a raw file, with and without the run's log")
     vectors = synthetic_bridge.bridge()
     path = tmp_path / "bridge.raw"
     write_raw(path, vectors)
+    assert bridge.main(["idle", str(path)]) == 1
+    shutil.copy(CASES / "tran.log", tmp_path / "run.log")
     assert bridge.main(["idle", str(path)]) == 0
+    assert capsys.readouterr().out.splitlines()[-2:] == ["cpu_s = 24.9396", "points = 11526"]
     raw = read_raw(path)
     assert np.array_equal(raw["v(sw)"], vectors["v(sw)"])
     path.write_bytes(path.read_bytes()[:-100])

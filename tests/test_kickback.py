@@ -1,11 +1,14 @@
 """Tests of the kickback measurement on waveforms with known answers."""
 
+import shutil
+
 import numpy as np
 import pytest
 
 from hopbridge import kickback
 from hopbridge.rawfile import RawFileError, read_raw, write_raw
 from hopbridge.waveform import MeasureError
+from tests.test_runcost import CASES
 
 VDD = 3.3
 THRESHOLD = VDD / 2
@@ -102,6 +105,7 @@ def test_raw_round_trip_and_garbled_file(tmp_path):
     print("writing, reading and truncating a raw file")
     path = tmp_path / "kickback.raw"
     write_raw(path, run())
+    shutil.copy(CASES / "tran.log", tmp_path / "run.log")
     assert kickback.main([str(path)]) == 0
     path.write_bytes(path.read_bytes()[:-64])
     with pytest.raises(RawFileError):

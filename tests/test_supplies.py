@@ -1,11 +1,14 @@
 """Tests of the supply sequencing measurements."""
 
+import shutil
+
 import numpy as np
 import pytest
 
 from hopbridge import supplies
 from hopbridge.rawfile import write_raw
 from hopbridge.waveform import MeasureError
+from tests.test_runcost import CASES
 
 VDD = 3.3
 
@@ -83,6 +86,7 @@ def test_missing_vector_and_missing_file_fail(tmp_path):
         supplies.pick_vectors(vectors)
     assert supplies.main([str(tmp_path / "supplies.raw")]) == 1
     write_raw(tmp_path / "supplies.raw", run())
+    shutil.copy(CASES / "tran.log", tmp_path / "run.log")
     assert supplies.main([str(tmp_path / "supplies.raw")]) == 0
     write_raw(tmp_path / "truncated.raw", vectors)
     (tmp_path / "truncated.raw").write_bytes((tmp_path / "truncated.raw").read_bytes()[:-8])

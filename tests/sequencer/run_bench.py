@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+from hopbridge.runcost import command_cpu_s, print_cost
+
 ROOT = Path(__file__).resolve().parents[2]
 
 
@@ -64,6 +66,9 @@ def main():
         print(f"seq_bench: {error}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")
+
+    # report the cost, in CPU time only because a logic simulation has no time points
+    print_cost(command_cpu_s())
     return 0
 
 

@@ -14,3 +14,8 @@ vvp -n "$build/reset_tb.vvp" | tee "$build/reset_tb.log"
 
 # fail unless the run reached its figure
 grep -Eq '^unknown_outputs = [0-9]+$' "$build/reset_tb.log"
+
+# report the cost, in CPU time only because a logic simulation has no time points
+# times must write to a file, because in a command substitution it reports a fresh subshell.
+times > "$build/times.txt"
+python3 -m hopbridge.runcost --times "$build/times.txt"
