@@ -107,7 +107,7 @@ seq-bench:
 seq-reset:
 	bash tests/sequencer/run_reset.sh
 
-# datasheet results and plots from the files of one sign-off run, not part of CI
+# results tables of the datasheet and the README, and the plots, from the files of one sign-off run, not part of CI
 # RUN_NAME says which run it was, such as RUN_NAME="signoff run on a clean clone of 1a2b3c4".
 RUN ?= build/signoff/hopbridge
 COMPARATOR_RUN ?= build/signoff/hb_comparator

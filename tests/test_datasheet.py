@@ -1,12 +1,15 @@
 """Tests of the datasheet table and the plot readers."""
 
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from hopbridge import datasheet_table as table
 from hopbridge import plots
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CONFIG = """
 [[spec]]
@@ -33,11 +36,13 @@ about = "THD+N"
 stretch = true
 """
 
-TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Worst trip error | at most 8 | 4.75 | mA | fast_hot | 1.5 | 4.75 | met |
-| Common mode | at most 15 | 10.5 | ns | slow_cold cm_shift=-0.3 | 10.1 | 10.5 | met |
-"""
+REPORT = {
+    "figures": {"spec.trip_accuracy": 4.75, "spec.comparator_common_mode": 10.5},
+    "checks": {"spec": {
+        "items": [{"name": "trip_accuracy", "status": "pass", "text": "4.75 mA (at most 8) at fast_hot"},
+                  {"name": "comparator_common_mode", "status": "pass", "text": "10.5 ns (at most 15)"}],
+        "figures": {}, "notes": []}},
+}
 
 VALUES = """row,where,value,unit,netlist
 trip_accuracy,typical,2.32,mA,schematic
@@ -49,12 +54,17 @@ comparator_common_mode,slow_cold cm_shift=-0.3,10.5,ns,schematic
 comparator_common_mode,slow_cold cm_shift=0.3,10.1,ns,schematic
 """
 
+CASES = Path(__file__).resolve().parent / "cases" / "results"
+MACRO_ORDER = ("trip_accuracy", "comparator_common_mode", "offset_sigma", "dead_time_min", "no_overlap",
+               "idle_current", "model.trip_error_3sigma_ma", "model_thd_n", "model_idle_noise",
+               "comparator_delay_drawn")
 
-def write_run(folder, values=VALUES, table_text=TABLE):
+
+def write_run(folder, values=VALUES, report=None):
     spec = folder / "spec"
     spec.mkdir(parents=True)
     (spec / "values.csv").write_text(values)
-    (spec / "table.md").write_text(table_text)
+    (folder / "report.json").write_text(report if report is not None else json.dumps(REPORT))
     return folder
 
 
@@ -86,11 +96,11 @@ def test_table_gives_each_condition_a_line_and_keeps_unrun_rows(tmp_path, config
 
 
 def test_garbled_or_missing_inputs_fail(tmp_path, config):
-    print("feeding a garbled value, a wrong header, a missing file and an unknown bench")
+    print("feeding a garbled value, a report without a spec check, a missing file and an unknown bench")
     with pytest.raises(table.TableError):
         table.build_table([(config, [write_run(tmp_path / "a", values=VALUES.replace("4.75", "4.7x"))])])
     with pytest.raises(table.TableError):
-        table.build_table([(config, [write_run(tmp_path / "b", table_text="| Row | Value |\n|---|---|\n")])])
+        table.build_table([(config, [write_run(tmp_path / "b", report=json.dumps({"checks": {}}))])])
     with pytest.raises(OSError):
         table.build_table([(config, [tmp_path / "absent"])])
     config.write_text(CONFIG.replace("model.thd_n_db", "mystery.figure"))
@@ -98,17 +108,129 @@ def test_garbled_or_missing_inputs_fail(tmp_path, config):
         table.build_table([(config, [write_run(tmp_path / "c")])])
 
 
+def test_garbled_or_incomplete_report_fails(tmp_path, config):
+    print("a report that is no JSON, a row that ended in error, a row measured without status, a bad figure")
+    errored = json.loads(json.dumps(REPORT))
+    errored["checks"]["spec"]["items"][0]["status"] = "error"
+    unjudged = json.loads(json.dumps(REPORT))
+    del unjudged["checks"]["spec"]["items"][1]
+    no_worst = json.loads(json.dumps(REPORT))
+    del no_worst["figures"]["spec.trip_accuracy"]
+    bad_figure = json.loads(json.dumps(REPORT))
+    bad_figure["figures"]["spec.trip_accuracy"] = "4.75"
+    unmeasured = json.loads(json.dumps(REPORT))
+    unmeasured["checks"]["spec"]["notes"] = ["stretch row model_thd_n, not measured: the bench failed"]
+    for name, report in (("text", "{not json"), ("errored", json.dumps(errored)), ("unjudged", json.dumps(unjudged)),
+                         ("no_worst", json.dumps(no_worst)), ("bad_figure", json.dumps(bad_figure)),
+                         ("unmeasured", json.dumps(unmeasured))):
+        with pytest.raises(table.TableError):
+            table.build_table([(config, [write_run(tmp_path / name, report=report)])])
+
+
+def readme_files(tmp_path):
+    sheet, readme = tmp_path / "sheet.md", tmp_path / "readme.md"
+    for path in (sheet, readme):
+        path.write_text(f"before\n{table.BEGIN}\nstale table line\n{table.END}\nafter\n")
+    return sheet, readme
+
+
 def test_section_replaced_between_markers_only(tmp_path, config):
-    sheet = tmp_path / "sheet.md"
-    sheet.write_text(f"before\n{table.BEGIN}\nstale table line\n{table.END}\nafter\n")
-    assert table.main(["--run", str(config), str(write_run(tmp_path / "run")),
-                       "--name", "a test run", "--datasheet", str(sheet)]) == 0
-    text = sheet.read_text()
-    assert text.startswith("before\n") and text.endswith("after\n")
-    assert "stale table line" not in text and "a test run" in text
+    print("writing both tables, then failing on rows that the README needs and on a file without markers")
+    sheet, readme = readme_files(tmp_path)
+    run = write_run(tmp_path / "run")
+    (run / "spec" / "model" / "typical").mkdir(parents=True)
+    (run / "spec" / "model" / "typical" / "command.log").write_text("trip_error_3sigma_ma = 7.0\n")
+    arguments = ["--run", str(config), str(run), "--name", "a test run", "--datasheet", str(sheet),
+                 "--readme", str(readme)]
+    assert table.main(arguments) == 1
+    assert "stale table line" in sheet.read_text()
+
+    # a configuration that holds every row of the README's table
+    rows = [row for name in ("hopbridge.toml", "hb_comparator.toml")
+            for row in table.load_rows(ROOT / "signoff" / name)]
+    config.write_text("".join(f'[[spec]]\nname = "{row["name"]}"\nfigure = "{row["figure"]}"\n' for row in rows
+                              if row["name"] not in ("trip_accuracy", "comparator_common_mode", "model_thd_n"))
+                      + CONFIG + '[[bench]]\nname = "model"\ncommand = "true"\n')
+    assert table.main(arguments) == 0
+    for path in (sheet, readme):
+        text = path.read_text()
+        assert text.startswith("before\n") and text.endswith("after\n")
+        assert "stale table line" not in text and "a test run" in text
+    assert "| Trip error, 12 idle cycles | at most 8 mA | 2.32 mA | 4.75 mA | fast_hot |" in readme.read_text()
+
+    # neither file is written while the other has no markers
+    sheet, readme = readme_files(tmp_path)
     sheet.write_text("no markers\n")
-    assert table.main(["--run", str(config), str(tmp_path / "run"), "--name", "x",
-                       "--datasheet", str(sheet)]) == 1
+    assert table.main(arguments) == 1
+    assert "stale table line" in readme.read_text()
+
+
+def summary_of_case():
+    entries = table.collect([(CASES / "macro.toml", [CASES / "run"]),
+                             (CASES / "comparator.toml", [CASES / "comparator_run"])])
+    lines = table.summary_lines(entries, MACRO_ORDER)
+    assert lines[0] == "| Figure | Limit | Typical | Worst | Worst corner | Source | Bench | Status |"
+    return {line.split("|")[1].strip(): [cell.strip() for cell in line.strip("|").split("|")[1:]]
+            for line in lines[2:]}
+
+
+def test_readme_table_of_a_case_run():
+    print("the README's table of the run in tests/cases/results")
+    lines = summary_of_case()
+    assert lines["Trip error, 12 idle cycles"] == [
+        "at most 8 mA", "2.32 mA", "4.75 mA", "fast_hot", "schematic, comparator extracted", "bridge", "met"]
+    assert lines["Comparator delay, 10 mV step, input common mode VDDH/2 \u00b1 0.3 V"] == [
+        "at most 15 ns", "", "10.5 ns", "slow_cold, input common mode VDDH/2 - 0.3 V", "extracted layout", "comp",
+        "met"]
+    assert lines["Offset sigma, untrimmed"][1:4] == ["0.8415 mV", "0.8415 mV", "typical"]
+    assert lines["Dead time, shortest"] == [
+        "at least 2.5 ns", "3.274 ns", "2.286 ns", "fast_cold", "schematic, comparator extracted", "bridge", "missed"]
+    assert lines["Both switches on"][3:] == ["every corner", "schematic, comparator extracted", "bridge", "met"]
+    assert lines["Idle current, both supplies"][1:] == ["", "", "", "schematic, comparator extracted", "bridge",
+                                                        "not in this run"]
+    assert lines["THD+N, 1 kHz, 0.2 Vrms (stretch)"] == [
+        "at most -80 dB", "-81.38 dB", "-79.18 dB", "slow_hot", "model", "model", "missed"]
+    assert lines["Idle output noise, 20 Hz to 20 kHz (stretch)"] == [
+        "none", "14.17 uVrms", "", "", "model", "model", "measured"]
+    assert lines["Comparator delay, drawn comparator alone"] == [
+        "at most 15 ns", "9.974 ns", "11.24 ns", "slow_hot", "extracted layout", "comp in comparator.toml", "met"]
+
+
+def test_readme_figure_without_a_row_is_judged_in_both_orders(tmp_path):
+    print("the 3 sigma trip error read from the model bench's logs, worst corner first and last")
+    lines = summary_of_case()
+    assert lines["Trip error predicted at 3 sigma of offset, three bands"] == [
+        "at most 8 mA", "7.004 mA", "10.26 mA", "fast_hot", "model", "model", "missed"]
+    for first, second, status in ((9.0, 3.0, "missed"), (3.0, 9.0, "missed"), (7.5, 2.0, "met")):
+        run = tmp_path / f"run_{first}_{second}"
+        for corner, value in (("typical", first), ("slow_cold", second)):
+            (run / "spec" / "model" / corner).mkdir(parents=True)
+            (run / "spec" / "model" / corner / "command.log").write_text(f"trip_error_3sigma_ma = {value}\n")
+        entries = [{"config": "macro.toml", "folders": [run], "benches": ["model"], "rows": []}]
+        cells = table.summary_lines(entries, ("model.trip_error_3sigma_ma",))[2].strip("|").split("|")
+        assert [cell.strip() for cell in cells[3:5]] == [f"{max(first, second):.4g} mA",
+                                                         "typical" if first > second else "slow_cold"]
+        assert cells[-1].strip() == status
+
+
+def test_readme_figure_missing_twice_or_garbled_fails(tmp_path):
+    for name, text in (("missing", "trip_error_ma = 4.5\n"), ("twice", "trip_error_3sigma_ma = 7\n" * 2),
+                       ("garbled", "trip_error_3sigma_ma = 7.0x\n")):
+        run = tmp_path / name
+        (run / "spec" / "model" / "typical").mkdir(parents=True)
+        (run / "spec" / "model" / "typical" / "command.log").write_text(text)
+        with pytest.raises(table.TableError):
+            table.bench_figure(run, "model", "trip_error_3sigma_ma")
+    with pytest.raises(table.TableError):
+        table.bench_figure(tmp_path / "absent", "model", "trip_error_3sigma_ma")
+
+
+def test_worst_place_is_found_or_fails():
+    assert table.worst_places({"typical": 1.0, "fast_hot": 2.0}, 2.0) == "fast_hot"
+    assert table.worst_places({"typical": 2.0, "fast_hot": 1.0}, 2.0) == "typical"
+    assert table.worst_places({"typical": 0.0, "fast_hot": 0.0}, 0.0) == "every corner"
+    with pytest.raises(table.TableError):
+        table.worst_places({"typical": 1.0, "fast_hot": 2.0}, 3.0)
 
 
 def test_corner_values_in_corner_order_and_complete(tmp_path):

@@ -59,6 +59,8 @@ The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it
 
 Every figure below comes from one run of `.ci/run`, which calls `make check` (`signoff run signoff/hb_comparator.toml` and `signoff run signoff/hopbridge.toml`), on a clean clone of commit 1db9c3f, with an empty HOME. Both configurations ended in SIGNOFF PASS, with every row of `signoff/hopbridge.toml` met (44 of 44) and all four planted faults caught. The comparator is simulated from its extracted layout in every bench that holds it, both bridge instances and the model bench's transistor runs included, and every other block from its schematic. The offset and the common-mode loop come from the comparator's schematic core, because the offset row asks for mismatch on the schematic and a flat extracted netlist cannot be opened inside. The datasheet gives every row at every corner. Open items are in `signoff/pending`, and the failures met on the way are in `doc/design_notes.rst`.
 
+<!-- results table: written by hopbridge/datasheet_table.py, edit the generator, not the table -->
+
 | Figure | Limit | Typical | Worst | Worst corner | Netlist | Bench |
 |---|---|---|---|---|---|---|
 | Comparator delay, 10 mV step | 15 ns | 9.97 ns | 11.24 ns | slow_hot | extracted | comp |
@@ -89,6 +91,8 @@ Every figure below comes from one run of `.ci/run`, which calls `make check` (`s
 | Sequencer setup and hold slack, 5 % derate | 0 ns | | 29.51 ns, 0.135 ns | slow, fast | routed netlist | seq_flow |
 | Sequencer route violations | 0 | 0 | | | routed netlist | seq_flow |
 | Drawn comparator delay | 15 ns | 9.97 ns | 11.24 ns | slow_hot | extracted | comp in hb_comparator.toml |
+
+<!-- end of results table -->
 
 The drawn comparator passes DRC with 0 errors, matches its schematic in LVS, and covers 131.6 um by 97.2 um (12,789 um2). That `.ci/run` took 68 minutes 13 seconds on 8 cores, with nothing else running on the machine. The spec check of `signoff/hopbridge.toml` took 3,474 s and its planted faults 462 s. This misses the 45-minute budget (see `signoff/pending`). The whole-bridge runs took about 38 % more CPU per accepted point than in the earlier runs named in the design notes (1,607 s against 1,166 s for the same 49,585 points of the typical bridge run). After this run, the two supply-order benches were cut to end shortly after the drivers are enabled. A second `.ci/run`, on a clean clone of aec27b8, again ended with both configurations at SIGNOFF PASS, and its spec/values.csv equals the first run's in every figure. It took 55 minutes 43 seconds, with 2,654 s for the spec check and 591 s for the faults, which still misses the 45-minute budget.
 
@@ -146,7 +150,7 @@ Build everything, run the tests and the whole sign-off, then print the open item
 | `make crossed` | Runs the block benches at the crossed corners of `signoff/crossed.toml` (supply against process and temperature, passives against devices, skewed devices) |
 | `make offcentre CORNER=fast_hot` | Runs the bridge bench with its band moved wholly above zero (+10 to +70 mA), so one edge a cycle is hard |
 | `make overdrive` | Runs the comparator bench at typical with input steps of 1 to 100 mV overdrive |
-| `make datasheet-table RUN_NAME="..."` | Writes the results table of the datasheet from the files of a sign-off run (`RUN`, default build/signoff/hopbridge) |
+| `make datasheet-table RUN_NAME="..."` | Writes the results tables of the datasheet and of this README from the files of a sign-off run of each configuration (`RUN`, default build/signoff/hopbridge, and `COMPARATOR_RUN`, default build/signoff/hb_comparator) |
 | `make plots RUN_NAME="..."` | Draws the datasheet's plots into doc/ from the same run, `make overdrive` and `make model-sweeps` |
 
 ## Layout of the repository
