@@ -158,3 +158,91 @@ The first circuit was read as a review reads it, from its netlists and the wavef
      - medium
      - The measure takes the last crossing after the shortest blanking window and at least 2 ns before the switch edge, and a test rings FB after every edge. Re-measured on the off-centre runs after the dead-time trim (schematic comparator), sense to switch reads 9.8 ns at typical and 9.4 ns at fast_hot, and the valley trips on the hard edge are 4.36 mA off at typical and 7.38 mA off at fast_hot, against 7.78 mA before the trim. With the extracted comparator, ``make offcentre CORNER=typical`` reads 12.1 ns and 4.97 mA on the hard edge. The idle-current and idle-frequency rows do not apply to that run, because the coil then carries a mean 40 mA into the load.
      - ``tests/test_bridge.py`` (pad ringing after the opposite edge), ``make offcentre``
+
+Review of the built macro
+-------------------------
+
+Once every row was met, the finished macro was read again for tape-out, and the changes to the plan that followed were reviewed in turn. The table lists the design review's findings DR-20 to DR-31. Each stays open until the run in its last column shows the fix, and no requirement was eased for any of them. A bench that does not exist yet is named by what it must hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-20
+     - The switches, the driver tapers and most VDDH logic are hv devices at minimum length with up to 3.6 V on the gate. The kit rates the hv gate at 3.3 V only from L = 0.6 um (NMOS) and 0.5 um (PMOS).
+     - high
+     - Every hv device whose gate can see VDDH moves to its rated length. The switches widen to keep 2 Ohm at slow_hot, and the tapers and interlock are trimmed again.
+     - A test that fails on any shorter hv device under spice/ not named with its reason, then every bench at every corner
+     - open
+   * - DR-21
+     - In a slow_cold bridge run with the band stepped to +30 to +90 mA, the switching stopped once the output passed about VDDH/2 + 0.7 V, beyond the comparators' input range. The high side stayed on and the coil current reached 167 mA.
+     - high
+     - The comp bench prints the input range at every corner. A maximum on-time in ``hb_driver`` forces the latch over, so the loop walks back into range. The model clips at the range and the datasheet gives the largest output level.
+     - An overload bench with the band stepped at slow_cold and typical (longest switch interval, return to control), ``comp`` at every corner (input range)
+     - open
+   * - DR-22
+     - With CLK stopped after wake-up, a VDDL dip left every enable low after VDDL returned. ``supply_vddl_drop`` never brings VDDL back, and the supply benches ramp VDDH from 0 V with the output already at VDDH/2.
+     - high
+     - A READY output, and CLK required while PD is low and READY is low. The drop bench brings VDDL back with the clock following READY and counts the second wake-up. The supply benches start from states a system can have.
+     - ``supply_vddl_drop`` at typical and slow_cold, second wake-up within 10 us of VDDL's return
+     - open
+   * - DR-23
+     - In power-down ``hb_bias`` shorts IREF to AGND, so the reference's 10 uA is still drawn but not counted (7.60 uA at fast_hot, 17.6 uA with IREF).
+     - medium
+     - The IREF path opens in power-down, and ``ipd_ua`` counts what IREF still sinks.
+     - ``powerdown`` at fast_hot, with the IREF current in ``ipd_ua``
+     - open
+   * - DR-24
+     - Slow devices with fast passives at 125 C and 3.6 V give 8.16 mA of hard-edge trip error in the model at nominal offset, and 10.68 mA at 3 sigma. fast_hot gives 10.26 mA at 3 sigma.
+     - medium
+     - Delay, dead time and offset of the hard edge are cut until it holds 8 mA at 3 sigma at every locked corner and at the crossed corners of slow devices with fast passives. The model bench runs at those crossed corners outside CI.
+     - ``model`` at every corner and at the two crossed corners (``trip_error_hard_ma``, ``trip_error_3sigma_ma``)
+     - open
+   * - DR-25
+     - The model bench compares ripple on the 10 to 70 mA band only, takes the offset sigma from a constant typed in from an earlier run, and its loop deck keeps its own copy of ``hb_top``'s instances.
+     - medium
+     - Ripple is compared on the idle band too, the sigma is drawn in the bench's own run, and ``hb_top`` and the loop deck instantiate one analog core.
+     - ``model`` at every corner
+     - open
+   * - DR-26
+     - Overlap counts the time with both gates beyond 0.5 V, where an hv NMOS at ff and 125 C already conducts.
+     - low
+     - Overlap is judged on the two switches' drain currents.
+     - ``bridge`` at every corner
+     - open
+   * - DR-27
+     - Once IREF opens in power-down, the board's ideal 10 uA source has no DC path. The pin sits near 10 MV at the hold bench's operating point and charges to about 130 V in the bridge bench, and the ideal source is counted whatever the macro does.
+     - high
+     - The board's IREF becomes a kit hv PMOS mirror with a compliance limit, on a supply of its own at VDDH's level whose current ``ipd_ua`` counts. The datasheet gives the pin's open-circuit voltage and the pass device is rated for it.
+     - ``hold`` and ``powerdown`` at every corner they run, with the pin's voltage and the reference supply's current
+     - open
+   * - DR-28
+     - With VDDL up and CLK running, the sequencer wakes while VDDH is still low. A 100 us VDDH ramp then brings bias, comparators and drivers on together near 1 V, and READY stays high.
+     - high
+     - The monitor also detects VDDH good (about 2.7 V) and holds the reset until both supplies are good. ``supply_vddl_first`` ramps VDDH over 20 us or more, and a VDDH dropout case runs with the clock following READY.
+     - ``supply_vddl_first`` with the slow ramp and the dropout case at typical and slow_cold (order, second wake-up)
+     - open
+   * - DR-29
+     - A 1 us maximum on-time would cut high-side intervals that the comparator still controls from VDDH/2 + 0.48 V at slow_cold. Each forced 1 us low-side interval moves the coil current by about -0.21 A, which no stress row holds.
+     - medium
+     - The bound is sized per side from the range edge at the slowest corner (about 1.5 us on the high side), a case at the range edge fails if the timer fires, and the bound is set by current instead if the stress rows break.
+     - The overload bench at slow_cold, typical and fast_cold with both stress rows and the range-edge case
+     - open
+   * - DR-30
+     - At fast_hot the hard-edge excess is about 7.4 mV and 3 sigma of offset adds 2.5 mV, about 2.1 mV too much. The interlock, the offset or the comparator alone cannot take that out, and a sense time constant trimmed at 25 C still leaves 8.45 mA at 3 sigma in the model.
+     - medium
+     - The sense time constant is trimmed toward 10 us for each process corner first, then a lead in the sense network is added with the trip read on the capacitor's own voltage, and delays and offset come last.
+     - ``model`` at every corner and at the crossed corners, with each process corner's trim code
+     - open
+   * - DR-31
+     - At about 27 ms a point the locked rows alone cost about 10,900 CPU-s against the 10,000 CPU-s budget, before the supply-order benches and every added run, and the typical bridge run already exceeds the 25 CPU-minutes allowed a bench on a busy machine.
+     - high
+     - The points of each switch edge and clock edge, 78 % of the whole-bridge points, are halved. Every new run is costed before it is added, and runs that no row needs become recorded make targets.
+     - ``cpu_s`` and ``points`` of every bench, with their sum and the longest bench in the design notes, before and after
+     - open
