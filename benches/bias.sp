@@ -53,8 +53,6 @@ let ivddh_off_na = -1e9 * isupply_off_a
 echo "ioff_na = $&ioff_na"
 echo "ivddh_off_na = $&ivddh_off_na"
 
-let points = length(time)
-echo "points = $&points"
 
 echo "bias: output swing of IBC0 over VDDH/2 +/- 1 V"
 dc VSWING -1 1 0.1

@@ -66,8 +66,6 @@ echo "delay_ramp_slow_ns = $&delay_slow"
 echo "delay_ramp_fast_ns = $&delay_fast"
 echo "icomp_ua = $&icomp"
 
-let points = length(time)
-echo "points = $&points"
 rusage time
 rusage accept
 .endc

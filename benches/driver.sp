@@ -109,8 +109,6 @@ echo "gn_off_v = $&gn_off_v"
 meas tran sw_max max v(sw) from=100n to=900n
 meas tran sw_min min v(sw) from=100n to=900n
 
-let n = length(time)
-echo "points = $&n"
 rusage time
 rusage accept
 .endc

@@ -65,8 +65,6 @@ let fall_margin_mv = (trip_fall_v - shifter_flip_v) * 1000
 echo "trip_margin_mv = $&trip_margin_mv"
 echo "fall_margin_mv = $&fall_margin_mv"
 
-let n = length(time)
-echo "points = $&n"
 rusage time
 rusage accept
 .endc

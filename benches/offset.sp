@@ -39,8 +39,6 @@ echo "trip_up_mv = $&trip_up_mv"
 echo "trip_down_mv = $&trip_down_mv"
 echo "offset_mv = $&offset"
 
-let points = length(time)
-echo "points = $&points"
 rusage time
 rusage accept
 .endc

@@ -46,8 +46,6 @@ meas tran ilow_logic avg i(vl) from=50n to=90n
 meas tran ihigh_logic avg i(vl) from=250n to=290n
 let istatic_na = -1e9 * (ihigh + ilow + ihigh_logic + ilow_logic) / 2
 echo "istatic_na = $&istatic_na"
-let n = length(time)
-echo "points = $&n"
 
 * force with the input high
 meas tran out_high_forced_v find v(out) at=590n

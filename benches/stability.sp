@@ -112,8 +112,6 @@ echo "drawn_step_settle_ns = $&drawn_settle_ns"
 echo "core_step_peak_mv = $&core_peak_mv"
 echo "core_step_settle_ns = $&core_settle_ns"
 
-let points = length(time)
-echo "points = $&points"
 rusage time
 rusage accept
 .endc

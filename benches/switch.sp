@@ -97,8 +97,6 @@ let ring_peak_mv = 1e3 * ring_peak_v
 echo "ring_ns = $&ring_ns"
 echo "ring_peak_mv = $&ring_peak_mv"
 
-let points = length(time)
-echo "points = $&points"
 rusage time
 rusage accept
 .endc
