@@ -1,21 +1,24 @@
 """Parallel finger merge of an extracted netlist."""
 
-# The kit's MOS subcircuits (sg13g2_moshv_mod.lib, sg13g2_moslv_mod.lib) pass w, l, ng (as nf), m,
-# as, ad, ps and pd straight to PSP 103 whenever as is above 1e-50. With swgeo=1 PSP simulates one
-# finger of width w/ng and multiplies it by ng*m, and with swjuncap=3 each finger's junction gets
-# as/ng of bottom area, ps/ng - w/ng of side wall and w/ng of gate edge. Fingers of equal width,
-# length and nets are therefore identical in the channel, and their junction charge and current
-# are linear in those areas and lengths, so adding w, ng, as, ad, ps and pd gives the same device.
-# Magic gives a finger whose diffusion is counted on its neighbour as=0, and the kit's subcircuit
-# replaces both areas of such a finger with its own estimate. The merged device carries Magic's
-# summed areas instead, which is what the layout holds.
+# Merge parallel devices through m, not ng. The kit's MOS subcircuits (sg13g2_moshv_mod.lib,
+# sg13g2_moslv_mod.lib) pass w, l, ng (as nf), m (as mult), as, ad, ps and pd straight to PSP 103
+# whenever as is above 1e-50. With swgeo=1 PSP simulates one finger of width w/ng, with as/ng of
+# junction bottom area, ps/ng - w/ng of side wall and w/ng of gate edge (swjuncap=3), and
+# multiplies it by ng*m. Its gate resistance holds ng*rgo, a per-device term (rgo is 15 Ohm in the
+# hv PMOS card and 35 Ohm in the hv NMOS card), so adding fingers to ng would raise the gate
+# resistance of the merged device, while m copies of one finger device keep it. Junction charge
+# and current are linear in the areas and lengths, so m copies with the mean as, ad, ps and pd are
+# exactly the devices that Magic wrote. Magic gives a finger whose diffusion is counted on its
+# neighbour as=0, and the kit's subcircuit replaces both areas of such a finger with its own
+# estimate. The merged device carries Magic's summed areas instead, which is what the layout holds,
+# unless every finger of it has as=0.
 
 import re
 import sys
 from pathlib import Path
 
 MOS_MODELS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
-SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
+AREAS = ("as", "ad", "ps", "pd")
 SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 ELEMENTS = set("CDLQRX")
 
@@ -75,13 +78,17 @@ def parse_mos(words, number):
     for key in ("w", "l"):
         if key not in parameters:
             raise NetlistError(f"{where}: no {key}")
-    sizes = {key: value(parameters[key], where) for key in SUMMED + ("l",) if key in parameters}
+    sizes = {key: value(parameters[key], where) for key in ("w", "l", "ng", "m") + AREAS if key in parameters}
     sizes.setdefault("ng", 1.0)
-    for key in ("as", "ad", "ps", "pd"):
+    sizes.setdefault("m", 1.0)
+    for key in AREAS:
         sizes.setdefault(key, 0.0)
-    if sizes["w"] <= 0 or sizes["l"] <= 0 or sizes["ng"] < 1 or sizes["ng"] != round(sizes["ng"]):
-        raise NetlistError(f"{where}: w, l or ng out of range")
-    if any(sizes[key] < 0 for key in ("as", "ad", "ps", "pd")):
+    if sizes["w"] <= 0 or sizes["l"] <= 0:
+        raise NetlistError(f"{where}: w and l must be positive")
+    for key in ("ng", "m"):
+        if sizes[key] < 1 or sizes[key] != round(sizes[key]):
+            raise NetlistError(f"{where}: {key} must be a whole number of at least 1")
+    if any(sizes[key] < 0 for key in AREAS):
         raise NetlistError(f"{where}: negative diffusion area or perimeter")
     return {"name": words[0], "nets": nets, "model": model, "parameters": parameters, "sizes": sizes}
 
@@ -99,18 +106,17 @@ def group_key(subckt, device):
     drain, gate, source, bulk = device["nets"]
     sizes = device["sizes"]
     others = tuple(sorted((key, text) for key, text in device["parameters"].items()
-                          if key not in SUMMED and key != "l"))
-    finger = round(sizes["w"] / sizes["ng"] * 1e12)
+                          if key not in AREAS + ("w", "l", "ng", "m")))
     return (subckt, device["model"], tuple(sorted((drain, source))), gate, bulk,
-            round(sizes["l"] * 1e12), finger, others)
+            round(sizes["w"] * 1e12), round(sizes["l"] * 1e12), round(sizes["ng"]), others)
 
 
 def oriented(device):
-    """Sizes with drain and source in name order, so swapped fingers add up."""
+    """Areas with drain and source in name order, so swapped fingers add up."""
     drain, _, source, _ = device["nets"]
-    sizes = dict(device["sizes"])
+    sizes = {key: device["sizes"][key] for key in AREAS}
     if drain > source:
-        sizes = {SWAPPED.get(key, key): number for key, number in sizes.items()}
+        sizes = {SWAPPED[key]: number for key, number in sizes.items()}
     return sizes
 
 
@@ -119,14 +125,15 @@ def merged_line(devices):
     drain, gate, source, bulk = first["nets"]
     if drain > source:
         drain, source = source, drain
-    total = {key: 0.0 for key in SUMMED}
+    copies = sum(device["sizes"]["m"] for device in devices)
+    total = {key: 0.0 for key in AREAS}
     for device in devices:
-        sizes = oriented(device)
-        for key in SUMMED:
-            total[key] += sizes[key]
+        for key, number in oriented(device).items():
+            total[key] += number * device["sizes"]["m"]
     parameters = dict(first["parameters"])
-    for key in SUMMED:
-        parameters[key] = str(int(round(total[key]))) if key == "ng" else spice_number(total[key])
+    for key in AREAS:
+        parameters[key] = spice_number(total[key] / copies)
+    parameters["m"] = str(int(round(copies)))
     words = [first["name"], drain, gate, source, bulk, first["model"]]
     words += [f"{key}={text}" for key, text in parameters.items()]
     return " ".join(words)
@@ -183,16 +190,11 @@ def merge(text, source="the extracted netlist"):
             continue
         members = groups[item]
         before += len(members)
-
-        # Leave a group whose source areas add up to zero as Magic wrote it. The kit's subcircuit
-        # would give the merged device its own area estimate for ng fingers, another device.
-        if len(members) == 1 or sum(oriented(device)["as"] for device, _ in members) == 0:
-            for _, raw in members:
-                lines += raw
-            after += len(members)
+        after += 1
+        if len(members) == 1:
+            lines += members[0][1]
         else:
             lines.append(merged_line([device for device, _ in members]))
-            after += 1
     return "\n".join(lines) + "\n", before, after
 
 

@@ -40,20 +40,24 @@ def merged(text=SMALL):
     return merge_fingers.merge(text, source="cell.spice")
 
 
+def total(parameters, key):
+    return merge_fingers.value(parameters[key], key) * int(parameters.get("m", "1"))
+
+
 def test_parallel_fingers_become_one_device():
     print("three parallel fingers, one with drain and source swapped")
     text, before, after = merged()
     found = devices(text)
     nets, parameters = found["X0"]
     assert nets == ["A", "G", "B", "VSS", "sg13_hv_nmos"]
-    assert merge_fingers.value(parameters["w"], "w") == pytest.approx(12e-6)
-    assert parameters["ng"] == "3"
-    assert parameters["l"] == "0.5u"
+    assert parameters["m"] == "3"
+    assert parameters["w"] == "4u" and parameters["l"] == "0.5u" and "ng" not in parameters
     assert parameters["pre_layout"] == "0"
-    assert merge_fingers.value(parameters["ad"], "ad") == pytest.approx(10e-12)
-    assert merge_fingers.value(parameters["as"], "as") == pytest.approx(11e-12)
-    assert merge_fingers.value(parameters["pd"], "pd") == pytest.approx(22e-6)
-    assert merge_fingers.value(parameters["ps"], "ps") == pytest.approx(23e-6)
+    assert total(parameters, "w") == pytest.approx(12e-6)
+    assert total(parameters, "ad") == pytest.approx(10e-12)
+    assert total(parameters, "as") == pytest.approx(11e-12)
+    assert total(parameters, "pd") == pytest.approx(22e-6)
+    assert total(parameters, "ps") == pytest.approx(23e-6)
     assert "X1" not in found and "X2" not in found
     assert (before, after) == (8, 6)
 
@@ -62,12 +66,12 @@ def test_two_fingers_give_twice_the_width_and_area():
     print("two equal fingers against one finger")
     pair = SMALL.replace("X2 B G A", "X2 B G Q").replace("ad=3p pd=7u as=4p ps=8u", "ad=1p pd=5u as=2p ps=6u")
     nets, parameters = devices(merged(pair)[0])["X0"]
-    assert merge_fingers.value(parameters["w"], "w") == pytest.approx(8e-6)
-    assert parameters["ng"] == "2"
-    assert merge_fingers.value(parameters["ad"], "ad") == pytest.approx(2e-12)
-    assert merge_fingers.value(parameters["as"], "as") == pytest.approx(4e-12)
-    assert merge_fingers.value(parameters["pd"], "pd") == pytest.approx(10e-6)
-    assert merge_fingers.value(parameters["ps"], "ps") == pytest.approx(12e-6)
+    assert parameters["m"] == "2"
+    assert total(parameters, "w") == pytest.approx(8e-6)
+    assert total(parameters, "ad") == pytest.approx(2e-12)
+    assert total(parameters, "as") == pytest.approx(4e-12)
+    assert total(parameters, "pd") == pytest.approx(10e-6)
+    assert total(parameters, "ps") == pytest.approx(12e-6)
 
 
 def test_swapped_first_finger_keeps_its_areas_on_the_right_net():
@@ -76,8 +80,8 @@ def test_swapped_first_finger_keeps_its_areas_on_the_right_net():
     lines[2], lines[4] = lines[4], lines[2]
     nets, parameters = devices(merged("\n".join(lines) + "\n")[0])["X2"]
     assert nets[0] == "A" and nets[2] == "B"
-    assert merge_fingers.value(parameters["ad"], "ad") == pytest.approx(10e-12)
-    assert merge_fingers.value(parameters["as"], "as") == pytest.approx(11e-12)
+    assert total(parameters, "ad") == pytest.approx(10e-12)
+    assert total(parameters, "as") == pytest.approx(11e-12)
 
 
 def test_unlike_devices_stay_apart():
@@ -85,7 +89,7 @@ def test_unlike_devices_stay_apart():
     found = devices(merged()[0])
     for name in ("X3", "X4", "X5", "X6", "X7"):
         nets, parameters = found[name]
-        assert "ng" not in parameters
+        assert "m" not in parameters
         assert parameters["w"] in ("4u", "2u")
 
 
@@ -102,20 +106,30 @@ def test_continued_device_line_merges():
     assert merged(text)[1:] == (8, 6)
 
 
-def test_given_fingers_add():
+def test_given_multiplier_adds():
+    print("a finger already written with m=2")
     text = SMALL.replace("X1 A G B VSS sg13_hv_nmos ad=3p pd=7u as=4p ps=8u w=4u",
-                         "X1 A G B VSS sg13_hv_nmos ad=3p pd=7u as=4p ps=8u w=8u ng=2")
+                         "X1 A G B VSS sg13_hv_nmos ad=3p pd=7u as=4p ps=8u w=4u m=2")
     nets, parameters = devices(merged(text)[0])["X0"]
-    assert parameters["ng"] == "4"
-    assert merge_fingers.value(parameters["w"], "w") == pytest.approx(16e-6)
+    assert parameters["m"] == "4"
+    assert total(parameters, "w") == pytest.approx(16e-6)
+    assert total(parameters, "ad") == pytest.approx(13e-12)
 
 
-def test_fingers_without_source_area_stay_as_written():
+def test_other_finger_count_stays_apart():
+    text = SMALL.replace("X1 A G B VSS sg13_hv_nmos ad=3p pd=7u as=4p ps=8u w=4u",
+                         "X1 A G B VSS sg13_hv_nmos ad=3p pd=7u as=4p ps=8u w=4u ng=2")
+    found = devices(merged(text)[0])
+    assert found["X1"][1]["ng"] == "2" and found["X0"][1]["m"] == "2"
+
+
+def test_fingers_without_source_area_merge_with_none():
     print("a group whose source areas add up to zero")
     text = SMALL.replace("as=2p ps=6u", "as=0 ps=0").replace("as=4p ps=8u", "as=0 ps=0").replace(
         "ad=5p pd=9u as=6p ps=10u", "ad=0 pd=0 as=0 ps=0")
-    found = devices(merged(text)[0])
-    assert {"X0", "X1", "X2"} <= set(found)
+    nets, parameters = devices(merged(text)[0])["X0"]
+    assert parameters["m"] == "3"
+    assert total(parameters, "as") == 0 and total(parameters, "ad") == pytest.approx(4e-12)
 
 
 def test_numbers_keep_their_value():
@@ -131,6 +145,7 @@ def test_numbers_keep_their_value():
     "X9 A G B sg13_hv_nmos w=4u l=0.5u",
     "X9 A G B VSS sg13_hv_nmos w=4u l=0.5u ng=1.5",
     "X9 A G B VSS sg13_hv_nmos w=4u l=0.5u as=-1p",
+    "X9 A G B VSS sg13_hv_nmos w=4u l=0.5u m=0",
     "M9 A G B VSS nmos w=4u l=0.5u",
     "R9 A",
     "C9 A B =1f",
