@@ -29,12 +29,27 @@ build/rtl/hb_sequencer_cells.v: rtl/hb_sequencer.sv flow/hb_sequencer/hb_sequenc
 build/rtl/hb_sequencer_cells.spice: build/rtl/hb_sequencer_cells.v hopbridge/cellnet.py
 	$(PYTHON) -m hopbridge.cellnet $< $(STDCELL_DIR)/spice/sg13g2_stdcell.spice $@
 
-# drawn comparator
-layout: build/gds/hb_comparator.gds
+# drawn comparator and the extracted netlist that the benches simulate
+layout: build/gds/hb_comparator.gds build/extracted/hb_comparator_merged.spice
 
 build/gds/hb_comparator.gds: layout/hb_comparator.py
 	mkdir -p build/gds
 	$(PYTHON_EXE) layout/hb_comparator.py $@
+
+# Merge the parallel fingers of Magic's extraction. The configuration names the merged netlist as
+# the one to sign off, so Magic's is extracted with that name cleared. signoff extract refuses a
+# layout that does not match its schematic, and the build then goes on without a merged netlist:
+# lvs reports the mismatch, and no netlist of an older layout is left for the benches.
+build/extracted/hb_comparator_merged.spice: build/gds/hb_comparator.gds spice/hb_comparator.spice \
+		signoff/hb_comparator.toml hopbridge/merge_fingers.py
+	rm -f $@ build/extracted/hb_comparator.spice
+	@if signoff extract -D comparator_netlist= --out build/signoff/extract_hb_comparator \
+			signoff/hb_comparator.toml hb_comparator; then \
+		echo "$(PYTHON) -m hopbridge.merge_fingers build/extracted/hb_comparator.spice $@"; \
+		$(PYTHON) -m hopbridge.merge_fingers build/extracted/hb_comparator.spice $@; \
+	else \
+		echo "hb_comparator: no merged netlist, the layout does not match its schematic"; \
+	fi
 
 layout-png: doc/hb_comparator_layout.png
 
