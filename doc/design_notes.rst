@@ -53,6 +53,33 @@ Extracted delay over the schematic's
 Extracted netlist too slow to simulate
    Magic extracts every finger as its own device, so with 12 um fingers the comparator bench ran 5.5 times slower extracted than on the schematic. The input row is drawn with 20 um fingers at the same total width, which cut this to about 2.8 times. LVS compares total width and passes.
 
+Parallel fingers merged
+   Magic's extraction of the comparator holds 118 MOS devices, one per finger, where the schematic has 38, and the two comparators made 236 of the 335 MOS devices of a whole-bridge loop. Every bench now simulates ``build/extracted/hb_comparator_merged.spice``, which ``make layout`` builds from the GDS with ``signoff extract`` and ``hopbridge/merge_fingers.py``, and which both configurations name with ``extracted``. Each group of fingers with the same model, gate, bulk, drain and source (either way round), width, length and finger count becomes one device with m set to the group's size and the mean of its diffusion areas and perimeters. Capacitors and resistors are kept as Magic wrote them. The comparator then holds 40 MOS devices (the schematic's 38 and two shorted dummy groups). The pex check compares the merged netlist with the schematic, and it refused a copy in which the input pair's m had been doubled. When a layout does not match its schematic, ``signoff extract`` writes nothing, so ``make layout`` leaves no merged netlist and the lvs check reports the mismatch. Both planted faults of ``signoff/hb_comparator.toml`` are still caught by lvs, and ``signoff run signoff/hb_comparator.toml`` passes with a drawn comparator delay of 9.58 ns at typical and 10.71 ns at slow_hot, the worst corner.
+
+   The fingers are merged through m and not by adding them to ng, because the kit's PSP cards add ng times rgo (15 Ohm in the hv PMOS card, 35 Ohm in the hv NMOS card) to each device's gate resistance. A first merge through ng moved the noise bench from 7.6636 to 7.6657 uVrms at typical, and through m it stays at 7.6636 uVrms.
+
+   Magic writes as=0 and ps=0 on 14 fingers whose diffusion it counted on a neighbour, ten of them neutralization dummies on the first-stage drains. The kit's subcircuit replaces both areas of such a finger with its own estimate, which put about 49 um2 of junction area and 300 um of perimeter on each first-stage drain that the layout does not have. The merged netlist keeps Magic's summed areas, so the step delay fell by 0.40 ns. With those 14 fingers given as=1e-40 in Magic's netlist, so that the kit takes Magic's areas, the comp deck at typical gave 9.610 ns, and adding back the perimeter that PSP takes off for the gate edge of each zero-perimeter finger brought the merged netlist to 9.612 ns.
+
+   The table gives every figure that the three comparator benches print at typical, from ``signoff sim signoff/hopbridge.toml BENCH --corner typical``, on the extracted comparator. Before is Magic's netlist at cd116c8, after is the merged netlist.
+
+   =====================================  ==========  ==========
+   Figure                                 Before      After
+   =====================================  ==========  ==========
+   comp delay_ns                          9.9739      9.5778
+   comp delay_ramp_slow_ns                14.521      14.094
+   comp delay_ramp_fast_ns                12.491      12.064
+   comp icomp_ua                          367.57      367.56
+   comp delay_ns, cm_shift=-0.3           10.055      9.6371
+   comp delay_ns, cm_shift=0.3            9.9037      9.5254
+   kickback kickback_peak_mv              1.1825      1.1804
+   kickback kickback_valley_mv            1.1477      1.1420
+   noise noise_uvrms                      7.6636      7.6636
+   noise noise_comp_uvrms                 5.6482      5.6482
+   noise trip_third_v                     1.6504      1.6502
+   =====================================  ==========  ==========
+
+   The cost was measured on a 5 us loop of the whole bridge at typical, with the instances and enable sources of ``benches/model/loop.sp`` on the board, the 70 and 10 mA band and the drivers released at 1 us, run by ngspice alone on one thread from the deck and cells that ``signoff sim signoff/hopbridge.toml hold --corner typical`` writes. Both runs switched five times after the release. With Magic's netlist it took 183.8 s of analysis CPU for 10,635 accepted points (17.3 ms a point), and with the merged netlist 96.8 s for 10,703 points (9.0 ms a point). The comp deck at typical took 52.9 s for 21,136 points with Magic's netlist and 18.6 s for 21,137 points merged. The other blocks of the loop come from their schematics.
+
 Floating mirror gates and open gates
    The first LVS runs found mirror gates whose gate bus stopped short of the diode's drain column, and open gates on the bias pass device and the output stack, whose drops missed the bus. Each bus was extended over its column.
 

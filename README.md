@@ -102,7 +102,7 @@ One neutralized comparator is drawn by `layout/hb_comparator.py` from the PDK's 
 
 ![hb_comparator layout](doc/hb_comparator_layout.png)
 
-Every bench that instantiates hb_comparator simulates its extracted netlist, both bridge instances included. The stability bench opens the common-mode loop inside the comparator, which the flat extracted netlist cannot offer, so its loop gain and phase margin come from the schematic core. It steps the drawn comparator's input common mode beside the same step on the core. The offset row is taken from mismatch on the schematic core, as the specification asks.
+Every bench that instantiates hb_comparator simulates its extracted netlist, both bridge instances included. That netlist is Magic's extraction with each group of parallel fingers merged into one device through m, which `make layout` builds with `hopbridge/merge_fingers.py` (40 MOS devices in place of 118). The stability bench opens the common-mode loop inside the comparator, which the flat extracted netlist cannot offer, so its loop gain and phase margin come from the schematic core. It steps the drawn comparator's input common mode beside the same step on the core. The offset row is taken from mismatch on the schematic core, as the specification asks.
 
 ## Switch stress and gate voltage
 
