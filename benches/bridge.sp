@@ -7,20 +7,27 @@ hopbridge whole bridge at idle
 
 * timing of the run
 * PD is released once the supply monitor has let the sequencer go at every corner. The idle
-* stretch gives 14 cycles at the corner's expected frequency, which tracks VDDH and the
-* sense time constant, so fast corners are not simulated for 50 cycles.
+* stretch holds about 15 cycles at the corner's own frequency, which follows VDDH and the sense
+* time constant. rhigh falls by 2300 ppm/K, so a hot corner switches a third faster than a cold
+* one at the same supply. A parameter cannot read the temperature, so PD's entry and the end of
+* the run come from behavioural sources that can.
 .param t_ramp=1u t_release=6.5u
-.param t_idle={vdd < 3.15 ? 19.5u : (vdd < 3.45 ? 12.5u : 8.5u)}
-.param t_entry={t_release + 5.5u + t_idle} t_stop={t_entry + 0.8u}
+.param t_idle_cold={vdd < 3.15 ? 19.5u : (vdd < 3.45 ? 11.7u : 8.5u)}
+.param t_idle_hot={vdd < 3.15 ? 14u : (vdd < 3.45 ? 11.7u : 6.3u)}
+.param t_entry_cold={t_release + 5.5u + t_idle_cold} t_entry_hot={t_release + 5.5u + t_idle_hot}
+.param t_stop={t_entry_cold + 0.8u}
 
 * supplies, power-down and clock
 * The run starts as a wake-up does, with VDDH up, PD high and the output held by the hold
 * divider at its operating point. Only VDDL ramps.
 VSUPH vddh_s 0 dc {vdd}
 VSUPL vddl_s 0 pwl(0 0 {t_ramp} {vddl})
-VPDS pd_s 0 pwl(0 0 {t_ramp} {vddl} {t_release} {vddl} {t_release+5n} 0 {t_entry} 0 {t_entry+5n} {vddl})
+VPDS pd_s pd_entry pwl(0 0 {t_ramp} {vddl} {t_release} {vddl} {t_release+5n} 0)
+BPDENTRY pd_entry 0 v={vddl}*min(max((time - (temper > 75 ? {t_entry_hot} : {t_entry_cold}))/5n, 0), 1)
+BDONE done 0 v=time > (temper > 75 ? {t_entry_hot} : {t_entry_cold}) + 0.8u ? 1 : 0
+RDONE done 0 1meg
 * The clock runs from just before release until the sequencer has gated it off.
-VCLKS clk_s 0 pulse(0 {vddl} {t_release - 0.3u} 1n 1n 49n 100n 70)
+VCLKS clk_s 0 pulse(0 {vddl} {t_release - 0.3u} 1n 1n 49n 100n 60)
 
 * thresholds, 60 mA band on the output node
 * make offcentre moves the band wholly above zero through these two parameters.
@@ -35,6 +42,7 @@ VTHVS thv_s out dc {band_bottom}
 
 .control
 set filetype=binary
+stop when v(done) > 0.5
 run
 write bridge.raw
 rusage time

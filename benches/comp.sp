@@ -43,7 +43,7 @@ CWIRE out 0 20f
 .save v(sns) v(threshold_source) v(out) v(vddh) i(VDDH)
 
 .control
-tran 0.05n 1050n
+tran 0.05n 1050n 0 0.5n
 
 * measure step and ramp delays
 let difference = v(sns) - v(threshold_source)

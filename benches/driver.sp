@@ -43,7 +43,7 @@ ILOAD sw_b mid pwl(0 0 100n 0 110n -30m 325n -30m 335n 30m 475n 30m 485n -30m 62
 .save v(set) v(rst) v(en) v(pd_h) v(gp) v(gn) v(sw) v(vddh) v(pgnd) v(xdrv.q) v(xdrv.delayed) i(vsup)
 
 .control
-tran 0.1n 900n
+tran 0.1n 900n 0 0.5n
 let vhigh = v(vddh)[0]
 let half_high = vhigh / 2
 set half_high = "$&half_high"

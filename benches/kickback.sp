@@ -34,7 +34,7 @@ CLOADVALLEY out_valley 0 50f
 
 .save v(vthp) v(vthv) v(vthp_source) v(vthv_source) v(out_peak) v(out_valley) v(sns_peak) v(sns_valley) v(vddh)
 
-.tran 0.05n 420n
+.tran 0.05n 420n 0 0.5n
 
 .control
 set filetype=binary

@@ -25,7 +25,7 @@ CLOAD out 0 50f
 .save v(inp_source) v(inn_source) v(out) v(vddh)
 
 .control
-tran 0.1n 1500n
+tran 0.1n 1500n 0 2n
 
 * read the input where OUT crosses mid-supply, the mean cancels the delay
 let difference = v(inp_source) - v(inn_source)

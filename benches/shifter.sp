@@ -25,7 +25,7 @@ COUTB outb 0 100f ; driver power-down input
 .control
 
 * delays and static current at the corner
-tran 20p 600n
+tran 20p 600n 0 0.5n
 let vhigh = v(vddh)[0]
 let vlow = v(vddl)[0]
 let half_high = vhigh / 2
@@ -56,7 +56,7 @@ echo "outb_high_forced_v = $&outb_high_forced_v"
 * force with vddl at 0 V
 alter @vl[dc] = 0
 alter @vgood[pwl] = [ 0 0 600n 0 ]
-tran 20p 200n
+tran 20p 200n 0 1n
 meas tran out_forced_v find v(out) at=190n
 meas tran outb_forced_v find v(outb) at=190n
 echo "out_forced_v = $&out_forced_v"
@@ -72,7 +72,7 @@ while $step lt 9
   set trial = "$&trial"
   alter @vl[dc] = $trial
   alter @vin[pulse] = [ 0 $trial 100n 1n 1n 200n 400n ]
-  tran 0.1n 400n
+  tran 0.1n 400n 0 2n
   let high_window = (time ge 280n) and (time le 290n)
   let low_window = (time ge 380n) and (time le 390n)
   let high_min = vecmin(v(out) + 10 * (1 - high_window))

@@ -84,7 +84,7 @@ echo "phase_margin_deg = $&margin"
 * step the common mode of both drains in the closed loop
 alter @IINJECTP[pulse] = [ 0 2u 20n 0.1n 0.1n 40n 200n ]
 alter @IINJECTN[pulse] = [ 0 2u 20n 0.1n 0.1n 40n 200n ]
-tran 0.02n 100n
+tran 0.02n 100n 0 0.2n
 meas tran average_peak max v(xcore.average) from=20n to=40n
 meas tran average_final find v(xcore.average) at=59n
 meas tran average_start find v(xcore.average) at=19n
@@ -92,7 +92,7 @@ let overshoot = 100*(average_peak - average_final)/(average_final - average_star
 echo "step_overshoot_pct = $&overshoot"
 
 * settle the drawn comparator's loads after its common-mode step, beside the schematic core's
-tran 0.05n 200n
+tran 0.05n 200n 0 0.5n
 meas tran drawn_final find v(xstep.xcore.average) at=190n
 meas tran core_final find v(xstepcore.average) at=190n
 let drawn_deviation = abs(v(xstep.xcore.average) - drawn_final)

@@ -65,7 +65,7 @@ echo "ihold_ua = $&ihold_ua"
 echo "hold_error_mv = $&hold_error_mv"
 
 echo "switch: transient"
-tran 0.05n 300n
+tran 0.05n 300n 0 1n
 
 * resistances at 50 mA
 meas tran ihs_a find i(VSENSE) at=100n
