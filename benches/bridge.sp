@@ -1,6 +1,7 @@
 hopbridge whole bridge at idle
 
 .include $ROOT/spice/hb_top.spice
+.include $ROOT/spice/hb_core.spice
 .include $ROOT/spice/hb_sequencer_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
@@ -35,8 +36,8 @@ VCLKS clk_s 0 pulse(0 {vddl} {t_release - 0.3u} 1n 1n 49n 100n 60)
 VTHPS thp_s out dc {band_top}
 VTHVS thv_s out dc {band_bottom}
 
-.save v(sw) v(vddh) v(pgnd) v(xdut.sns) v(fb) v(vthp) v(vthv) v(thp_s) v(thv_s) v(out)
-.save v(xdut.gp) v(xdut.gn) v(pd) v(xdut.drv_en_h) i(vsuph) i(vsupl) i(lcoil)
+.save v(sw) v(vddh) v(pgnd) v(xdut.xcore.sns) v(fb) v(vthp) v(vthv) v(thp_s) v(thv_s) v(out)
+.save v(xdut.xcore.gp) v(xdut.xcore.gn) v(pd) v(xdut.xcore.drv_en_h) i(vsuph) i(vsupl) i(lcoil)
 
 .tran 0.1n {t_stop} 0 2n
 

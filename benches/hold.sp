@@ -1,6 +1,7 @@
 hopbridge power-down hold point
 
 .include $ROOT/spice/hb_top.spice
+.include $ROOT/spice/hb_core.spice
 .include $ROOT/spice/hb_sequencer_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
@@ -20,8 +21,8 @@ op
 
 * output against VDDH/2, both switches off
 let hold_error = (v(out) - v(vddh) / 2) * 1e3
-let gp_margin = v(xdut.gp) - v(vddh)
-let gn_off = v(xdut.gn) - v(pgnd)
+let gp_margin = v(xdut.xcore.gp) - v(vddh)
+let gn_off = v(xdut.xcore.gn) - v(pgnd)
 echo "hold_error_mv = $&hold_error"
 echo "hold_gp_margin_v = $&gp_margin"
 echo "hold_gn_off_v = $&gn_off"

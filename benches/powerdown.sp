@@ -1,6 +1,7 @@
 hopbridge power-down current and hold
 
 .include $ROOT/spice/hb_top.spice
+.include $ROOT/spice/hb_core.spice
 .include $ROOT/build/rtl/hb_sequencer_cells.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
@@ -18,7 +19,7 @@ VTHVS thv_s out dc -30m
 * output pre-charged to VDDH/2
 .ic v(out)={vdd/2}
 
-.save v(sw) v(out) v(xdut.gp) v(xdut.gn) v(vddh) i(vsuph) i(vsupl)
+.save v(sw) v(out) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vddh) i(vsuph) i(vsupl)
 
 .tran 0.2n {t_stop} 0 5n
 
@@ -36,8 +37,8 @@ echo "ipd_vddh_ua = $&ipd_vddh"
 echo "ipd_vddl_ua = $&ipd_vddl"
 
 * switches held off
-meas tran gp_min min v(xdut.gp) from=6u to=8u
-meas tran gn_max max v(xdut.gn) from=6u to=8u
+meas tran gp_min min v(xdut.xcore.gp) from=6u to=8u
+meas tran gn_max max v(xdut.xcore.gn) from=6u to=8u
 meas tran vddh_min min v(vddh) from=6u to=8u
 let gp_margin = gp_min - vddh_min
 echo "gp_margin_v = $&gp_margin"

@@ -1,6 +1,7 @@
 hopbridge supply sequencing, VDDL first, VDDH slowly after it
 
 .include $ROOT/spice/hb_top.spice
+.include $ROOT/spice/hb_core.spice
 .include $ROOT/spice/hb_sequencer_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
@@ -19,8 +20,8 @@ VTHVS thv_s out dc -30m
 * output pre-charged to VDDH/2
 .ic v(out)={vdd/2}
 
-.save v(sw) v(vddh) v(pgnd) v(xdut.gp) v(xdut.gn)
-.save v(xdut.bias_en_h) v(xdut.comp_en_h) v(xdut.drv_en_h)
+.save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn)
+.save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
 
 * The run ends 1.8 us after the drivers are enabled at slow_cold (12.7 us), which takes in the
 * first switch edges. Steady switching is held by the bridge bench at every corner.

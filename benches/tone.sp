@@ -1,6 +1,7 @@
 hopbridge whole bridge with a 20 kHz tone
 
 .include $ROOT/spice/hb_top.spice
+.include $ROOT/spice/hb_core.spice
 .include $ROOT/spice/hb_sequencer_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
@@ -25,8 +26,8 @@ VTHVS thv_s out sin(-30m 20m 20k {t_tone})
 * output pre-charged to VDDH/2
 .ic v(out)={vdd/2}
 
-.save v(sw) v(vddh) v(pgnd) v(xdut.sns) v(fb) v(vthp) v(vthv) v(thp_s) v(thv_s) v(out)
-.save v(xdut.gp) v(xdut.gn) v(pd) v(xdut.drv_en_h) i(vsuph) i(vsupl) i(lcoil)
+.save v(sw) v(vddh) v(pgnd) v(xdut.xcore.sns) v(fb) v(vthp) v(vthv) v(thp_s) v(thv_s) v(out)
+.save v(xdut.xcore.gp) v(xdut.xcore.gn) v(pd) v(xdut.xcore.drv_en_h) i(vsuph) i(vsupl) i(lcoil)
 
 .tran 0.1n {t_stop} 0 2n
 

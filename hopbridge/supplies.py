@@ -17,11 +17,11 @@ VECTORS = {
     "sw": "v(sw)",
     "vddh": "v(vddh)",
     "pgnd": "v(pgnd)",
-    "gp": "v(xdut.gp)",
-    "gn": "v(xdut.gn)",
-    "bias_en": "v(xdut.bias_en_h)",
-    "comp_en": "v(xdut.comp_en_h)",
-    "drv_en": "v(xdut.drv_en_h)",
+    "gp": "v(xdut.xcore.gp)",
+    "gn": "v(xdut.xcore.gn)",
+    "bias_en": "v(xdut.xcore.bias_en_h)",
+    "comp_en": "v(xdut.xcore.comp_en_h)",
+    "drv_en": "v(xdut.xcore.drv_en_h)",
 }
 
 

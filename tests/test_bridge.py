@@ -63,7 +63,7 @@ def test_sense_crossing_glitch_at_the_edge_is_not_the_trip():
     falls = time[1:][(vectors["v(sw)"][:-1] > mid) & (vectors["v(sw)"][1:] <= mid)]
     for fall in falls:
         glitch[(time > fall - 0.6e-9) & (time < fall - 0.2e-9)] = -0.010
-    vectors["v(xdut.sns)"] = vectors["v(xdut.sns)"] + glitch
+    vectors["v(xdut.xcore.sns)"] = vectors["v(xdut.xcore.sns)"] + glitch
     figures = figures_of(vectors)
     assert figures["sense_to_switch_ns"] == pytest.approx(20.0, abs=0.3)
 
@@ -79,7 +79,7 @@ def test_pad_ringing_after_the_opposite_edge_is_not_the_trip():
     for edge in edges:
         after = (time > edge) & (time < edge + 2e-9)
         ring[after] = 0.140 * np.sin(2 * np.pi * (time[after] - edge) / 1e-9)
-    vectors["v(xdut.sns)"] = vectors["v(xdut.sns)"] + ring
+    vectors["v(xdut.xcore.sns)"] = vectors["v(xdut.xcore.sns)"] + ring
     vectors["v(fb)"] = vectors["v(fb)"] + ring
     figures = figures_of(vectors)
     assert figures["sense_to_switch_ns"] == pytest.approx(20.0, abs=0.3)
@@ -91,7 +91,7 @@ def test_ringing_in_a_hard_dead_time_is_not_the_trip():
     print("gates turn off 4 ns before each switch edge, and the sense rings back across the valley threshold")
     vectors = synthetic_bridge.bridge()
     time = vectors["time"]
-    for gate in ("v(xdut.gp)", "v(xdut.gn)"):
+    for gate in ("v(xdut.xcore.gp)", "v(xdut.xcore.gn)"):
         vectors[gate] = np.interp(time + 2e-9, time, vectors[gate])
     sw = vectors["v(sw)"]
     mid = synthetic_bridge.MID
@@ -100,7 +100,7 @@ def test_ringing_in_a_hard_dead_time_is_not_the_trip():
     for rise in rises:
         inside = (time > rise - 3.5e-9) & (time < rise - 2.5e-9)
         ring[inside] = 0.003 * np.sin(np.pi * (time[inside] - (rise - 3.5e-9)) / 1e-9)
-    vectors["v(xdut.sns)"] = vectors["v(xdut.sns)"] + ring
+    vectors["v(xdut.xcore.sns)"] = vectors["v(xdut.xcore.sns)"] + ring
     v = bridge.pick_vectors(vectors)
     rises, falls = waveform.switch_edges(time, v["sw"], np.full_like(time, mid))
     cycles = waveform.cycles_in(rises, falls, rises[0], time[-1])[bridge.SETTLING_CYCLES:]
@@ -112,7 +112,7 @@ def test_ringing_in_a_hard_dead_time_is_not_the_trip():
 def test_reversed_gate_order_fails():
     print("a low side that turns on before the high side ever turns off")
     vectors = synthetic_bridge.bridge()
-    vectors["v(xdut.gp)"] = np.full_like(vectors["time"], 0.0)
+    vectors["v(xdut.xcore.gp)"] = np.full_like(vectors["time"], 0.0)
     with pytest.raises(waveform.MeasureError):
         figures_of(vectors)
 
@@ -125,7 +125,7 @@ def test_too_few_cycles_fail():
 
 def test_missing_vector_fails():
     vectors = synthetic_bridge.bridge()
-    del vectors["v(xdut.sns)"]
+    del vectors["v(xdut.xcore.sns)"]
     with pytest.raises(waveform.MeasureError):
         figures_of(vectors)
 

@@ -69,7 +69,7 @@ def overshoot_once(vectors, kind, extra):
     near = np.abs(time - edge) < 3e-9
     sign = 1 if kind == "peak" else -1
     bump = np.where(near, sign * extra * (1 - np.abs(time - edge) / 3e-9), 0.0)
-    vectors["v(xdut.sns)"] = vectors["v(xdut.sns)"] + bump
+    vectors["v(xdut.xcore.sns)"] = vectors["v(xdut.xcore.sns)"] + bump
     return vectors
 
 

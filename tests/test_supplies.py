@@ -25,11 +25,11 @@ def run(bias_at=1e-6, comp_at=4e-6, drive_at=6e-6, low_side_at=6.1e-6):
         "v(sw)": np.where(time >= low_side_at, 0.0, VDD / 2),
         "v(vddh)": np.full_like(time, VDD),
         "v(pgnd)": np.zeros_like(time),
-        "v(xdut.gp)": np.full_like(time, VDD),
-        "v(xdut.gn)": step(time, low_side_at),
-        "v(xdut.bias_en_h)": step(time, bias_at),
-        "v(xdut.comp_en_h)": step(time, comp_at),
-        "v(xdut.drv_en_h)": step(time, drive_at),
+        "v(xdut.xcore.gp)": np.full_like(time, VDD),
+        "v(xdut.xcore.gn)": step(time, low_side_at),
+        "v(xdut.xcore.bias_en_h)": step(time, bias_at),
+        "v(xdut.xcore.comp_en_h)": step(time, comp_at),
+        "v(xdut.xcore.drv_en_h)": step(time, drive_at),
     }
 
 
@@ -57,18 +57,18 @@ def test_simultaneous_turn_off_within_gate_delays_is_not_a_fault():
     print("enables falling 3 ns apart after VDDL drops")
     vectors = run()
     time = vectors["time"]
-    vectors["v(xdut.comp_en_h)"] = np.where(time >= 8e-6, 0.0, vectors["v(xdut.comp_en_h)"])
-    vectors["v(xdut.drv_en_h)"] = np.where(time >= 8.003e-6, 0.0, vectors["v(xdut.drv_en_h)"])
-    vectors["v(xdut.gn)"] = np.where(time >= 8.003e-6, 0.0, vectors["v(xdut.gn)"])
+    vectors["v(xdut.xcore.comp_en_h)"] = np.where(time >= 8e-6, 0.0, vectors["v(xdut.xcore.comp_en_h)"])
+    vectors["v(xdut.xcore.drv_en_h)"] = np.where(time >= 8.003e-6, 0.0, vectors["v(xdut.xcore.drv_en_h)"])
+    vectors["v(xdut.xcore.gn)"] = np.where(time >= 8.003e-6, 0.0, vectors["v(xdut.xcore.gn)"])
     assert supplies.measure(supplies.pick_vectors(vectors))["order_faults"] == 0
-    vectors["v(xdut.drv_en_h)"] = np.where(time >= 8.5e-6, 0.0, run()["v(xdut.drv_en_h)"])
+    vectors["v(xdut.xcore.drv_en_h)"] = np.where(time >= 8.5e-6, 0.0, run()["v(xdut.xcore.drv_en_h)"])
     assert supplies.measure(supplies.pick_vectors(vectors))["order_faults"] == 1
 
 
 def test_levels_ignored_while_vddh_is_low():
     vectors = run()
     vectors["v(vddh)"] = np.where(vectors["time"] < 0.5e-6, 0.03, VDD)
-    vectors["v(xdut.comp_en_h)"] = np.where(vectors["time"] < 0.5e-6, 0.028, vectors["v(xdut.comp_en_h)"])
+    vectors["v(xdut.xcore.comp_en_h)"] = np.where(vectors["time"] < 0.5e-6, 0.028, vectors["v(xdut.xcore.comp_en_h)"])
     assert supplies.measure(supplies.pick_vectors(vectors))["order_faults"] == 0
 
 
@@ -81,7 +81,7 @@ def test_switch_excursion_while_drivers_off():
 
 def test_missing_vector_and_missing_file_fail(tmp_path):
     vectors = run()
-    del vectors["v(xdut.comp_en_h)"]
+    del vectors["v(xdut.xcore.comp_en_h)"]
     with pytest.raises(MeasureError):
         supplies.pick_vectors(vectors)
     assert supplies.main([str(tmp_path / "supplies.raw")]) == 1
