@@ -100,6 +100,9 @@ class Stimulus:
     duration: float
     band_top: float = 0.03          # thresholds above the output, open loop (V at 1 mV/mA)
     band_bottom: float = -0.03
+    step_time: float = math.inf     # open loop: both thresholds move to the stepped band here
+    step_top: float = 0.0
+    step_bottom: float = 0.0
     closed_loop: bool = False
     band_half: float = 0.03         # closed loop: half the band around the filter's centre
     tone_v: float = 0.0             # closed loop: input amplitude, V peak
@@ -150,13 +153,18 @@ class Result:
     samples: np.ndarray = None
     duration: float = 0.0
 
-    def cycles(self, skipped, count):
+    def cycles(self, skipped, count, after=0.0):
         """The recorded trips of whole cycles, each a peak and the valley after it.
 
-        The first recorded trip is the valley that turns the high side on from rest, so cycle k
-        holds trips 2k + 1 and 2k + 2, as a switch-node edge counts them.
+        Cycles are counted from the first valley trip at or after the given time, which turns the
+        high side on. From rest that is the first recorded trip, so cycle k holds trips 2k + 1 and
+        2k + 2, as a switch-node edge counts them.
         """
-        chosen = self.trips[1 + 2 * skipped:1 + 2 * (skipped + count)]
+        first = next((index for index, trip in enumerate(self.trips)
+                      if trip.edge == "valley" and trip.time >= after), None)
+        if first is None:
+            raise ValueError(f"no valley trip after {after:.4g} s")
+        chosen = self.trips[first + 1 + 2 * skipped:first + 1 + 2 * (skipped + count)]
         if len(chosen) < 2 * count:
             raise ValueError(f"{len(chosen) // 2} cycles recorded, {count} needed")
         return Result(trips=chosen, duration=self.duration)
@@ -318,14 +326,26 @@ class Loop:
         return system
 
     # thresholds: centre = K (e + 2 w y1 + w^2 y2), with y1 and y2 the integrals of e
-    def threshold(self, state, edge):
+    def threshold(self, state, edge, time):
         """Programmed threshold on the sense voltage (1 V/A), open or closed loop."""
         if not self.s.closed_loop:
-            return self.s.band_top if edge == "peak" else self.s.band_bottom
+            top, bottom = self.band(time)
+            return top if edge == "peak" else bottom
         k, w = self.filter.gain, 2 * math.pi * self.filter.zero_hz
         error = state[TONE1] - state[OUT] + self.vref
         half = self.s.band_half if edge == "peak" else -self.s.band_half
         return k * (error + 2 * w * state[FILTER1] + w * w * state[FILTER2]) + half
+
+    def band(self, time):
+        """Open-loop thresholds in force at a time, before or after the step."""
+        if time >= self.s.step_time:
+            return self.s.step_top, self.s.step_bottom
+        return self.s.band_top, self.s.band_bottom
+
+    def next_threshold_edge(self, time):
+        """The next time at which a supply edge or the band's step changes a trip level."""
+        edge = self.next_supply_edge(time)
+        return min(edge, self.s.step_time) if time < self.s.step_time else edge
 
     def supply(self, time):
         if self.s.supply_step_v == 0:
@@ -361,7 +381,7 @@ class Loop:
         return slow + self.rng.normal(0.0, self.noise_fast)
 
     # crossing search inside one linear segment
-    def find_crossing(self, segment, span, edge, level_shift):
+    def find_crossing(self, segment, span, edge, level_shift, band):
         """First time in [0, span] where the sense voltage reaches its comparator's trip level."""
         if span <= 0:
             return None
@@ -386,7 +406,7 @@ class Loop:
             c1 = -2 * w * k * segment.error_steady - w * w * k * (y1 - segment.once_sum.real)
             c2 = -0.5 * w * w * k * segment.error_steady
         else:
-            c0 -= self.s.band_top if edge == "peak" else self.s.band_bottom
+            c0 -= band[0] if edge == "peak" else band[1]
         rates = weights * lam
 
         def distance(t):
@@ -463,16 +483,16 @@ class Loop:
             level_shift = shift if edge == "peak" else -shift
             found = None
             while found is None and time < s.duration:
-                stop = min(self.next_supply_edge(time), s.duration)
+                stop = min(self.next_threshold_edge(time), s.duration)
                 segment = Segment(self.system(config, self.supply(time)), state, self.vref)
-                found = self.find_crossing(segment, stop - time, edge, level_shift)
+                found = self.find_crossing(segment, stop - time, edge, level_shift, self.band(time))
                 if found is None:
                     state, time = advance(config, state, time, stop, segment)
             if found is None:
                 break
             slope = abs(segment.sense_rate(found))
             state, time = advance(config, state, time, time + found, segment)
-            threshold_at_trip = self.threshold(state, edge)
+            threshold_at_trip = self.threshold(state, edge, time)
 
             # comparator and driver delays, then the outgoing switch turns off
             # A crossing inside the blanking window acts once the window closes.

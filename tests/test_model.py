@@ -80,6 +80,27 @@ def test_offset_moves_both_trips_outward():
     assert result.ripple() == pytest.approx(0.062, rel=0.005)
 
 
+def test_band_step_moves_both_thresholds():
+    # idle band, then 10 to 70 mA from 12 us: trips before the step keep the old thresholds
+    print("thresholds stepped from +-30 mA to 10 and 70 mA at 12 us")
+    stimulus = Stimulus(duration=30e-6, band_top=0.03, band_bottom=-0.03, step_time=12e-6,
+                        step_top=0.07, step_bottom=0.01, noise=False)
+    result = Loop(ideal(), stimulus, board=IDEAL_BOARD).run()
+    before = [trip for trip in result.trips if trip.time < 12e-6]
+    after = [trip for trip in result.trips if trip.time > 12e-6]
+    assert {trip.threshold for trip in before} == {0.03, -0.03}
+    assert {trip.threshold for trip in after} == {0.07, 0.01}
+    idle = result.cycles(0, 3)
+    offcentre = result.cycles(1, 3, after=12e-6)
+    assert idle.ripple() == pytest.approx(0.06, rel=0.005)
+    assert offcentre.ripple() == pytest.approx(0.06, rel=0.005)
+    assert all(trip.time > 12e-6 for trip in offcentre.trips)
+    assert sum(trip.coil for trip in offcentre.trips) / 6 == pytest.approx(0.04, abs=1e-3)
+    assert sum(trip.coil for trip in idle.trips) / 6 == pytest.approx(0.0, abs=1e-3)
+    with pytest.raises(ValueError):
+        result.cycles(0, 3, after=30e-6)
+
+
 def test_ramp_delay_fit():
     slow, fast = 0.1e6, 0.4e6
     assert ramp_delay(slow, slow, fast, 12e-9, 8e-9) == pytest.approx(12e-9)
