@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from hopbridge import bridge
+from hopbridge.model import COUPLE, OUT, STATES, Loop, Parameters, Stimulus
 from hopbridge.rawfile import read_raw
 from hopbridge.waveform import (MeasureError, crossings, cycles_in, extremum, interval_mean, last_before,
                                 switch_edges)
@@ -47,19 +48,23 @@ PROBE_FLAT = "xpeak.xcore_third"
 
 LOOP_VECTORS = ("time", "sw", "vddh", "pgnd", "sns", "fb", "vthp", "vthv", "thp_s", "thv_s", "out",
                 "gp", "gn", "i_coil")
-LOOP_CYCLES = 6
-# The first cycle starts from zero coil current, and the trips of the next one already lie on the
-# slow drift that the output's charging gives every cycle.
-LOOP_SETTLING_CYCLES = 1
-# Each trip overshoots its threshold by the sense slope times about this long (comparator, driver
-# and, on a hard edge, the dead time).
-LOOP_TRIP_DELAY_S = 18e-9
-# The run covers the settling and measured cycles and this many more, each this much longer than
-# predicted, for the output's drift.
-LOOP_SPARE_CYCLES = 0.25
-LOOP_PERIOD_MARGIN = 1.1
+LOOP_IDLE_CYCLES = 2
+LOOP_CYCLES = 2
 LOOP_RELEASE_S = 1.0e-6
 LOOP_OUTPUT_F = 1e-6
+# The transistor loop runs up to about 1 % of a period a cycle ahead of or behind the model that
+# times it, so it ends this share of its length and of one period after the model's last edge.
+LOOP_TIME_MARGIN = 0.03
+LOOP_PERIOD_MARGIN = 0.25
+
+# mismatch samples of the comparator's schematic core, seeds 1 to OFFSET_SAMPLES
+# Fourteen samples hold the sigma's standard error near 20 % (1 / sqrt(2 (n - 1))). At typical
+# their sigma is 0.831 mV against 0.841 mV from the offset bench's thirty, whose first fourteen
+# samples these are.
+OFFSET_SAMPLES = 14
+MISMATCH_LIBRARY = re.compile(r"^(\.lib\s+\S*corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+)\s*$",
+                              re.IGNORECASE | re.MULTILINE)
+SEED = re.compile(r"\bseed\s*=\s*\d+", re.IGNORECASE)
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 FAILURE_LINE = re.compile(
@@ -152,14 +157,15 @@ def comparator_probe(netlist):
     raise CornerRunError("the comparator has no third-stage node to probe")
 
 
-def run_deck(directory, name, header, netlist, params=None, replace=None):
+def run_deck(directory, name, header, netlist, params=None, replace=None, stem=None):
     """Write and run one deck; return its log and the CPU seconds it took."""
     body = (DECKS / f"{name}.sp").read_text()
     for old, new in (replace or {}).items():
         body = body.replace(old, new)
-    deck = Path(directory) / f"{name}.sp"
+    stem = stem or name
+    deck = Path(directory) / f"{stem}.sp"
     deck.write_text(compose_deck(body, header, netlist, params))
-    print(f"running {name}", flush=True)
+    print(f"running {stem}", flush=True)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True, text=True)
@@ -167,9 +173,9 @@ def run_deck(directory, name, header, netlist, params=None, replace=None):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
     text = result.stdout + "\n" + result.stderr
-    (Path(directory) / f"{name}.log").write_text(text)
-    check_log(name, result.returncode, text)
-    print(f"{name} took {cpu:.1f} s", flush=True)
+    (Path(directory) / f"{stem}.log").write_text(text)
+    check_log(stem, result.returncode, text)
+    print(f"{stem} took {cpu:.1f} s", flush=True)
     return text, cpu
 
 
@@ -190,63 +196,150 @@ def parameter_runs(directory, header=None, netlist=None):
     for key in DELAY_KEYS:
         if not low < figures[key] < high:
             raise CornerRunError(f"{key} = {figures[key]:.4g} s lies outside {low:g} to {high:g} s")
+
+    # offset sigma over mismatch samples
+    offsets, cpu = offset_samples(directory, header, netlist)
+    figures["comp_offset_sigma_v"] = offset_sigma(offsets)
+    figures["offset_samples"] = len(offsets)
+    total += cpu
+
     figures["vdd"] = header_vdd(header)
     figures["parameter_cpu_s"] = total
     return figures
 
 
-def loop_stop_time(tau, vdd, band_top, band_bottom):
-    """End of the loop run, from the sense slope at the corner.
+def mismatch_header(text, seed):
+    """A corner header with the kit's mismatch sections in place of its nominal ones, and a seed."""
+    kinds = set()
 
-    After release the sense rises from zero to the peak and falls to the valley, whose edge may be
-    the first that the measure counts. The settling and measured cycles follow.
-    """
-    slope = 0.5 * vdd / tau
-    swing = band_top - band_bottom + 2 * slope * LOOP_TRIP_DELAY_S
-    wake = (max(band_top, 0.0) + swing) / slope
-    cycles = LOOP_SETTLING_CYCLES + LOOP_CYCLES + LOOP_SPARE_CYCLES
-    return LOOP_RELEASE_S + wake + cycles * 2 * swing / slope * LOOP_PERIOD_MARGIN
+    def to_mismatch(match):
+        if match.group(3).lower().endswith("_mismatch"):
+            raise CornerRunError(f"the header already draws mismatch: {match.group(0).strip()}")
+        kinds.add(match.group(2).lower())
+        return f"{match.group(1)}{match.group(3)}_mismatch"
+
+    text = MISMATCH_LIBRARY.sub(to_mismatch, text)
+    if "moshv" not in kinds:
+        raise CornerRunError("the header has no hv MOS library to draw mismatch from")
+    text, seeds = SEED.subn(f"seed={seed}", text)
+    if seeds != 1:
+        raise CornerRunError(f"the header sets the seed {seeds} times, not once")
+    return text
 
 
-def output_start(band_top, band_bottom, stop):
-    """Output's start against VDDH/2: half the drift that the band's mean current gives the run.
+def offset_samples(directory, header=None, netlist=None, samples=OFFSET_SAMPLES):
+    """Offsets in V of the comparator's schematic core over mismatch samples, and their CPU seconds."""
+    header, netlist = corner_files(header, netlist)
+    nominal = Path(header).read_text()
+    offsets = []
+    total = 0.0
+    for seed in range(1, samples + 1):
+        sample_header = Path(directory) / f"mismatch_{seed}.spice"
+        sample_header.write_text(mismatch_header(nominal, seed))
+        text, cpu = run_deck(directory, "mismatch", sample_header, netlist, stem=f"mismatch_{seed}")
+        offsets.append(parse_figures(text, ("mismatch_offset_v",))["mismatch_offset_v"])
+        total += cpu
+    return offsets, total
+
+
+def offset_sigma(offsets):
+    """Sample standard deviation of the offsets, as the sign-off takes it over its samples."""
+    if len(offsets) < 2:
+        raise CornerRunError(f"{len(offsets)} offset samples, at least two needed")
+    return float(np.std(offsets, ddof=1))
+
+
+def output_start(band_top, band_bottom, duration):
+    """Output's start against VDDH/2: half the drift that the band's mean current gives a run.
 
     Until the 32 Ohm load takes it over, the coil's mean current charges the 1 uF output alone.
     Without this the output ends 0.44 V high at slow_cold, outside the comparators' common-mode
     range.
     """
     mean_current = 0.5 * (band_top + band_bottom) / bridge.SENSE_GAIN_MV_PER_MA    # mV/mA is V/A
-    return -0.5 * mean_current * (stop - LOOP_RELEASE_S) / LOOP_OUTPUT_F
+    return -0.5 * mean_current * duration / LOOP_OUTPUT_F
 
 
-def loop_run(directory, band_top=0.07, band_bottom=0.01, header=None, netlist=None):
+def model_loop(parameters, idle, offcentre, step, duration, out_start):
+    """The model on the loop's stimulus, from rest at release, without noise.
+
+    Times are from release. The output starts out_start from VDDH/2, and the thresholds step from
+    the idle band to the off-centre band at step.
+    """
+    state = np.zeros(STATES)
+    state[OUT] = state[COUPLE] = parameters.vdd / 2 + out_start
+    stimulus = Stimulus(duration=duration, band_top=idle[0], band_bottom=idle[1], step_time=step,
+                        step_top=offcentre[0], step_bottom=offcentre[1], noise=False)
+    return Loop(parameters, stimulus).run(state=state)
+
+
+def loop_plan(parameters, idle, offcentre):
+    """Step, end and output start of the transistor loop, from the model at the corner.
+
+    The step falls halfway through the low-side interval after the idle cycles, where the coil
+    current lies below the off-centre valley, so the valley trips at once and the first off-centre
+    cycle starts. A transistor loop up to a quarter period ahead of or behind the model still meets
+    the same cycles. The times are from release.
+    """
+    tau = parameters.sense_r_ohm * parameters.sense_c_f
+    slope = 0.5 * parameters.vdd / tau
+    period = 2 * max(idle[0] - idle[1], offcentre[0] - offcentre[1]) / slope
+    duration = 3 * (LOOP_IDLE_CYCLES + LOOP_CYCLES + 2) * period
+    out_start = 0.0
+
+    # The output's start depends on the off-centre stretch's length and changes the slopes a little,
+    # so the plan is made twice.
+    for _ in range(2):
+        run = model_loop(parameters, idle, offcentre, math.inf, duration, out_start)
+        last = run.cycles(0, LOOP_IDLE_CYCLES).trips[-1]
+        after = [trip for trip in run.trips if trip.time > last.time]
+        if len(after) < 2:
+            raise CornerRunError("the model has no low-side interval after the idle cycles")
+        step = 0.5 * (after[0].time + after[1].time)
+
+        run = model_loop(parameters, idle, offcentre, step, duration, out_start)
+        cycles = run.cycles(0, LOOP_CYCLES, after=step).trips
+        end = cycles[-1].time
+        cycle = (end - cycles[0].time) / (LOOP_CYCLES - 0.5)
+        stop = end * (1 + LOOP_TIME_MARGIN) + LOOP_PERIOD_MARGIN * cycle
+        out_start = output_start(offcentre[0], offcentre[1], stop - step)
+    return {"step_s": float(step), "stop_s": float(stop), "out_start_v": float(out_start)}
+
+
+def loop_run(directory, parameters, idle=(0.03, -0.03), offcentre=(0.07, 0.01), header=None,
+             netlist=None):
     """The short transistor loop at the corner and its figures, in SI units."""
     header, netlist = corner_files(header, netlist)
-    vdd = header_vdd(header)
-
-    # run length from the corner's own sense time constant
-    text, sense_cpu = run_deck(directory, "sense", header, netlist)
-    tau = parse_figures(text, ("sense_tau_s",))["sense_tau_s"]
-    stop = loop_stop_time(tau, vdd, band_top, band_bottom)
-    start = output_start(band_top, band_bottom, stop)
-    params = {"band_top": f"{band_top:.6g}", "band_bottom": f"{band_bottom:.6g}",
-              "t_release": f"{LOOP_RELEASE_S:.6g}", "t_stop": f"{stop:.6g}",
-              "out_start": f"{start:.6g}"}
+    plan = loop_plan(parameters, idle, offcentre)
+    step, stop = LOOP_RELEASE_S + plan["step_s"], LOOP_RELEASE_S + plan["stop_s"]
+    params = {"idle_top": f"{idle[0]:.6g}", "idle_bottom": f"{idle[1]:.6g}",
+              "band_top": f"{offcentre[0]:.6g}", "band_bottom": f"{offcentre[1]:.6g}",
+              "t_release": f"{LOOP_RELEASE_S:.6g}", "t_step": f"{step:.6g}", "t_stop": f"{stop:.6g}",
+              "out_start": f"{plan['out_start_v']:.6g}"}
     raw_path = Path(directory) / "loop.raw"
     if raw_path.exists():
         raw_path.unlink()
-    _, cpu = run_deck(directory, "loop", header, netlist, params=params)
+    text, cpu = run_deck(directory, "loop", header, netlist, params=params)
 
-    figures = loop_figures(raw_path)
-    figures.update({"vdd": vdd, "band_top": band_top, "band_bottom": band_bottom,
-                    "loop_stop_s": stop, "release_s": LOOP_RELEASE_S, "out_start_v": start,
-                    "skipped_cycles": LOOP_SETTLING_CYCLES, "cpu_s": cpu + sense_cpu})
+    figures = loop_figures(raw_path, float(params["t_step"]))
+    figures.update({"vdd": header_vdd(header), "idle_band": list(idle), "offcentre_band": list(offcentre),
+                    "release_s": LOOP_RELEASE_S, "step_s": float(params["t_step"]),
+                    "loop_stop_s": float(params["t_stop"]), "out_start_v": float(params["out_start"]),
+                    "cpu_s": cpu, "points": analysis_points(text)})
     return figures
 
 
-def loop_figures(path):
-    """Figures of a loop raw file."""
-    return measure_loop(bridge.pick_vectors(read_raw(path), LOOP_VECTORS))
+def analysis_points(text):
+    """Accepted time points that ngspice's rusage printed."""
+    match = re.search(r"^Accepted timepoints\s*=\s*(\d+)", text, re.MULTILINE)
+    if not match:
+        raise CornerRunError("the log has no accepted time points")
+    return int(match.group(1))
+
+
+def loop_figures(path, step):
+    """Figures of a loop raw file, the idle band before the step and the off-centre band after it."""
+    return measure_loop(bridge.pick_vectors(read_raw(path), LOOP_VECTORS), step)
 
 
 def hard_edge(turn_offs, turn_ons, edge):
@@ -292,18 +385,49 @@ def reversal_times(v, cycles, hard):
     return {"peak": peak, "valley": valley}
 
 
-def measure_loop(v):
-    """Ripple, frequency and trip excess of the settled cycles of a loop run."""
+def measure_loop(v, step):
+    """Ripple of the idle cycles before the step, and ripple, frequency and trip excess of the
+    off-centre cycles after it."""
     time = v["time"]
     mid = 0.5 * (v["vddh"] + v["pgnd"])
 
-    # settled cycles
+    # cycles of each band, the off-centre ones from the first edge after the step
     rises, falls = switch_edges(time, v["sw"], mid)
     if len(rises) == 0:
         raise MeasureError("no switch-node edge")
-    cycles = cycles_in(rises, falls, rises[0], time[-1])[LOOP_SETTLING_CYCLES:]
-    if len(cycles) < LOOP_CYCLES:
-        raise MeasureError(f"{len(cycles)} settled cycles, {LOOP_CYCLES} needed")
+    idle = cycles_in(rises, falls, rises[0], step)
+    if len(idle) < LOOP_IDLE_CYCLES:
+        raise MeasureError(f"{len(idle)} idle cycles before the step, {LOOP_IDLE_CYCLES} needed")
+    later = rises[rises > step]
+    if len(later) == 0:
+        raise MeasureError("no switch-node edge after the step")
+    offcentre = cycles_in(rises, falls, later[0], time[-1])
+    if len(offcentre) < LOOP_CYCLES:
+        raise MeasureError(f"{len(offcentre)} off-centre cycles, {LOOP_CYCLES} needed")
+    idle, offcentre = idle[:LOOP_IDLE_CYCLES], offcentre[:LOOP_CYCLES]
+    return {"idle": {"ripple_a": ripple(v, idle), "fsw_hz": frequency(idle), "cycles": len(idle)},
+            "offcentre": measure_band(v, offcentre)}
+
+
+def ripple(v, cycles):
+    """Mean coil current ripple, each peak to the valley after it."""
+    time = v["time"]
+    ripples = []
+    for rise, fall, next_rise in cycles:
+        _, peak = extremum(time, v["i_coil"], rise, fall + 0.5 * (next_rise - fall), "max")
+        _, valley = extremum(time, v["i_coil"], 0.5 * (rise + fall),
+                                    next_rise + 0.5 * (next_rise - fall), "min")
+        ripples.append(peak - valley)
+    return float(np.mean(ripples))
+
+
+def frequency(cycles):
+    return float(len(cycles) / (cycles[-1][2] - cycles[0][0]))
+
+
+def measure_band(v, cycles):
+    """Ripple, frequency and trip excess of cycles with one hard and one soft trip each."""
+    time = v["time"]
     start, stop = cycles[0][0], cycles[-1][2]
 
     # trip excess beyond each threshold, positive past it
@@ -329,14 +453,6 @@ def measure_loop(v):
         "valley": [-np.interp(t, time, sense - (v["thv_s"] - v["out"])) for t in reversal["valley"]],
     }
 
-    # coil current ripple, each peak to the valley after it
-    ripples = []
-    for rise, fall, next_rise in cycles:
-        _, peak = extremum(time, v["i_coil"], rise, fall + 0.5 * (next_rise - fall), "max")
-        _, valley = extremum(time, v["i_coil"], 0.5 * (rise + fall),
-                             next_rise + 0.5 * (next_rise - fall), "min")
-        ripples.append(peak - valley)
-
     # dead times of the same cycles: "fall" ends at the low side's turn-on, after a peak trip
     dead = bridge.dead_times(v, start, stop)
     dead_after = {"peak": [value for kind, value in dead if kind == "fall"],
@@ -345,8 +461,8 @@ def measure_loop(v):
         raise MeasureError("dead time missing on one edge")
 
     return {
-        "ripple_a": float(np.mean(ripples)),
-        "fsw_hz": float(len(cycles) / (stop - start)),
+        "ripple_a": ripple(v, cycles),
+        "fsw_hz": frequency(cycles),
         "excess_hard_v": float(np.mean(excess[hard])),
         "excess_soft_v": float(np.mean(excess[soft])),
         "excess_hard_max_v": float(np.max(excess[hard])),
@@ -361,7 +477,7 @@ def measure_loop(v):
         "dead_soft_s": float(np.mean(dead_after[soft])) * 1e-9,
         "coil_mean_a": float(interval_mean(time, v["i_coil"], start, stop)),
         "out_drift_v": float(np.interp(stop, time, v["out"]) - np.interp(start, time, v["out"])),
-        "settled_cycles": len(cycles),
+        "cycles": len(cycles),
     }
 
 
@@ -369,10 +485,13 @@ def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
     try:
         figures = parameter_runs(directory)
-        figures.update(loop_run(directory))
+        loop = loop_run(directory, Parameters.from_dict(figures))
     except (OSError, ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    for band in ("idle", "offcentre"):
+        figures.update({f"loop_{band}_{name}": value for name, value in loop.pop(band).items()})
+    figures.update({f"loop_{name}": value for name, value in loop.items() if not isinstance(value, list)})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -18,30 +18,38 @@ def ramp(time, centre, low, high, width=1e-9):
 
 
 def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
-           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle", centre=0.0, hard=None):
+           cycles=16, entry_gap=0.2e-6, supply_ma=(2.0, 0.5), mode="idle", centre=0.0, hard=None,
+           step=None):
     """Build the vectors of an idle run; the sense turns exactly a delay after each threshold crossing.
 
     The band is centred on centre (V of sense, A of coil current), and the coil current follows the
     sense at 1 mV/mA. Edges of the kind hard ("rise" or "fall") move the switch node only after the
-    incoming gate has turned on; the others move it 2 ns after the outgoing gate.
+    incoming gate has turned on; the others move it 2 ns after the outgoing gate. A step of
+    (cycles before it, centre, hard) moves the band halfway up the rising ramp after those cycles.
     """
     top, bottom = centre + THRESHOLD, centre - THRESHOLD
+    thresholds = [(0.0, top, bottom)]
 
     # events of the loop, low side on first
-    edges = [("fall", DRIVE_START)]
+    edges = [("fall", DRIVE_START, False)]
     sense = [(DRIVE_START, 0.0)]
     level, direction, now = 0.0, -1, DRIVE_START
-    for _ in range(2 * cycles + 1):
+    for index in range(2 * cycles + 1):
         if direction < 0:
             cross = now + max(level - bottom, 0.0) / SLOPE
             turn = cross + valley_delay
             level -= SLOPE * (turn - now)
-            edges.append(("rise", turn))
+            edges.append(("rise", turn, hard == "rise"))
         else:
+            if step and index == 2 * step[0] + 1:
+                at = now + 0.5 * max(top - level, 0.0) / SLOPE
+                _, centre, hard = step
+                top, bottom = centre + THRESHOLD, centre - THRESHOLD
+                thresholds.append((at, top, bottom))
             cross = now + max(top - level, 0.0) / SLOPE
             turn = cross + peak_delay
             level += SLOPE * (turn - now)
-            edges.append(("fall", turn))
+            edges.append(("fall", turn, hard == "fall"))
         sense.append((turn, level))
         direction, now = -direction, turn
     entry = now + entry_gap if mode == "idle" else None
@@ -56,10 +64,10 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
     sw = np.full_like(time, MID)
     gp = np.full_like(time, VDD)
     gn = np.zeros_like(time)
-    for kind, at in edges:
+    for kind, at, hard_edge in edges:
         after = time >= at - 12e-9
         dead = dead_fall if kind == "fall" else dead_rise
-        turn_off = at - 0.5e-9 - dead if kind == hard else at - 2e-9
+        turn_off = at - 0.5e-9 - dead if hard_edge else at - 2e-9
         if kind == "fall":
             sw = np.where(after, ramp(time, at, VDD if at > DRIVE_START else MID, 0), sw)
             gp = np.where(after, ramp(time, turn_off, 0 if at > DRIVE_START else VDD, VDD), gp)
@@ -72,6 +80,13 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
         off = time >= entry + 5e-9
         gp = np.where(off, np.maximum(gp, ramp(time, entry + 8e-9, 0, VDD)), gp)
         gn = np.where(off, np.minimum(gn, ramp(time, entry + 8e-9, VDD, 0)), gn)
+
+    # thresholds, stepped where the band moves
+    top = np.full_like(time, thresholds[0][1])
+    bottom = np.full_like(time, thresholds[0][2])
+    for at, new_top, new_bottom in thresholds[1:]:
+        top = np.where(time >= at, new_top, top)
+        bottom = np.where(time >= at, new_bottom, bottom)
 
     # supplies, pins and sources
     out = np.full_like(time, MID)

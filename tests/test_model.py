@@ -3,11 +3,12 @@
 import json
 import math
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from hopbridge import model_bench
+from hopbridge import corner_runs, model_bench
 from hopbridge.model import Board, Loop, Parameters, Result, Stimulus, Trip, ramp_delay
 
 IDEAL_BOARD = Board(coil_loss=1e12, c_out=1.0, r_path=0.0)
@@ -143,6 +144,111 @@ def test_bench_refuses_a_garbled_case(tmp_path):
         model_bench.main(["--cases", str(case)])
     with pytest.raises(FileNotFoundError):
         model_bench.main(["--cases", str(tmp_path / "absent.json")])
+
+
+def test_bench_refuses_a_case_without_its_offset_sigma(tmp_path):
+    print("a recorded case whose parameters lack the offset sigma, or carry a garbled one")
+    values = ideal().__dict__.copy()
+    loop = own_loop(ideal())
+    case = tmp_path / "case.json"
+    for sigma in (None, "0.8m", float("nan"), 0.0):
+        if sigma is not None:
+            values["comp_offset_sigma_v"] = sigma
+        case.write_text(json.dumps({"parameters": values, "loop": loop}))
+        with pytest.raises(SystemExit, match="sigma"):
+            model_bench.main(["--cases", str(case)])
+
+
+def own_loop(parameters, ring=(1e-3, 0.5e-3)):
+    """A transistor loop record filled with the model's own figures on the loop's stimulus."""
+    plan = corner_runs.loop_plan(parameters, model_bench.IDLE_BAND, model_bench.OFFCENTRE_BAND)
+    release = corner_runs.LOOP_RELEASE_S
+    loop = {"idle_band": list(model_bench.IDLE_BAND), "offcentre_band": list(model_bench.OFFCENTRE_BAND),
+            "release_s": release, "step_s": release + plan["step_s"],
+            "loop_stop_s": release + plan["stop_s"], "out_start_v": plan["out_start_v"],
+            "idle": {"cycles": corner_runs.LOOP_IDLE_CYCLES},
+            "offcentre": {"cycles": corner_runs.LOOP_CYCLES}}
+    idle, offcentre = model_bench.loop_cycles(parameters, loop)
+    loop["idle"]["ripple_a"] = idle.ripple()
+    loop["offcentre"]["ripple_a"] = offcentre.ripple()
+    for kind, extra in zip(("hard", "soft"), ring):
+        excess = offcentre.excess(hard=kind == "hard")
+        loop["offcentre"][f"excess_{kind}_at_reversal_v"] = excess
+        loop["offcentre"][f"excess_{kind}_v"] = excess + extra
+    return loop
+
+
+def realistic():
+    """Delays and a dead time as at typical, so that the off-centre band has a hard edge."""
+    return ideal(comp_delay_rise_slow_s=12e-9, comp_delay_rise_fast_s=10e-9, comp_delay_fall_slow_s=12e-9,
+                 comp_delay_fall_fast_s=10e-9, drv_off_hs_s=3e-9, drv_off_ls_s=3e-9,
+                 dead_hs_ls_soft_s=3e-9, dead_hs_ls_hard_s=3.3e-9, dead_ls_hs_soft_s=3e-9,
+                 dead_ls_hs_hard_s=3.4e-9, switch_node_c_f=4.5e-12, ron_hs_ohm=1.0, ron_ls_ohm=1.0,
+                 diode_hs_v=0.7, diode_ls_v=0.7)
+
+
+def test_ripple_error_is_the_worse_band():
+    # each band's ripple put 20 % and 5 % off in turn, so either one sets the figure
+    parameters = realistic()
+    loop = own_loop(parameters)
+    exact = model_bench.compare(parameters, loop)
+    assert exact["ripple_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert exact["excess_error_hard_pct"] == pytest.approx(0.0, abs=1e-9)
+    for worse, better in (("idle", "offcentre"), ("offcentre", "idle")):
+        print(f"{worse} ripple 20 % off, {better} ripple 5 % off")
+        changed = json.loads(json.dumps(loop))
+        changed[worse]["ripple_a"] *= 1.2
+        changed[better]["ripple_a"] *= 1.05
+        figures = model_bench.compare(parameters, changed)
+        assert figures[f"ripple_error_{worse}_pct"] == pytest.approx(100 / 6, rel=1e-6)
+        assert figures[f"ripple_error_{better}_pct"] == pytest.approx(100 / 21, rel=1e-6)
+        assert figures["ripple_error_pct"] == pytest.approx(100 / 6, rel=1e-6)
+
+
+def test_loop_record_missing_or_garbled_fails():
+    loop = own_loop(realistic())
+    model_bench.check_loop(loop)
+    broken = []
+    for name in ("idle", "offcentre", "idle_band", "step_s"):
+        changed = json.loads(json.dumps(loop))
+        del changed[name]
+        broken.append(changed)
+    changed = json.loads(json.dumps(loop))
+    changed["offcentre_band"] = [0.07]
+    broken.append(changed)
+    changed = json.loads(json.dumps(loop))
+    changed["idle"]["ripple_a"] = "65m"
+    broken.append(changed)
+    changed = json.loads(json.dumps(loop))
+    del changed["offcentre"]["excess_hard_at_reversal_v"]
+    broken.append(changed)
+    changed = json.loads(json.dumps(loop))
+    changed["step_s"] = changed["loop_stop_s"] + 1e-6
+    broken.append(changed)
+    for changed in broken:
+        with pytest.raises(SystemExit):
+            model_bench.check_loop(changed)
+
+
+def test_idle_cycles_past_the_step_fail():
+    # a model twice as slow as the loop's plan would read off-centre trips as idle ones
+    parameters = realistic()
+    loop = own_loop(parameters)
+    slow = replace(parameters, sense_c_f=2 * parameters.sense_c_f)
+    with pytest.raises(ValueError, match="step"):
+        model_bench.loop_cycles(slow, loop)
+
+
+def test_three_sigma_adds_three_offsets():
+    # a positive offset moves both trips outward by itself, so 3 sigma of 1 mV adds 3 mA
+    parameters = realistic()
+    ring = {"hard": 1e-3, "soft": 0.5e-3}
+    none = model_bench.trip_errors(parameters, ring, 0.0)
+    assert none["trip_error_3sigma_ma"] == pytest.approx(none["trip_error_ma"], abs=0.05)
+    one = model_bench.trip_errors(parameters, ring, 1e-3)
+    assert one["offset_sigma_mv"] == pytest.approx(1.0)
+    assert one["trip_error_3sigma_ma"] - one["trip_error_ma"] == pytest.approx(3.0, abs=0.3)
+    assert one["trip_error_ma"] == pytest.approx(none["trip_error_ma"])
 
 
 def test_percent_error_refuses_zero():

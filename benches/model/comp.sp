@@ -80,6 +80,8 @@ echo "ramp_fast_v_per_s = $&ramp_fast"
 
 let points = length(time)
 echo "comp_points = $&points"
+rusage time
+rusage accept
 .endc
 
 .end

@@ -49,6 +49,8 @@ echo "comp_noise_wide_v = $&inoise_total"
 * noise at the third stage's output to 100 MHz over the gain at 10 kHz is printed beside it.
 let third = onoise_total / $gain_10k
 echo "comp_noise_third_wide_v = $&third"
+rusage time
+rusage accept
 .endc
 
 .end

@@ -44,6 +44,8 @@ let offset = 0.5 * (flip_up + flip_down)
 echo "comp_flip_up_v = $&flip_up"
 echo "comp_flip_down_v = $&flip_down"
 echo "comp_offset_v = $&offset"
+rusage time
+rusage accept
 .endc
 
 .end

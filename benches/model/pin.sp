@@ -53,6 +53,8 @@ let lag = ((peak_end - peak_start) + (valley_end - valley_start)) / 2 / 0.1e6
 echo "threshold_lag_s = $&lag"
 meas tran out_pk_max max v(out_pk)
 meas tran out_vl_max max v(out_vl)
+rusage time
+rusage accept
 .endc
 
 .end

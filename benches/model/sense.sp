@@ -21,6 +21,8 @@ let tau_s = r_ohm * c_f
 echo "sense_r_ohm = $&r_ohm"
 echo "sense_c_f = $&c_f"
 echo "sense_tau_s = $&tau_s"
+rusage time
+rusage accept
 .endc
 
 .end

@@ -126,6 +126,8 @@ echo "blanking_s = $&blanking"
 
 let points = length(time)
 echo "stage_points = $&points"
+rusage time
+rusage accept
 .endc
 
 .end
