@@ -155,6 +155,9 @@ CPU time after the cuts
 CI time with the model and the sequencer's flow
    ``.ci/run`` on a clean clone of 1db9c3f took 68 minutes 13 seconds, against the 45-minute budget. Its spec check took 3,474 s and its two faults of ``signoff/hopbridge.toml`` 462 s. Three things added up. The model bench costs 565 to 738 s a corner (parameter decks about 70 s, the transistor loop about 350 s, the model itself 45 to 130 s), and its planted fault reruns it at fast_hot. The power-down bench with the sequencer as kit cells takes 558 s, and the flow runs on all eight cores for about 160 s. And every whole-bridge run took about 38 % more CPU per accepted point than before: the typical bridge run took 1,607 s for the same 49,585 points that took 1,166 s in the run of e070fd1. The supply-order benches started only once the bridge runs had freed their slots, 30 minutes in, and took 1,024 to 1,676 s each, mostly in the 60 to 75 % of their points before the drivers are enabled. After that run they were cut to end 1.6 us (VDDH first) and 1.8 us (VDDL first) after the drivers are enabled at slow_cold, in place of 3.6 and 5.3 us. Run alone with ``signoff sim`` at typical and slow_cold, the four runs met every row with 135,926 accepted points in place of 167,447. In ``.ci/run`` on a clean clone of aec27b8 they took 649 to 983 s each, and the whole run 55 minutes 43 seconds (spec check 2,654 s, faults 591 s), still over the budget.
 
+One analog core
+   ``hb_core`` (``spice/hb_core.spice``) holds every analog instance of ``hb_top``: the level shifters, decoupling, pad damping, bias, sense network and clamp, both comparators, driver, switches and the wire capacitors between them. ``hb_top`` instantiates it beside the input gates, the sequencer with its output buffers and the supply monitor, and the model's loop deck instantiates it with its enables from sources, so no deck holds a copy of its instances. Nodes inside the core are probed as ``xdut.xcore.NODE``. It needs no ``[[cell]]`` of its own, because it sits above the leaves as ``hb_top`` does. The hold bench printed the same figures before and after the move (hold error -0.0970433 mV, gate margins -1.93375e-10 V and 4.25547e-10 V, ``signoff sim signoff/hopbridge.toml hold --corner typical`` at cd116c8 and at 632def2, comparator extracted).
+
 Crossed corners
 ---------------
 
@@ -197,3 +200,31 @@ Small currents counted as soft edges
 
 Pads' ring in the trip extremum
    After each edge the FB and SWK pads ring the sense by 0.5 to 1.7 mV beyond the point where the switch node turns the sense round. The model leaves that ring out and is compared with the loop at the reversal point (the outgoing gate on a soft edge, the incoming gate on a hard one). Its trip-error prediction adds the ring that the loop shows on each edge kind at the corner.
+
+Idle ripple and the bench's own offset sigma
+   The bench held the model to ripple on the off-centre band alone, while the ripple row is about idle ripple, and its 3 sigma prediction used a sigma typed in from an earlier offset run. The transistor loop now runs two cycles of the idle band (+30 and -30 mA), and then both thresholds step to 10 and 70 mA halfway through the next low-side interval. The coil current lies below the new valley there, so the valley trips at once and the first off-centre cycle starts, and two off-centre cycles are read. The model runs the same stimulus and is read on the same cycles, and ``ripple_error_pct`` is the worse of the two bands. The model also times the run at the corner: the step, and the end at 3 % of the run and a quarter period after the last edge that it needs. In the after run below, two successive cycles of one band differ by under 0.2 % in ripple, 0.7 to 1.9 % in the hard excess and 0.7 to 7.1 % in the soft excess (7.1 % at slow_cold, where it is 0.5 mA), as the output drifts. The model is read on the same cycles, so two of each are enough. The trip-error prediction keeps its own seven cycles a band from rest, so that its figures do not shrink with the loop.
+
+   The offset sigma comes from 14 mismatch samples of the comparator's schematic core, seeds 1 to 14, on the offset bench's circuit, with the kit's mismatch sections in place of the corner's nominal ones. The same seeds give the offset bench's own samples: seeds 1 and 2 agree with ``signoff sim signoff/hopbridge.toml offset --corner typical --samples 2`` to 0.1 uV, on a 630 ns deck with a 1 ns step that takes about 1 s a sample in place of 8 s. At 14 samples the sigma's standard error is about 20 %. At typical they give 0.831 mV, against 0.841 mV from the offset bench's 30.
+
+   The table gives the figures at typical from ``signoff sim signoff/hopbridge.toml model --corner typical`` at cd116c8 (before) and ``signoff sim signoff/hopbridge.toml model --corner typical,slow_cold,fast_hot -j 2`` at 7209b2b (after). The loop figures come from transistors with the comparator extracted, the sigma from the comparator core's schematic, and the rest from the model.
+
+   ================================  ==============  ==============
+   Figure at typical                 Before          After
+   ================================  ==============  ==============
+   Loop ripple, idle band                            64.95 mA
+   Loop ripple, off-centre band      65.62 mA        65.60 mA
+   Loop excess, hard and soft        3.25, 1.64 mA   3.27, 1.62 mA
+   Ripple error, idle band                           0.71 %
+   Ripple error, off-centre band     0.56 %          0.52 %
+   Excess error, hard and soft       3.1, 11.8 %     2.8, 11.5 %
+   Trip error, nominal offset        4.48 mA         4.49 mA
+   Offset sigma                      0.841 mV        0.831 mV
+   Trip error at 3 sigma             7.00 mA         6.97 mA
+   THD+N                             -81.38 dB       -81.38 dB
+   Rejection of 217 Hz on VDDH       130.4 dB        130.4 dB
+   Idle output noise                 14.17 uVrms     14.17 uVrms
+   ================================  ==============  ==============
+
+   At slow_cold the after run gives 0.53 % ripple error (idle band), 26.6 % soft excess error and an offset sigma of 0.688 mV. At fast_hot it gives 1.28 % ripple error (idle band), a hard-edge trip error of 7.75 mA and an offset sigma of 1.072 mV, so the trip error at 3 sigma there is 10.94 mA, against 10.26 mA with the typical sigma (see ``signoff/pending``).
+
+   The loop had cost most. At typical it fell from 18,080 to 11,916 accepted points. Run side by side on the same machine, the two loop decks took 264.6 s and 212.9 s of analysis CPU, because a point of the new deck, with the level shifters in the core, costs about a fifth more. The whole bench at typical took 424 s before (parameter decks 66 s, loop 300 s, model 58 s) and 364 s after (parameter decks 68 s, mismatch samples 18 s, loop 235 s, model 43 s), each with other simulations on the machine. At slow_cold and fast_hot the after run took 369 s and 347 s, with loops of 13,848 and 9,875 points (256 s and 198 s), where the runs of 08362e8 recorded in the test cases took 476 s and 351 s for the loop alone.

@@ -53,6 +53,7 @@ The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it
 | hb_bias | spice/hb_bias.spice | IREF diode and mirrors to the comparators and the blanking delay, cut while disabled |
 | hb_decap | spice/hb_decap.spice | Damped decoupling of VDDL and VDDH to AGND |
 | hb_pad_damp | spice/hb_pad_damp.spice | Series RC on the SWK and FB Kelvin pads, which settles their bondwire ringing after each switch edge |
+| hb_core | spice/hb_core.spice | Every analog instance of the macro and the wires between them. hb_top (spice/hb_top.spice) adds the input gates, the sequencer with its output buffers and the supply monitor, and every bench that includes hb_top includes hb_core too |
 | hb_sequencer | rtl/hb_sequencer.sv, spice/hb_sequencer_cosim.spice | Clears every enable at once on PD or reset, then bias, comparators at 3.0 us, drivers and pd_n at 5.0 us, then stops its clock. Co-simulated RTL in every bench but the power-down bench, which simulates its synthesised kit cells at transistor level |
 
 ## Results
@@ -112,7 +113,7 @@ The switch node passes each rail by up to about 1 V on every soft edge, while th
 
 `hopbridge/model.py` is an event-driven sliding-mode model of the loop. Between events it solves the board exactly in modal form: the coil with its DCR and loss, the output capacitor, the coupling capacitor and load, the sense network, the switches' on-resistance, the body diodes and the switch node's swing. Events are the comparators' trips, with their offset, noise and ramp-dependent delay, the driver's delay, the blanking window and the dead time of soft and hard edges. Upstream sits an ideal second-order loop filter, G(s) = 0.63 A/V (1 + 2 pi 20 kHz / s)^2, which sets both thresholds from the audio input and the output.
 
-The `model` bench (`hopbridge/model_bench.py`) takes every parameter from short transistor decks at the corner (`benches/model/`). These give the sense R and C, the comparator's delay on two ramps, its nominal offset and noise, the threshold pins' lag, the driver's delays and dead times, the on-resistances, the diodes and the switch node's capacitance. The bench then runs a short transistor loop on the same board with the band at 10 to 70 mA, where the valley trip is a hard edge. The model is held to that loop on the ripple (10 %, the specification's row) and on the mean excess of each trip beyond its threshold, hard and soft edges apart (30 %, a row of the project's own). Then it predicts the trip error over the idle band and bands wholly above and below zero, with the corner's nominal offset and with 3 sigma of the offset bench's sigma, and prints THD+N, rejection of the 217 Hz supply square wave and idle noise.
+The `model` bench (`hopbridge/model_bench.py`) takes every parameter from short transistor decks at the corner (`benches/model/`). These give the sense R and C, the comparator's delay on two ramps, its nominal offset and noise, the threshold pins' lag, the driver's delays and dead times, the on-resistances, the diodes and the switch node's capacitance. The comparator's offset sigma is drawn in the same run, from 14 mismatch samples of its schematic core with the seeds 1 to 14, on the offset bench's circuit. The bench then runs a short transistor loop of `hb_core` on the same board, with the enables and GOOD_H from sources. It runs two cycles of the idle band (thresholds at +30 and -30 mA), then the thresholds step to 10 and 70 mA, where the valley trip is a hard edge, for two more cycles. The model itself times the step and the run's end from the corner's parameters. The model is held to that loop on the ripple of both bands (10 %, the specification's row, on the worse of the two) and on the mean excess of each trip beyond its threshold on the off-centre band, hard and soft edges apart (30 %, a row of the project's own). Then it predicts the trip error over the idle band and bands wholly above and below zero, with the corner's nominal offset and with 3 sigma of the sigma that it drew, and prints THD+N, rejection of the 217 Hz supply square wave and idle noise.
 
 `make model-sweeps` runs THD+N against level and frequency and rejection against frequency at typical, from the inputs that a model bench recorded in `tests/cases/model/`. The planted fault tests/faults/slow_low_side_sensing.patch draws the low-side gate-sensing inverter twice as long, which adds about 3 ns to the dead time before the high side turns on. The dead time stays within its row, but the model's hard-edge trip error at fast_hot rises above 8 mA.
 
