@@ -170,7 +170,7 @@ Unitless figures
    Measure results printed under names without a unit were taken as figures by the sign-off. Every printed name now ends in its unit.
 
 CPU time
-   ``rusage totaltime`` prints nothing in this ngspice build. Every deck ends with ``rusage time`` (the analysis CPU time) and ``rusage accept`` (accepted time points), and ``hopbridge/runcost.py`` reads both from the run log and prints them as ``cpu_s`` and ``points``. ngspice adds both up over every analysis of a run, so the last pair in a log covers the whole run. An operating point, an AC or a noise analysis accepts no time points, so the hold and sense benches print ``points = 0``. The command benches print ``cpu_s`` as the CPU time of the whole command with its children, and the logic benches and the flow have no time points. The model bench still prints only ``model_cpu_s``, the CPU time of its own process without its ngspice runs. The decks no longer echo a ``points`` of their own from the last analysis's time vector, which undercounted the shifter and stability decks because they run more than one transient.
+   ``rusage totaltime`` prints nothing in this ngspice build. Every deck ends with ``rusage time`` (the analysis CPU time) and ``rusage accept`` (accepted time points), and ``hopbridge/runcost.py`` reads both from the run log and prints them as ``cpu_s`` and ``points``. ngspice adds both up over every analysis of a run, so the last pair in a log covers the whole run. An operating point, an AC or a noise analysis accepts no time points, so the hold and sense benches print ``points = 0``. The command benches print ``cpu_s`` as the CPU time of the whole command with its children, and the logic benches and the flow have no time points. The model bench prints ``cpu_s`` for its whole command, ngspice runs included, and ``points`` as the sum over every deck that it runs, beside ``model_cpu_s`` for its own Python process. The decks no longer echo a ``points`` of their own from the last analysis's time vector, which undercounted the shifter and stability decks because they run more than one transient.
 
 Sequencer
 ---------

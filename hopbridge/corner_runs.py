@@ -13,6 +13,7 @@ import numpy as np
 from hopbridge import bridge
 from hopbridge.model import COUPLE, OUT, STATES, Loop, Parameters, Stimulus
 from hopbridge.rawfile import read_raw
+from hopbridge.runcost import read_cost
 from hopbridge.waveform import (MeasureError, crossings, cycles_in, extremum, interval_mean, last_before,
                                 switch_edges)
 
@@ -157,6 +158,10 @@ def comparator_probe(netlist):
     raise CornerRunError("the comparator has no third-stage node to probe")
 
 
+# accepted time points of every deck that this process has run
+DECK_POINTS = []
+
+
 def run_deck(directory, name, header, netlist, params=None, replace=None, stem=None):
     """Write and run one deck; return its log and the CPU seconds it took."""
     body = (DECKS / f"{name}.sp").read_text()
@@ -175,7 +180,9 @@ def run_deck(directory, name, header, netlist, params=None, replace=None, stem=N
     text = result.stdout + "\n" + result.stderr
     (Path(directory) / f"{stem}.log").write_text(text)
     check_log(stem, result.returncode, text)
-    print(f"{stem} took {cpu:.1f} s", flush=True)
+    _, points = read_cost(text)
+    DECK_POINTS.append(points)
+    print(f"{stem} took {cpu:.1f} s for {points} points", flush=True)
     return text, cpu
 
 

@@ -141,7 +141,7 @@ Build everything, run the tests and the whole sign-off, then print the open item
 
     make check
 
-`make sim BENCH=comp CORNER=slow_cold` runs any one bench at one corner. Every bench prints its cost beside its figures, as `cpu_s` (CPU seconds) and `points` (accepted time points of its ngspice runs). The logic benches and `seq_flow` print `cpu_s` alone, and the model bench prints only `model_cpu_s`, the CPU time of its own Python process. `make sim BENCH=seq_flow` takes the sequencer through the stock OpenROAD flow in build/flow/hb_sequencer and prints its worst setup and hold slack over the slow and fast corners (5 % derate) and the violations left on the routed layout. Every open item stands in `signoff/pending` with its reason.
+`make sim BENCH=comp CORNER=slow_cold` runs any one bench at one corner. Every bench prints its cost beside its figures, as `cpu_s` (CPU seconds) and `points` (accepted time points of its ngspice runs). The logic benches and `seq_flow` print `cpu_s` alone, and the model bench adds up the points of every deck that it runs. `make sim BENCH=seq_flow` takes the sequencer through the stock OpenROAD flow in build/flow/hb_sequencer and prints its worst setup and hold slack over the slow and fast corners (5 % derate) and the violations left on the routed layout. Every open item stands in `signoff/pending` with its reason.
 
 `make layout` draws the comparator into build/gds/hb_comparator.gds, and `make check` runs it first. These targets are not part of CI:
 
