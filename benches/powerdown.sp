@@ -6,13 +6,15 @@ hopbridge power-down current and hold
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/hb_board.spice
 
-.param t_ramp=1u t_stop=8u
+.param t_clock=0.1u t_stop=1.5u
 
 * supplies up with PD held high and the clock running
-VSUPH vddh_s 0 dc {vdd} pwl(0 0 {t_ramp} {vdd})
-VSUPL vddl_s 0 dc {vddl} pwl(0 0 {t_ramp} {vddl})
-VPDS pd_s 0 dc {vddl} pwl(0 0 {t_ramp} {vddl})
-VCLKS clk_s 0 pulse(0 {vddl} {t_ramp} 1n 1n 49n 100n)
+* The run starts from the operating point of power-down, the state in which the macro spends it.
+* A run that ramps the supplies first still decays by about 0.2 uA a microsecond at 8 us.
+VSUPH vddh_s 0 dc {vdd}
+VSUPL vddl_s 0 dc {vddl}
+VPDS pd_s 0 dc {vddl}
+VCLKS clk_s 0 pulse(0 {vddl} {t_clock} 1n 1n 49n 100n)
 VTHPS thp_s out dc 30m
 VTHVS thv_s out dc -30m
 
@@ -27,8 +29,8 @@ VTHVS thv_s out dc -30m
 run
 
 * current from both supplies once settled
-meas tran ivddh avg i(vsuph) from=6u to=8u
-meas tran ivddl avg i(vsupl) from=6u to=8u
+meas tran ivddh avg i(vsuph) from=0.5u to=1.5u
+meas tran ivddl avg i(vsupl) from=0.5u to=1.5u
 let ipd = -(ivddh + ivddl) * 1e6
 let ipd_vddh = -ivddh * 1e6
 let ipd_vddl = -ivddl * 1e6
@@ -37,9 +39,9 @@ echo "ipd_vddh_ua = $&ipd_vddh"
 echo "ipd_vddl_ua = $&ipd_vddl"
 
 * switches held off
-meas tran gp_min min v(xdut.xcore.gp) from=6u to=8u
-meas tran gn_max max v(xdut.xcore.gn) from=6u to=8u
-meas tran vddh_min min v(vddh) from=6u to=8u
+meas tran gp_min min v(xdut.xcore.gp) from=0.5u to=1.5u
+meas tran gn_max max v(xdut.xcore.gn) from=0.5u to=1.5u
+meas tran vddh_min min v(vddh) from=0.5u to=1.5u
 let gp_margin = gp_min - vddh_min
 echo "gp_margin_v = $&gp_margin"
 echo "gn_off_v = $&gn_max"
