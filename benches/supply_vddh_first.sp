@@ -26,9 +26,10 @@ VTHVS thv_s out dc -30m
 .save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn)
 .save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
 
-* The run ends 1.6 us after the drivers are enabled at slow_cold (18.4 us), which takes in the
-* first switch edges. Steady switching is held by the bridge bench at every corner.
-.tran 0.1n 20u 0 2n
+* The run ends just after the first valley trip has turned the high side on at slow_cold, where
+* the drivers are enabled at 18.4 us and the high side turns on at 18.8 us. The sequencing rows need
+* no more switching, and steady switching is held by the bridge bench at every corner.
+.tran 0.1n 18.9u 0 2n
 
 .control
 set filetype=binary

@@ -7,7 +7,9 @@ hopbridge supply sequencing, VDDL dropped while running
 .include $ROOT/benches/hb_board.spice
 
 * supply timing
-.param h_start=0 h_ramp=1u l_start=0 l_ramp=1u l_drop=11.5u
+* VDDL drops 0.4 us after the first valley trip at slow_cold, where the drivers are enabled at
+* 9.2 us and the high side first turns on at 9.6 us, so the bridge is switching when it drops.
+.param h_start=0 h_ramp=1u l_start=0 l_ramp=1u l_drop=10u
 
 * supplies with PD held low, clock running from the start
 VSUPH vddh_s 0 pwl(0 0 {h_start} 0 {h_start+h_ramp} {vdd})
@@ -23,7 +25,7 @@ VTHVS thv_s out dc -30m
 .save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn)
 .save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
 
-.tran 0.1n 13.5u 0 2n
+.tran 0.1n 12u 0 2n
 
 .control
 set filetype=binary
