@@ -8,13 +8,13 @@ hopbridge whole bridge at idle
 
 * timing of the run
 * PD is released once the supply monitor has let the sequencer go at every corner. The idle
-* stretch holds about 15 cycles at the corner's own frequency, which follows VDDH and the sense
+* stretch holds about 13.9 cycles at the corner's own frequency, which follows VDDH and the sense
 * time constant. rhigh falls by 2300 ppm/K, so a hot corner switches a third faster than a cold
 * one at the same supply. A parameter cannot read the temperature, so PD's entry and the end of
 * the run come from behavioural sources that can.
 .param t_ramp=1u t_release=6.5u
-.param t_idle_cold={vdd < 3.15 ? 19.5u : (vdd < 3.45 ? 11.7u : 8.5u)}
-.param t_idle_hot={vdd < 3.15 ? 14u : (vdd < 3.45 ? 11.7u : 6.3u)}
+.param t_idle_cold={vdd < 3.15 ? 18.5u : (vdd < 3.45 ? 11u : 7.9u)}
+.param t_idle_hot={vdd < 3.15 ? 13u : (vdd < 3.45 ? 11u : 5.7u)}
 .param t_entry_cold={t_release + 5.5u + t_idle_cold} t_entry_hot={t_release + 5.5u + t_idle_hot}
 .param t_stop={t_entry_cold + 0.8u}
 

@@ -11,7 +11,9 @@ from hopbridge.waveform import (GATE_ON_V, MeasureError, both_on_time, crossings
 
 SENSE_GAIN_MV_PER_MA = 1.0
 PD_THRESHOLD_V = 0.6
-SETTLING_CYCLES = 2
+# The first cycle after wake-up already lands within 0.02 mV and 0.2 ns of the later ones at every
+# corner (the bridge runs of the sign-off of 9bc61b2), so one cycle is skipped for margin.
+SETTLING_CYCLES = 1
 # shortest blanking window the driver row allows
 BLANKING_MIN_S = 20e-9
 # no comparator and driver turn the outgoing gate off faster than this
