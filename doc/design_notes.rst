@@ -158,6 +158,21 @@ CI time with the model and the sequencer's flow
 One analog core
    ``hb_core`` (``spice/hb_core.spice``) holds every analog instance of ``hb_top``: the level shifters, decoupling, pad damping, bias, sense network and clamp, both comparators, driver, switches and the wire capacitors between them. ``hb_top`` instantiates it beside the input gates, the sequencer with its output buffers and the supply monitor, and the model's loop deck instantiates it with its enables from sources, so no deck holds a copy of its instances. Nodes inside the core are probed as ``xdut.xcore.NODE``. It needs no ``[[cell]]`` of its own, because it sits above the leaves as ``hb_top`` does. The hold bench printed the same figures before and after the move (hold error -0.0970433 mV, gate margins -1.93375e-10 V and 4.25547e-10 V, ``signoff sim signoff/hopbridge.toml hold --corner typical`` at cd116c8 and at 632def2, comparator extracted).
 
+Steps at each edge
+   The points of a whole-bridge run fall at its edges. In a short deck of the macro and board (the model's loop instances, the idle band, typical, merged comparator netlist), a settled switch edge costs about 1,030 accepted points: about 210 while the comparator trips and the outgoing gate turns off, 255 in the 5 ns after the switch node crosses mid-rail, 85 in the next 15 ns, 220 from 20 to 60 ns, where the releasing comparator and the end of blanking flip, and about 165 at the 2 ns step limit between edges. A pad clock period during wake-up costs about 230 points: about 30 on each edge of the pad alone, about 60 more on each edge where the clock gate switches, and the step limit between. Both are set by the truncation error of states that hold almost no charge or flux. The bondwires of the quiet pins carry microamps, so their flux lies below ngspice's charge tolerance (chgtol, 1e-14), and the logic's nodes hold femtofarads. Turning the VDDL and AGND bondwires into resistors took a clock period from 231 to 133 points, turning every bondwire into a resistor took a switch edge from about 1,030 to 680 points, and chgtol 1e-12 took a clock period to 86. The bondwires are the board's, so they stay. Every looser tolerance tried stopped with "timestep too small" at a switch edge: chgtol 1e-12 and 1e-13, a 10 ns step limit, each of these with itl4 100, gmin 1e-10, rshunt 1e9 or the trapezoidal method. The stop moved with every change to the deck (from 1.00 to 3.96 us), including kit resistors replaced by ideal ones, so no one device was found to cause it. Damping the decoupling with twice its resistance, an RC-filtered logic rail, clock edges without breakpoints and a 4 ns step limit each saved at most 9 % of the points, an undamped 10 pF on VDDL saved none, and a 4 ns limit was run at typical only. The points of an edge were therefore not halved, and the sign-off's cost came down through cheaper points and shorter runs, as the next notes describe.
+
+Block decks at a fixed step
+   The comparator, kickback, offset, stability, driver, switch and shifter decks gave ``tran`` a print step and no step limit, so ngspice stepped at the print step throughout (21,136 points in 1,050 ns for the comparator). Each now takes its steps by truncation error under a limit of 0.2 to 2 ns. At typical the comparator deck went from 21,136 to 2,389 points, with its step delay from 9.5778 to 9.5795 ns and its ramp delays within 12 ps. The kickback deck went from 8,486 to 988 points (1.1804 to 1.1807 mV). The offset deck went from 15,071 to 874 points a sample, and the offsets of samples 1 to 5 agree within 0.1 uV. The stability deck went from 9,049 to 1,028 points with the same phase margin (55.705 deg), and the closed loop's step overshoot moved from 9.44 to 9.53 %. These come from ``signoff sim signoff/hopbridge.toml BENCH --corner typical``, with the merged comparator netlist in both the comparator runs.
+
+Power-down run from its operating point
+   The power-down bench ramped both supplies and averaged the current from 6 to 8 us with the clock running, 9,434 points and 563 s at fast_hot. The VDDH current was still falling there, from 6.38 uA at 6.0 to 6.5 us to 5.93 uA at 7.5 to 8.0 us. The run now starts from the operating point of power-down, with PD high and both supplies up, which is the state that the macro keeps. Its VDDH current is flat at 4.32 uA from the start, so the current is averaged over ten clock periods from 0.5 us. ``ipd_ua`` went from 7.60 to 5.79 uA, with 1,768 points in 69 s (``signoff sim signoff/hopbridge.toml powerdown --corner fast_hot``).
+
+Idle stretch at each corner
+   The bridge run's idle stretch was set by VDDH alone, so slow_hot and fast_hot ran 20 cycles where 14 were needed. The sense resistor falls by 2300 ppm/K and a parameter cannot read the temperature, so PD's entry and the run's end now come from behavioural sources that read ``temper``, and the run stops through ``stop when``. The first cycle after wake-up already lands within 0.02 mV and 0.2 ns of the later ones at every corner (bridge runs of the sign-off of 9bc61b2), so one cycle is skipped in place of two, and the stretch holds about 13.9 cycles. On the same runs the last of the 13 cycles ends 6.6 to 8.6 % of the window before PD's entry. The pad clock now stops 10 periods earlier, once the sequencer has gated it.
+
+Supply-order runs after the first edge
+   The supply-order rows need the drivers enabled, not steady switching. VDDH first now ends at 18.9 us and VDDL first at 13.3 us, just after the first valley trip at slow_cold, and VDDL drops at 10 us, 0.4 us after that trip. At slow_cold the three runs met every row with 32,585, 25,664 and 23,757 points, against 34,813, 28,139 and 27,517 (``signoff sim signoff/hopbridge.toml supply_vddh_first supply_vddl_first supply_vddl_drop --corner slow_cold``).
+
 Crossed corners
 ---------------
 
