@@ -173,6 +173,45 @@ Idle stretch at each corner
 Supply-order runs after the first edge
    The supply-order rows need the drivers enabled, not steady switching. VDDH first now ends at 18.9 us and VDDL first at 13.3 us, just after the first valley trip at slow_cold, and VDDL drops at 10 us, 0.4 us after that trip. At slow_cold the three runs met every row with 32,585, 25,664 and 23,757 points, against 34,813, 28,139 and 27,517 (``signoff sim signoff/hopbridge.toml supply_vddh_first supply_vddl_first supply_vddl_drop --corner slow_cold``).
 
+Sign-off cost before and after
+   The table gives each bench's CPU time and accepted points, summed over its runs. Before is ``signoff run signoff/hopbridge.toml --only spec -j 5`` on a clean clone of 9bc61b2, with other simulations sharing the machine. After is ``.ci/run`` on a clean clone of 1843619, alone on eight cores. Before, three decks printed no points and the model bench counted those of its loop alone, and the logic benches and the flow printed no CPU time.
+
+   =================  ====  ============  ==================  ===========  ============
+   Bench              Runs  CPU-s before  Points before       CPU-s after  Points after
+   =================  ====  ============  ==================  ===========  ============
+   bridge             5     7,262         255,249             3,520        221,878
+   tone               1     1,386         48,413              800          48,358
+   supply_vddh_first  2     1,482         75,821              1,135        69,908
+   supply_vddl_first  2     1,152         60,105              933          53,740
+   supply_vddl_drop   2     1,071         59,215              903          51,021
+   model              5     2,395         92,182 (loop only)  1,393        152,171
+   powerdown          1     563           9,434               68           1,768
+   comp               7     411           147,926             22           16,699
+   kickback           5     269           42,420              14           4,949
+   offset             30    389           452,133             34           26,251
+   noise              5     10            0                   4            0
+   stability          5     298           45,267              38           5,244
+   driver             5     139           not printed         121          25,907
+   shifter            5     103           not printed         17           24,038
+   monitor            5     74            not printed         123          42,409
+   switch             5     11            31,036              3            3,630
+   sense              5     0             0                   0            0
+   hold               5     13            0                   8            0
+   seq_bench          1     not printed   none                5            none
+   seq_reset          1     not printed   none                0            none
+   seq_flow           1     not printed   none                225          none
+   =================  ====  ============  ==================  ===========  ============
+
+   The spec check went from 17,029 to 9,367 CPU-s. The planted faults added 294 CPU-s (the model bench at fast_hot and the sequencer bench) and the drawn comparator's configuration 13 CPU-s, so the sign-off took about 9,680 CPU-s against its budget of 10,000. The longest run is the tone run at 800 CPU-s, where the slow_hot bridge run took 1,546 s before, and the whole ``.ci/run`` took 27 minutes 34 seconds. Most of the saving is in the cost of a point. The merged comparator netlist took a bridge point from 28.5 to 15.9 ms, the block decks take a tenth of their points, and the power-down run is a fifth as long. The whole-bridge runs kept 86 to 100 % of their points, because each edge costs as many points as before (see "Steps at each edge").
+
+Figures before and after
+   Between the same two runs (spec/values.csv) the figures below moved by more than 0.5 %. Every other figure stayed within 0.5 %: dead times, wake-up, idle current, switch stress, kickback, noise, offset, phase margin, blanking, on-resistance and the supply-order rows. The largest of these is the shifter's flip at fast_cold, 0.657 to 0.655 V, whose bisection now runs on steps that the truncation error sets.
+
+   - The comparator delay fell by 3.4 to 4.8 % at every corner (9.97 to 9.58 ns at typical), the sense-to-switch delay by 3 to 4 % and the trip error by 2.5 to 3.4 %. Magic wrote zero drain and source areas on 14 fingers, and the kit's model then put its own estimate there, about 49 um2 of junction on each first-stage drain that the layout does not have. The merged netlist carries the drawn areas (see "Parallel fingers merged").
+   - The hold error and the output's offset at PD release moved by a few tens of microvolts (-0.097 to -0.044 mV at typical), from the leakage of the same junctions.
+   - The power-down current fell from 7.60 to 5.79 uA, because the run starts from its operating point (see "Power-down run from its operating point").
+   - The model's ripple error is the worse of two bands now (0.56 to 0.72 % at typical), and its excess errors come from two cycles of each band. The trip error at 3 sigma of offset went from 10.26 to 10.80 mA at fast_hot, because the sigma is drawn at the corner (1.07 mV at fast_hot, where the typical 0.84 mV stood before). The model's noise, rejection and THD+N moved with its parameters, by up to 8.5 %.
+
 Crossed corners
 ---------------
 

@@ -208,8 +208,8 @@ Once every row was met, the finished macro was read again for tape-out, and the 
      - The model bench compares ripple on the 10 to 70 mA band only, takes the offset sigma from a constant typed in from an earlier run, and its loop deck keeps its own copy of ``hb_top``'s instances.
      - medium
      - Ripple is compared on the idle band too, the sigma is drawn in the bench's own run, and ``hb_top`` and the loop deck instantiate one analog core.
-     - ``model`` at every corner
-     - open
+     - ``model`` at every corner (``ripple_error_idle_pct``, ``offset_sigma_mv``)
+     - closed: met at every corner in ``.ci/run`` on a clean clone of 1843619
    * - DR-26
      - Overlap counts the time with both gates beyond 0.5 V, where an hv NMOS at ff and 125 C already conducts.
      - low
@@ -243,6 +243,6 @@ Once every row was met, the finished macro was read again for tape-out, and the 
    * - DR-31
      - At about 27 ms a point the locked rows alone cost about 10,900 CPU-s against the 10,000 CPU-s budget, before the supply-order benches and every added run, and the typical bridge run already exceeds the 25 CPU-minutes allowed a bench on a busy machine.
      - high
-     - The points of each switch edge and clock edge, 78 % of the whole-bridge points, are halved. Every new run is costed before it is added, and runs that no row needs become recorded make targets.
+     - The drawn comparator is simulated with its parallel fingers merged, which takes a bridge point from 28.5 to 15.9 ms. The block decks step by truncation error, the power-down run starts from its operating point, and the whole-bridge runs keep only the cycles and time that their rows need. The points of each edge could not be halved (design notes, "Steps at each edge"). Every new run is costed before it is added, and runs that no row needs become recorded make targets.
      - ``cpu_s`` and ``points`` of every bench, with their sum and the longest bench in the design notes, before and after
-     - open
+     - closed: about 9,680 CPU-s with the faults, longest run 800 CPU-s, in ``.ci/run`` on a clean clone of 1843619

@@ -89,60 +89,60 @@ The Source column gives the netlist behind each figure. "Extracted layout" is th
 
 <!-- results table: written by hopbridge/datasheet_table.py, edit the generator, not the table -->
 
-The figures below come from the signoff runs of .ci/run on a clean clone of 1db9c3f. A blank cell is a corner at which the row is not run. The status is the one that the run printed for the row, where "on the schematic" means that at least one block of the bench is simulated from its schematic.
+The figures below come from the sign-off runs of .ci/run on a clean clone of 1843619. A blank cell is a corner at which the row is not run. The status says whether that run met the row, and a stretch row gates nothing.
 
 | Row | Limit | Unit | Typical | Slow, cold | Slow, hot | Fast, cold | Fast, hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Comparator delay, 10 mV step | at most 15 | ns | 9.974 | 10.43 | 11.24 | 9.099 | 9.963 | extracted layout | met on the schematic |
-| Comparator delay, 10 mV step, input common mode VDDH/2 - 0.3 V | at most 15 | ns |  | 10.52 |  |  |  | extracted layout | met on the schematic |
-| Comparator delay, 10 mV step, input common mode VDDH/2 + 0.3 V | at most 15 | ns |  | 10.33 |  |  |  | extracted layout | met on the schematic |
-| Kickback at the threshold pin | at most 2 | mV | 1.183 | 1.215 | 1.125 | 1.226 | 1.144 | extracted layout | met on the schematic |
-| Offset sigma, untrimmed | at most 3 | mV | 0.8415 |  |  |  |  | schematic (comparator core) | met on the schematic |
-| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 | uVrms | 7.664 | 6.863 | 9.322 | 6.474 | 8.843 | extracted layout | met on the schematic |
-| Phase margin, common-mode loop | at least 45 | deg | 55.7 | 53.45 | 56.52 | 55.71 | 58.74 | schematic (comparator core) | met on the schematic |
-| Trip error, 12 idle cycles | at most 8 | mA | 2.324 | 1.31 | 2.193 | 2.995 | 4.75 | schematic, comparator extracted | met on the schematic |
-| Sense to switch delay | at most 25 | ns | 11.78 | 12.5 | 14.48 | 10.09 | 12.02 | schematic, comparator extracted | met on the schematic |
-| Dead time, shortest | at least 2 | ns | 3.274 | 3.093 | 5.285 | 2.286 | 3.828 | schematic, comparator extracted | met on the schematic |
-| Dead time, longest | at most 10 | ns | 3.34 | 3.201 | 5.339 | 2.291 | 3.87 | schematic, comparator extracted | met on the schematic |
-| Both switches on | at most 0 | ns | 0 | 0 | 0 | 0 | 0 | schematic, comparator extracted | met on the schematic |
-| Wake-up | at most 10 | us | 5.405 | 5.548 | 5.446 | 5.348 | 5.309 | schematic, comparator extracted | met on the schematic |
-| Idle current, both supplies | at most 2.4 | mA | 1.365 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Idle switching frequency | 1.25 to 1.5 (stretch) | MHz | 1.27 | 0.7518 | 1.067 | 1.731 | 2.389 | schematic, comparator extracted | missed on the schematic (stretch) |
-| Power-down current | at most 10 | uA |  |  |  |  | 7.599 | schematic, comparator extracted | met on the schematic |
-| Trip error, 20 kHz tone | at most 8 | mA | 2.86 |  |  |  |  | schematic, comparator extracted | met on the schematic |
-| Ripple, model against transistors | at most 10 | % | 0.5564 | 0.4295 | 0.4012 | 0.6918 | 0.7547 | model | met on the schematic |
-| THD+N, 1 kHz, 0.2 Vrms | at most -80 (stretch) | dB | -81.38 | -81.76 | -79.18 | -84.87 | -82.91 | model | missed on the schematic (stretch) |
-| Rejection of 217 Hz on VDDH | at least 70 (stretch) | dB | 130.4 | 120.9 | 125.6 | 134.8 | 144.5 | model | met on the schematic (stretch) |
-| Idle output noise, 20 Hz to 20 kHz | none (stretch) | uVrms | 14.17 | 28.4 | 18.28 | 11.17 | 13.4 | model | measured on the schematic (stretch) |
+| Comparator delay, 10 mV step | at most 15 | ns | 9.58 | 9.988 | 10.7 | 8.794 | 9.575 | extracted layout | met |
+| Comparator delay, 10 mV step, input common mode VDDH/2 - 0.3 V | at most 15 | ns |  | 10.04 |  |  |  | extracted layout | met |
+| Comparator delay, 10 mV step, input common mode VDDH/2 + 0.3 V | at most 15 | ns |  | 9.903 |  |  |  | extracted layout | met |
+| Kickback at the threshold pin | at most 2 | mV | 1.181 | 1.209 | 1.124 | 1.224 | 1.145 | extracted layout | met |
+| Offset sigma, untrimmed | at most 3 | mV | 0.8415 |  |  |  |  | schematic (comparator core) | met |
+| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 | uVrms | 7.664 | 6.863 | 9.322 | 6.474 | 8.843 | extracted layout | met |
+| Phase margin, common-mode loop | at least 45 | deg | 55.7 | 53.45 | 56.52 | 55.71 | 58.74 | schematic (comparator core) | met |
+| Trip error, 12 idle cycles | at most 8 | mA | 2.257 | 1.265 | 2.12 | 2.921 | 4.628 | schematic, comparator extracted | met |
+| Sense to switch delay | at most 25 | ns | 11.36 | 12 | 13.9 | 9.76 | 11.65 | schematic, comparator extracted | met |
+| Dead time, shortest | at least 2 | ns | 3.274 | 3.093 | 5.285 | 2.286 | 3.828 | schematic, comparator extracted | met |
+| Dead time, longest | at most 10 | ns | 3.34 | 3.201 | 5.339 | 2.291 | 3.87 | schematic, comparator extracted | met |
+| Both switches on | at most 0 | ns | 0 | 0 | 0 | 0 | 0 | schematic, comparator extracted | met |
+| Wake-up | at most 10 | us | 5.404 | 5.547 | 5.446 | 5.348 | 5.309 | schematic, comparator extracted | met |
+| Idle current, both supplies | at most 2.4 | mA | 1.364 |  |  |  |  | schematic, comparator extracted | met |
+| Idle switching frequency | 1.25 to 1.5 (stretch) | MHz | 1.272 | 0.7528 | 1.069 | 1.735 | 2.397 | schematic, comparator extracted | missed |
+| Power-down current | at most 10 | uA |  |  |  |  | 5.789 | schematic, comparator extracted | met |
+| Trip error, 20 kHz tone | at most 8 | mA | 2.789 |  |  |  |  | schematic, comparator extracted | met |
+| Ripple, model against transistors | at most 10 | % | 0.7194 | 0.5318 | 0.55 | 0.9701 | 1.284 | model | met |
+| THD+N, 1 kHz, 0.2 Vrms | at most -80 (stretch) | dB | -82.05 | -81.28 | -79.5 | -85.14 | -83.49 | model | missed |
+| Rejection of 217 Hz on VDDH | at least 70 (stretch) | dB | 136.8 | 123.1 | 136.3 | 136.7 | 136.5 | model | met |
+| Idle output noise, 20 Hz to 20 kHz | none (stretch) | uVrms | 13.48 | 29.58 | 16.91 | 10.69 | 12.62 | model | measured |
 | Sequencer bench, failed checks | at most 0 |  | 0 |  |  |  |  | RTL | met |
 | Sequencer outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | RTL | met |
 | Sequencer setup slack | at least 0 | ns | 29.51 |  |  |  |  | routed netlist (OpenROAD flow) | met |
 | Sequencer hold slack | at least 0 | ns | 0.1351 |  |  |  |  | routed netlist (OpenROAD flow) | met |
 | Sequencer routing violations | at most 0 |  | 0 |  |  |  |  | routed netlist (OpenROAD flow) | met |
-| Hold error in power-down | -50 to 50 | mV | -0.09704 | -0.1249 | 16.25 | -0.08495 | -0.335 | schematic, comparator extracted | met on the schematic |
-| Order faults, VDDH first | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Both switches on, VDDH first | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Order faults, VDDL first | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Both switches on, VDDL first | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Order faults, VDDL dropped | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Both switches on, VDDL dropped | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Sense gain at 1 kHz | 0.95 to 1.05 | mV/mA | 0.9997 | 0.9965 | 0.9993 | 1 | 1.001 | schematic | met on the schematic |
-| High-side on-resistance | at most 2 | Ohm | 1.056 | 1.327 | 1.73 | 0.7016 | 0.9535 | schematic | met on the schematic |
-| Low-side on-resistance | at most 2 | Ohm | 0.9688 | 0.8534 | 1.517 | 0.6993 | 1.177 | schematic | met on the schematic |
-| Lowest VDDL at which a shifter flips | at most 1.08 | V | 0.6902 | 0.7951 | 0.6778 | 0.6566 | 0.543 | schematic | met on the schematic |
-| Monitor release above the shifter flip | at least 0 | mV | 153.8 | 108 | 180.2 | 148.4 | 235.6 | schematic | met on the schematic |
-| Blanking window, shortest | 20 to 60 | ns | 34.41 | 34.06 | 35.63 | 33.39 | 34.49 | schematic | met on the schematic |
-| Drivers enabled, VDDH first | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Drivers enabled, VDDL first | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Drivers enabled, VDDL dropped | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met on the schematic |
-| Output offset at PD release | -50 to 50 | mV | -0.09525 | -0.125 | 16.25 | -0.0682 | -0.2746 | schematic, comparator extracted | met on the schematic |
-| Largest drain-source voltage, low side | at most 4.8 | V | 4.027 | 3.902 | 3.696 | 4.281 | 4.106 | schematic, comparator extracted | met on the schematic |
-| Largest drain-source voltage, high side | at most 4.8 | V | 3.945 | 3.854 | 3.653 | 4.01 | 4.022 | schematic, comparator extracted | met on the schematic |
-| Hard-edge trip excess, model against transistors | at most 30 | % | 3.145 | 0.9145 | 5.199 | 2.042 | 3.718 | model | met on the schematic |
-| Soft-edge trip excess, model against transistors | at most 30 | % | 11.82 | 27.47 | 11.01 | 8.071 | 7.834 | model | met on the schematic |
-| Trip error predicted over three bands, nominal offset | at most 8 | mA | 4.48 | 2.972 | 4.301 | 5.518 | 7.738 | model | met on the schematic |
-| Trip error predicted on hard edges, nominal offset | at most 8 | mA |  |  |  |  | 7.738 | model | met on the schematic |
-| Comparator delay, drawn comparator alone | at most 15 | ns | 9.974 | 10.43 | 11.24 | 9.099 | 9.963 | extracted layout | met |
+| Hold error in power-down | -50 to 50 | mV | -0.04447 | -0.05574 | 16.3 | -0.03512 | -0.3032 | schematic, comparator extracted | met |
+| Order faults, VDDH first | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met |
+| Both switches on, VDDH first | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met |
+| Order faults, VDDL first | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met |
+| Both switches on, VDDL first | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met |
+| Order faults, VDDL dropped | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met |
+| Both switches on, VDDL dropped | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met |
+| Sense gain at 1 kHz | 0.95 to 1.05 | mV/mA | 0.9997 | 0.9965 | 0.9993 | 1 | 1.001 | schematic | met |
+| High-side on-resistance | at most 2 | Ohm | 1.056 | 1.327 | 1.73 | 0.7016 | 0.9535 | schematic | met |
+| Low-side on-resistance | at most 2 | Ohm | 0.9688 | 0.8534 | 1.517 | 0.6993 | 1.177 | schematic | met |
+| Lowest VDDL at which a shifter flips | at most 1.08 | V | 0.6902 | 0.7951 | 0.6778 | 0.6546 | 0.543 | schematic | met |
+| Monitor release above the shifter flip | at least 0 | mV | 153.8 | 108 | 180.2 | 148.4 | 235.6 | schematic | met |
+| Blanking window, shortest | 20 to 60 | ns | 34.4 | 34.05 | 35.62 | 33.38 | 34.49 | schematic | met |
+| Drivers enabled, VDDH first | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met |
+| Drivers enabled, VDDL first | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met |
+| Drivers enabled, VDDL dropped | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met |
+| Output offset at PD release | -50 to 50 | mV | -0.04267 | -0.05578 | 16.3 | -0.01648 | -0.2428 | schematic, comparator extracted | met |
+| Largest drain-source voltage, low side | at most 4.8 | V | 4.026 | 3.901 | 3.696 | 4.274 | 4.105 | schematic, comparator extracted | met |
+| Largest drain-source voltage, high side | at most 4.8 | V | 3.945 | 3.853 | 3.652 | 4.003 | 4.021 | schematic, comparator extracted | met |
+| Hard-edge trip excess, model against transistors | at most 30 | % | 2.908 | 2.031 | 3.318 | 2.476 | 2.559 | model | met |
+| Soft-edge trip excess, model against transistors | at most 30 | % | 11.87 | 28.12 | 7.46 | 8.057 | 7.279 | model | met |
+| Trip error predicted over three bands, nominal offset | at most 8 | mA | 4.405 | 2.931 | 4.199 | 5.443 | 7.61 | model | met |
+| Trip error predicted on hard edges, nominal offset | at most 8 | mA |  |  |  |  | 7.61 | model | met |
+| Comparator delay, drawn comparator alone | at most 15 | ns | 9.58 | 9.988 | 10.7 | 8.794 | 9.575 | extracted layout | met |
 
 <!-- end of results table -->
 
