@@ -9,7 +9,7 @@ hopbridge whole bridge at idle
 * timing of the run
 * PD is released once the supply monitor has let the sequencer go at every corner. The idle
 * stretch holds about 13.9 cycles at the corner's own frequency, which follows VDDH and the sense
-* time constant. rhigh falls by 2300 ppm/K, so a hot corner switches a third faster than a cold
+* time constant. rhigh falls by 2300 ppm/K, so a hot corner switches about 40 % faster than a cold
 * one at the same supply. A parameter cannot read the temperature, so PD's entry and the end of
 * the run come from behavioural sources that can.
 .param t_ramp=1u t_release=6.5u
