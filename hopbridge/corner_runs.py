@@ -332,16 +332,8 @@ def loop_run(directory, parameters, idle=(0.03, -0.03), offcentre=(0.07, 0.01), 
     figures.update({"vdd": header_vdd(header), "idle_band": list(idle), "offcentre_band": list(offcentre),
                     "release_s": LOOP_RELEASE_S, "step_s": float(params["t_step"]),
                     "loop_stop_s": float(params["t_stop"]), "out_start_v": float(params["out_start"]),
-                    "cpu_s": cpu, "points": analysis_points(text)})
+                    "cpu_s": cpu, "points": read_cost(text)[1]})
     return figures
-
-
-def analysis_points(text):
-    """Accepted time points that ngspice's rusage printed."""
-    match = re.search(r"^Accepted timepoints\s*=\s*(\d+)", text, re.MULTILINE)
-    if not match:
-        raise CornerRunError("the log has no accepted time points")
-    return int(match.group(1))
 
 
 def loop_figures(path, step):

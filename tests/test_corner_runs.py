@@ -11,6 +11,7 @@ from hopbridge import bridge, corner_runs, waveform
 from hopbridge.corner_runs import CornerRunError
 from hopbridge.model import Parameters
 from hopbridge.rawfile import RawFileError, write_raw
+from hopbridge.runcost import RunCostError
 from tests import synthetic_bridge
 from tests.synthetic_bridge import SLOPE, THRESHOLD
 
@@ -330,6 +331,6 @@ def test_offset_samples_run_each_seed(tmp_path, monkeypatch):
 
 
 def test_accepted_points_read_from_the_log():
-    assert corner_runs.analysis_points("Total analysis time (seconds) = 3.2\nAccepted timepoints = 1234\n") == 1234
-    with pytest.raises(CornerRunError):
-        corner_runs.analysis_points("Total analysis time (seconds) = 3.2\n")
+    assert corner_runs.read_cost("Total analysis time (seconds) = 3.2\nAccepted timepoints = 1234\n")[1] == 1234
+    with pytest.raises(RunCostError):
+        corner_runs.read_cost("Total analysis time (seconds) = 3.2\n")
