@@ -15,7 +15,7 @@ from hopbridge import corner_runs
 from hopbridge.corner_runs import model_loop, output_start
 from hopbridge.model import (COUPLE, OUT, STATES, Loop, Parameters, Result, Stimulus, band_noise,
                              spectrum, thd_n_db, tone_amplitude)
-from hopbridge.runcost import command_cpu_s
+from hopbridge.runcost import command_cpu_s, print_cost
 
 # bound of the project's own excess rows
 # Each trip's excess beyond its threshold is slope x (comparator delay + driver delay), plus the
@@ -274,8 +274,7 @@ def main(argv=None):
     print(f"model_cpu_s = {time.process_time() - started:.1f}")
 
     # whole cost, ngspice runs included
-    print(f"cpu_s = {command_cpu_s():.1f}")
-    print(f"points = {sum(corner_runs.DECK_POINTS)}")
+    print_cost(command_cpu_s(), sum(corner_runs.DECK_POINTS))
     return 0
 
 
