@@ -3,7 +3,9 @@
 * supplies and reference
 VSUPPLY VDDH 0 {vdd}
 VREFSUPPLY REFSUPPLY 0 {vdd}
-IREFERENCE REFSUPPLY IREF 10u
+VREFDIODE REFDIODE 0 {vdd}
+XREFERENCE IREF REFSUPPLY REFDIODE hb_iref_source
+.include $ROOT/benches/hb_iref_source.spice
 VENABLE ENABLE 0 pulse(0 {vdd} 0.5u 5n 5n 4.5u 1)
 RENABLE ENABLE EN 1k ; level shifter output
 
@@ -16,13 +18,13 @@ XBIAS IREF EN IBC0 IBC1 IBD VDDH 0 hb_bias
 
 * output swing copy, always on
 VSWINGSUPPLY SVDDH 0 {vdd}
-ISWINGREF SVDDH SIREF 10u
+XSWINGREF SIREF SVDDH SVDDH hb_iref_source
 VSWINGMIDDLE SMIDDLE 0 {vdd/2}
 VSWING SMIDDLE SOUT 0
 VSWINGREST SVLOAD 0 {vdd - 1}
 XSWING SIREF SVDDH SOUT SVLOAD SVLOAD SVDDH 0 hb_bias
 
-.save v(IREF) v(EN) i(VSUPPLY) i(VIBC0) i(VIBC1) i(VIBD) i(VSWING)
+.save v(IREF) v(EN) i(VSUPPLY) i(VREFSUPPLY) i(VIBC0) i(VIBC1) i(VIBD) i(VSWING)
 
 .control
 echo "bias: enable and disable transient"
@@ -48,10 +50,13 @@ let ioutputs = i(VIBC0) + i(VIBC1) + i(VIBD)
 meas tran ioff_a avg ioutputs from=6.5u to=7u
 meas tran isupply_off_a avg i(VSUPPLY) from=6.5u to=7u
 meas tran iref_off_v avg v(IREF) from=6.5u to=7u
+meas tran iref_off_a avg i(VREFSUPPLY) from=6.5u to=7u
 let ioff_na = 1e9 * ioff_a
 let ivddh_off_na = -1e9 * isupply_off_a
+let iref_off_na = -1e9 * iref_off_a
 echo "ioff_na = $&ioff_na"
 echo "ivddh_off_na = $&ivddh_off_na"
+echo "iref_off_na = $&iref_off_na"
 
 
 echo "bias: output swing of IBC0 over VDDH/2 +/- 1 V"

@@ -58,8 +58,12 @@ RTHV thv_s vthv 10k
 * power-down, clock and reference
 RPD pd_s pd 1k
 RCLK clk_s clk 50
+* The reference's output supply, VIREFS, carries only what the pin takes. Its reference side
+* runs from a supply of its own, so no bench counts the mirror's diode current.
 VIREFS iref_s 0 {vdd}
-IIREF iref_s iref 10u
+VIREFREF iref_ref 0 {vdd}
+XIREF iref iref_s iref_ref hb_iref_source
+.include $ROOT/benches/hb_iref_source.spice
 
 * pad and ESD capacitance of each pin, with its series resistance
 CPADSW sw sw_pad 0.5p

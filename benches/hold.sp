@@ -26,6 +26,12 @@ let gn_off = v(xdut.xcore.gn) - v(pgnd)
 echo "hold_error_mv = $&hold_error"
 echo "hold_gp_margin_v = $&gp_margin"
 echo "hold_gn_off_v = $&gn_off"
+
+* reference pin left open
+let iref_pin = v(iref)
+let iref_na = -i(virefs) * 1e9
+echo "iref_open_v = $&iref_pin"
+echo "iref_open_na = $&iref_na"
 rusage time
 rusage accept
 .endc

@@ -21,22 +21,27 @@ VTHVS thv_s out dc -30m
 * output pre-charged to VDDH/2
 .ic v(out)={vdd/2}
 
-.save v(sw) v(out) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vddh) i(vsuph) i(vsupl)
+.save v(sw) v(out) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vddh) v(iref) i(vsuph) i(vsupl) i(virefs)
 
 .tran 0.2n {t_stop} 0 5n
 
 .control
 run
 
-* current from both supplies once settled
+* current from both supplies and the reference once settled
 meas tran ivddh avg i(vsuph) from=0.5u to=1.5u
 meas tran ivddl avg i(vsupl) from=0.5u to=1.5u
-let ipd = -(ivddh + ivddl) * 1e6
+meas tran iiref avg i(virefs) from=0.5u to=1.5u
+meas tran iref_v avg v(iref) from=0.5u to=1.5u
+let ipd = -(ivddh + ivddl + iiref) * 1e6
 let ipd_vddh = -ivddh * 1e6
 let ipd_vddl = -ivddl * 1e6
+let ipd_iref = -iiref * 1e6
 echo "ipd_ua = $&ipd"
 echo "ipd_vddh_ua = $&ipd_vddh"
 echo "ipd_vddl_ua = $&ipd_vddl"
+echo "ipd_iref_ua = $&ipd_iref"
+echo "iref_open_v = $&iref_v"
 
 * switches held off
 meas tran gp_min min v(xdut.xcore.gp) from=0.5u to=1.5u

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from hopbridge.rawfile import print_figures, run_path
-from hopbridge.waveform import (GATE_ON_V, MeasureError, both_on_time, crossings, cycles_in, extremum,
-                                interval_mean, last_before, signed_worst, switch_edges)
+from hopbridge.waveform import (GATE_ON_V, MeasureError, both_conducting_time, both_on_time, crossings,
+                                cycles_in, extremum, interval_mean, last_before, signed_worst, switch_edges)
 
 SENSE_GAIN_MV_PER_MA = 1.0
 PD_THRESHOLD_V = 0.6
@@ -41,6 +41,8 @@ VECTORS = {
     "i_vddh": ("i(vsuph)", "vsuph#branch"),
     "i_vddl": ("i(vsupl)", "vsupl#branch"),
     "i_coil": ("i(lcoil)", "lcoil#branch"),
+    "i_high": ("@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]",),
+    "i_low": ("@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]",),
 }
 
 
@@ -212,8 +214,9 @@ def measure(v, mode):
         figures["sw_arrival_max_ns"] = float(max(arrivals))
         figures["sw_peak_max_ns"] = float(max(peaks))
 
-    # overlap over the whole run
-    figures["overlap_ns"] = both_on_time(time, v["vddh"] - v["gp"], v["gn"] - v["pgnd"]) * 1e9
+    # overlap over the whole run, on the switches' channel currents
+    figures["overlap_ns"] = both_conducting_time(time, v["i_high"], v["i_low"]) * 1e9
+    figures["overlap_gates_ns"] = both_on_time(time, v["vddh"] - v["gp"], v["gn"] - v["pgnd"]) * 1e9
 
     # current and frequency
     supply = -(v["i_vddh"] + v["i_vddl"])

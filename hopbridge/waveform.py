@@ -4,6 +4,9 @@ import numpy as np
 
 # a gate this far beyond its source counts as on
 GATE_ON_V = 0.5
+# A channel carrying this much conducts. An off switch leaks microamps even at fast_hot, and a
+# gate near its threshold already passes milliamps through a switch this wide.
+CHANNEL_ON_A = 1e-3
 
 
 class MeasureError(ValueError):
@@ -60,6 +63,14 @@ def interval_mean(time, value, start, stop):
     """Mean of value over [start, stop] by the trapezoid rule on a fine grid."""
     grid = np.linspace(start, stop, 20001)
     return np.trapezoid(np.interp(grid, time, value), grid) / (stop - start)
+
+
+def both_conducting_time(time, hs_current, ls_current, step=10e-12):
+    """Time during which both switch channels carry more than the conducting level, either way."""
+    grid = np.arange(time[0], time[-1], step)
+    hs_on = np.abs(np.interp(grid, time, hs_current)) > CHANNEL_ON_A
+    ls_on = np.abs(np.interp(grid, time, ls_current)) > CHANNEL_ON_A
+    return np.count_nonzero(hs_on & ls_on) * step
 
 
 def both_on_time(time, hs_vgs, ls_vgs, step=10e-12):

@@ -9,6 +9,8 @@ SLOPE = 0.2e-3 / 1e-9
 RELEASE = 1e-6
 DRIVE_START = 6e-6
 STEP = 0.1e-9
+# channel current of a switch whose gate is fully on
+CHANNEL_A = 0.05
 
 
 def ramp(time, centre, low, high, width=1e-9):
@@ -113,4 +115,6 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
         "i(vsuph)": np.full_like(time, -supply_ma[0] * 1e-3),
         "i(vsupl)": np.full_like(time, -supply_ma[1] * 1e-3),
         "i(lcoil)": sns_rel,
+        "@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]": -CHANNEL_A * np.clip((VDD - gp) / VDD, 0, 1),
+        "@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]": CHANNEL_A * np.clip(gn / VDD, 0, 1),
     }

@@ -31,6 +31,33 @@ def test_known_trips_delays_and_dead_times():
     assert figures["fsw_mhz"] == pytest.approx(1 / (2 * (0.060 + SLOPE * 30e-9) / SLOPE) * 1e-6, rel=0.01)
 
 
+@pytest.mark.parametrize("edge, count", [("fall", 16), ("rise", 17)])
+def test_overlap_counts_both_channels_conducting(edge, count):
+    print(f"planting a 3 ns overlap on each of {count} {edge} edges")
+    figures = figures_of(synthetic_bridge.bridge(**{f"dead_{edge}": -3e-9}))
+
+    # each 1 ns gate ramp conducts from 2 % of its swing, which adds 0.96 ns to each overlap
+    assert figures["overlap_ns"] == pytest.approx(count * 3.96, rel=0.01)
+
+
+def test_overlap_ignores_gates_without_channel_current():
+    print("gates overlapping while the channels carry nothing")
+    vectors = synthetic_bridge.bridge(dead_fall=-3e-9)
+    for name in ("@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]", "@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]"):
+        vectors[name] = np.full_like(vectors["time"], 1e-6)
+    figures = figures_of(vectors)
+    assert figures["overlap_ns"] == 0
+    assert figures["overlap_gates_ns"] > 40
+
+
+def test_missing_channel_current_fails():
+    print("dropping the low side's channel current")
+    vectors = synthetic_bridge.bridge()
+    del vectors["@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]"]
+    with pytest.raises(waveform.MeasureError):
+        figures_of(vectors)
+
+
 def test_worst_trip_picked_in_both_orders():
     print("swapping which comparator is slower")
     figures = figures_of(synthetic_bridge.bridge(peak_delay=10e-9, valley_delay=20e-9))

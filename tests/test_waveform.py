@@ -15,6 +15,16 @@ def test_overlap_is_measured():
     assert waveform.both_on_time(time, ls, hs) * 1e9 == pytest.approx(3.0, abs=0.2)
 
 
+def test_conducting_overlap_is_measured_either_way():
+    print("planting 3 ns with both channels carrying 20 mA, one of them in reverse")
+    time = np.arange(0, 100e-9, 0.1e-9)
+    hs = np.where((time > 40e-9) & (time < 60e-9), -20e-3, -1e-6)
+    ls = np.where((time > 57e-9) & (time < 80e-9), 20e-3, 1e-6)
+    assert waveform.both_conducting_time(time, hs, ls) * 1e9 == pytest.approx(3.0, abs=0.2)
+    assert waveform.both_conducting_time(time, ls, hs) * 1e9 == pytest.approx(3.0, abs=0.2)
+    assert waveform.both_conducting_time(time, hs * 1e-3, ls) == 0
+
+
 def test_crossings_in_each_direction():
     print("a 1 MHz sine crosses zero upward at 0 and 1 us and downward at 0.5 us")
     time = np.linspace(-0.1e-6, 1.2e-6, 13001)
