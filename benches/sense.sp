@@ -45,6 +45,7 @@ echo "c_pf = $&c_pf"
 * board gain from coil current
 let gain = mag((v(BSNS) - v(BFB)) / i(VCOIL))
 meas ac gain_1k_mv_per_ma find gain at=1e3
+meas ac gain_20k_mv_per_ma find gain at=20e3
 meas ac gain_1m4_mv_per_ma find gain at=1.4e6
 rusage time
 rusage accept

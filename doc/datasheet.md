@@ -8,7 +8,7 @@ An RC network across the coil, from SWK to FB, gives a sense voltage V(SNS) - V(
 
 After each switch edge the driver ignores the opposite comparator for a fixed blanking window of about 35 ns, so the ringing of the edge cannot trip it. The two switches are never on together, because the driver senses both gate voltages and turns the incoming switch on only once the outgoing one is off. The dead time runs from the outgoing gate at half its swing to the incoming gate at half its swing, and the body diode of the incoming switch carries the coil current during it.
 
-The sense network reproduces the coil current exactly only where its time constant equals L/DCR of the coil (10 us). The kit's rhigh and cap_cmim move the time constant from about 5.4 us (fast_hot) to 16 us (slow_cold). At audio frequencies the sense gain stays within 5 % of 1 mV/mA at every corner. Within one switching cycle, however, the sense ramp follows the time constant, so the coil-current band and the idle frequency move with the corner while the sense voltage still trips at the thresholds. The trip errors below are read on the sense voltage against the thresholds at their source.
+The sense network reproduces the coil current exactly only where its time constant equals L/DCR of the coil (10 us). The kit's rhigh and cap_cmim move the time constant from about 5.4 us (fast_hot) to 16 us (slow_cold). At 1 kHz the sense gain lies within 0.4 % of 1 mV/mA at every corner, but at 20 kHz it runs from 0.71 mV/mA (slow_cold) through 0.99 mV/mA (typical) to 1.33 mV/mA (fast_hot), because the network's corner moves from 10 to 30 kHz with the time constant (sense bench, `signoff sim signoff/hopbridge.toml sense` at every corner on commit 912f43f with the 20 kHz print added). Within one switching cycle, however, the sense ramp follows the time constant, so the coil-current band and the idle frequency move with the corner while the sense voltage still trips at the thresholds. The trip errors below are read on the sense voltage against the thresholds at their source.
 
 Each comparator is a PMOS input pair with half-width neutralization dummies, which cancel the gate-drain kickback into the threshold pin. The comparator is the one drawn block of the macro. Every other block is simulated from its schematic with estimated junction areas and wire loads.
 
