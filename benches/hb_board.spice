@@ -63,7 +63,7 @@ RCLK clk_s clk 50
 VIREFS iref_s 0 {vdd}
 VIREFREF iref_ref 0 {vdd}
 XIREF iref iref_s iref_ref hb_iref_source
-.include $ROOT/benches/hb_iref_source.spice
+.include hb_iref_source.spice
 
 * pad and ESD capacitance of each pin, with its series resistance
 CPADSW sw sw_pad 0.5p
