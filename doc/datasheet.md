@@ -23,7 +23,7 @@ Each comparator is a PMOS input pair with half-width neutralization dummies, whi
 | VTHV | VDDH | input | Valley threshold, FB + 1 mV for each mA, from a source of 10 kOhm. |
 | PD | VDDL | input | Power-down, active high. It acts without the clock. |
 | CLK | VDDL | input | Sequencer clock of 10 MHz. It is needed only during wake-up. |
-| IREF | VDDH | input | Reference current of 10 uA into the macro, sunk by the bias diode to AGND. |
+| IREF | VDDH | input | Reference current of 10 uA into the macro, sunk by the bias diode to AGND while the bias is enabled. In power-down the pin is open and rises to your source's compliance. |
 | VDDH | | supply | Switches, drivers, comparators, bias and level shifters. |
 | VDDL | | supply | Sequencer and the low side of the level shifters. |
 | AGND | | ground | Clean ground of the comparators, bias, sense network and logic. |
@@ -64,7 +64,7 @@ Every figure was taken on the board below (benches/hb_board.spice). If your boar
 | Thresholds | Voltage sources referred to the output node, each through 10 kOhm |
 | PD | Through 1 kOhm, with 5 ns edges |
 | CLK | 10 MHz through 50 Ohm, with 1 ns edges |
-| IREF | 10 uA from a current source on its own supply, so that supply currents count only VDDH and VDDL |
+| IREF | 10 uA from a cascoded hv PMOS mirror whose output runs from a supply of its own at VDDH's level, with a compliance of about 0.1 V below that supply. The power-down current counts that supply |
 
 ## Wake-up and power-down
 
@@ -79,7 +79,7 @@ When PD falls, the sequencer enables the blocks in a fixed order, timed on CLK.
 
 The wake-up time in the results runs from PD falling through 0.6 V to that first switch-node edge. Once the drivers are enabled, the sequencer gates CLK off at its input, so you can stop the clock. CLK may also stop while PD is high.
 
-When PD rises, every enable is cleared at once, without the clock. The drivers hold GP at VDDH and GN at PGND, so both switches are off, and the sense capacitor is shorted. A divider of two 1 MOhm rhigh legs then holds SW, and with it the output, at VDDH/2, so the 220 uF coupling capacitor stays charged for the next wake-up. The power-down current is given at fast_hot, where it is largest. In that bench the sequencer is simulated as its synthesised kit cells at transistor level with the pad clock running, so the figure includes its flip-flops and clock gate.
+When PD rises, every enable is cleared at once, without the clock. The drivers hold GP at VDDH and GN at PGND, so both switches are off, and the sense capacitor is shorted. A divider of two 1 MOhm rhigh legs then holds SW, and with it the output, at VDDH/2, so the 220 uF coupling capacitor stays charged for the next wake-up. In power-down an hv NMOS pass device, at its rated length, opens the IREF pin, so the macro takes nothing from your reference and the pin rises to the reference's open-circuit voltage. The pass device stands up to VDDH on the pin. Your reference must therefore tolerate an open load, and its open-circuit voltage must not exceed VDDH. On the board the pin rises to VDDH and takes 0.04 to 0.11 nA (hold bench, every corner, `signoff sim signoff/hopbridge.toml hold` on commit 912f43f). The power-down current is given at fast_hot, where it is largest, and counts the reference's supply as well as VDDH and VDDL. In that bench the sequencer is simulated as its synthesised kit cells at transistor level with the pad clock running, so the figure includes its flip-flops and clock gate.
 
 The supplies can come up in either order. A supply monitor in the VDDH domain forces every level shifter to its off state while VDDL is low, and holds the sequencer in reset until VDDL has been good for at least 1 us. If VDDL drops while the bridge runs, both switches turn off, and the macro wakes again in the same order once VDDL returns with PD low.
 
