@@ -27,6 +27,8 @@ VPDS pd_s pd_entry pwl(0 0 {t_ramp} {vddl} {t_release} {vddl} {t_release+5n} 0)
 BPDENTRY pd_entry 0 v={vddl}*min(max((time - (temper > 75 ? {t_entry_hot} : {t_entry_cold}))/5n, 0), 1)
 BDONE done 0 v=time > (temper > 75 ? {t_entry_hot} : {t_entry_cold}) + 0.8u ? 1 : 0
 RDONE done 0 1meg
+BTIGHT tight 0 v=time > {t_release + 4.9u} ? 1 : 0
+RTIGHT tight 0 1meg
 * The clock runs from just before release until the sequencer has gated it off.
 VCLKS clk_s 0 pulse(0 {vddl} {t_release - 0.3u} 1n 1n 49n 100n 60)
 
@@ -38,14 +40,22 @@ VTHVS thv_s out dc {band_bottom}
 
 .save v(sw) v(vddh) v(pgnd) v(xdut.xcore.sns) v(fb) v(vthp) v(vthv) v(thp_s) v(thv_s) v(out)
 .save v(xdut.xcore.gp) v(xdut.xcore.gn) v(pd) v(xdut.xcore.drv_en_h) i(vsuph) i(vsupl) i(lcoil)
-.save @n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids] @n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids] v(done)
+.save @n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids] @n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids] v(done) v(tight)
 
 .tran 0.1n {t_stop} 0 2n
 
 .control
 set filetype=binary
-stop when v(done) > 0.5
+
+* Cross the supply ramp and the clocked wake-up at a looser tolerance, and tighten it 0.35 us
+* before the drivers are enabled. Each clock edge then costs about half the points.
+option reltol=1e-3
+stop when v(tight) > 0.5
 run
+delete all
+option reltol=1e-4
+stop when v(done) > 0.5
+resume
 write bridge.raw
 rusage time
 rusage accept

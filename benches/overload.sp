@@ -1,13 +1,14 @@
 hopbridge overload: the band drives the output beyond the comparators' range and back
 
 * timing and bands
-* The output starts just inside the comparators' upper range edge at the corner, where the high
-* side's interval is the longest that the comparators still end. The idle band holds it there,
-* then a band of +30 to +90 mA drives it beyond the edge at the load's pace, and a band of -90 to
+* The idle band settles the loop with the output 0.15 V inside the comparators' upper range edge at
+* the corner (comp bench, cm_range_high_v). A band of +30 to +90 mA then drives the output across
+* the edge at the load's pace, the case of a loop filter at full scale, and a band of -90 to
 * -30 mA brings it back.
 .param t_bias=20n t_comp=0.4u t_release=1u
-.param t_over=5u t_back=11u t_stop=16u
-.param inside={vdd < 3.15 ? 0.55 : (vdd < 3.45 ? 0.85 : 1.0)}
+.param t_over=4u t_back=12u t_stop=17u
+.param range_high={vdd < 3.15 ? 0.785 : (vdd < 3.45 ? 1.06 : 1.2)}
+.param out_start={range_high - 0.15}
 
 .include $ROOT/benches/hb_core_enabled.spice
 .include $ROOT/spice/hb_core.spice
@@ -24,10 +25,14 @@ VTHPS thp_s out pwl(0 30m {t_over} 30m {t_over+5n} 90m {t_back} 90m {t_back+5n} 
 VTHVS thv_s out pwl(0 -30m {t_over} -30m {t_over+5n} 30m {t_back} 30m {t_back+5n} -90m)
 
 * output and coupling capacitor charged to the start, so that the idle band holds the output there
-.ic v(out)={vdd/2+inside} v(load)=0
+.ic v(out)={vdd/2+out_start} v(load)=0
+
+* range edge for the measurement
+BEDGE range_edge 0 v={range_high}
+REDGE range_edge 0 1meg
 
 .save v(sw) v(vddh) v(pgnd) v(xdut.xcore.sns) v(fb) v(thp_s) v(thv_s) v(out)
-.save v(xdut.xcore.gp) v(xdut.xcore.gn) i(lcoil)
+.save v(xdut.xcore.gp) v(xdut.xcore.gn) i(lcoil) v(range_edge)
 .tran 0.1n {t_stop} 0 2n
 
 .control

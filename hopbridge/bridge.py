@@ -41,8 +41,8 @@ VECTORS = {
     "i_vddh": ("i(vsuph)", "vsuph#branch"),
     "i_vddl": ("i(vsupl)", "vsupl#branch"),
     "i_coil": ("i(lcoil)", "lcoil#branch"),
-    "i_high": ("@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]",),
-    "i_low": ("@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]",),
+    "i_high": ("i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])", "@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]"),
+    "i_low": ("i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])", "@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]"),
 }
 
 

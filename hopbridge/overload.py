@@ -17,6 +17,8 @@ REGAINED_EDGES = 4
 # the overload band's peak threshold, and the return band's
 OVER_TOP_V = 0.06
 BACK_TOP_V = 0.0
+# An interval that ends this far inside the range edge must end on its comparator.
+INSIDE_MARGIN_V = 0.05
 
 VECTORS = {
     "time": "time",
@@ -28,6 +30,7 @@ VECTORS = {
     "thp_s": "v(thp_s)",
     "thv_s": "v(thv_s)",
     "out": "v(out)",
+    "edge": "v(range_edge)",
 }
 
 
@@ -97,8 +100,15 @@ def measure(v):
     # intervals ended by an edge, each with its trip
     closed = [(side, start, stop, trip_error_ma(v, side, start, stop)) for side, start, stop in spans[:-1]]
 
-    # just inside the range, before the band moves
-    inside = [entry for entry in closed if entry[2] < over]
+    # inside the range until the band steps back, and beyond it
+    mid = 0.5 * (v["vddh"] + v["pgnd"])
+    offset = v["out"] - mid
+    beyond = offset > v["edge"]
+    if not np.any(beyond):
+        raise MeasureError("the output never leaves the comparators' range")
+    figures["beyond_us"] = float(np.sum(np.diff(v["time"])[beyond[1:]])) * 1e6
+    inside = [entry for entry in closed
+              if entry[2] < back and np.interp(entry[2], v["time"], offset - v["edge"]) < -INSIDE_MARGIN_V]
     if len(inside) < 4:
         raise MeasureError(f"{len(inside)} intervals inside the range, 4 needed")
     figures["inside_forced"] = sum(forced(side, error) for side, _, _, error in inside)

@@ -115,6 +115,6 @@ def bridge(peak_delay=20e-9, valley_delay=10e-9, dead_fall=4e-9, dead_rise=6e-9,
         "i(vsuph)": np.full_like(time, -supply_ma[0] * 1e-3),
         "i(vsupl)": np.full_like(time, -supply_ma[1] * 1e-3),
         "i(lcoil)": sns_rel,
-        "@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]": -CHANNEL_A * np.clip((VDD - gp) / VDD, 0, 1),
-        "@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]": CHANNEL_A * np.clip(gn / VDD, 0, 1),
+        "i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])": -CHANNEL_A * np.clip((VDD - gp) / VDD, 0, 1),
+        "i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])": CHANNEL_A * np.clip(gn / VDD, 0, 1),
     }

@@ -43,7 +43,7 @@ def test_overlap_counts_both_channels_conducting(edge, count):
 def test_overlap_ignores_gates_without_channel_current():
     print("gates overlapping while the channels carry nothing")
     vectors = synthetic_bridge.bridge(dead_fall=-3e-9)
-    for name in ("@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]", "@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]"):
+    for name in ("i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])", "i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])"):
         vectors[name] = np.full_like(vectors["time"], 1e-6)
     figures = figures_of(vectors)
     assert figures["overlap_ns"] == 0
@@ -53,7 +53,7 @@ def test_overlap_ignores_gates_without_channel_current():
 def test_missing_channel_current_fails():
     print("dropping the low side's channel current")
     vectors = synthetic_bridge.bridge()
-    del vectors["@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]"]
+    del vectors["i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])"]
     with pytest.raises(waveform.MeasureError):
         figures_of(vectors)
 

@@ -9,6 +9,7 @@ from hopbridge.waveform import MeasureError
 VDD = 3.0
 STEP = 1e-9
 OVER, BACK, STOP = 5e-6, 11e-6, 16e-6
+EDGE = 0.785
 
 
 def thresholds(time):
@@ -33,11 +34,13 @@ def run(edges, stop=STOP):
         level = VDD if side == "high" else 0.0
         sw = np.where(time >= at, level, sw)
     sense = np.interp(time, turns_t, turns_v)
-    out = np.full_like(time, VDD / 2)
+
+    # output 0.6 V above mid-rail, across the range edge at 8.7 us and back below it at 12.15 us
+    out = VDD / 2 + np.interp(time, [0, OVER, BACK, STOP], [0.6, 0.6, 0.9, 0.4])
     return {
         "time": time, "v(sw)": sw, "v(vddh)": np.full_like(time, VDD), "v(pgnd)": np.zeros_like(time),
         "v(xdut.xcore.sns)": out + sense, "v(fb)": out, "v(thp_s)": out + top, "v(thv_s)": out + bottom,
-        "v(out)": out,
+        "v(out)": out, "v(range_edge)": np.full_like(time, EDGE),
     }
 
 
@@ -57,16 +60,17 @@ def figures_of(vectors):
 
 
 def test_controlled_run_with_forced_edges_in_overload():
-    print("controlled inside, forced in overload, controlled again from 12 us")
+    print("controlled inside, forced beyond the edge, controlled again from 12 us")
     edges = alternate(1e-6, OVER, 1e-6)
-    edges += [(5.5e-6, "high", -3.0), (7.0e-6, "low", -40.0), (8.0e-6, "high", 20.0), (9.5e-6, "low", -40.0),
+    edges += [(5.5e-6, "high", -3.0), (6.5e-6, "low", -3.0), (8.0e-6, "high", 20.0), (9.5e-6, "low", -40.0),
               (10.5e-6, "high", 20.0)]
     edges += [(11.5e-6, "low", -40.0)] + alternate(12e-6, 15.9e-6, 1e-6)
     figures = figures_of(run(edges))
     assert figures["inside_forced"] == 0
-    assert figures["overload_forced"] == 4
+    assert figures["overload_forced"] == 3
     assert figures["longest_high_us"] == pytest.approx(1.5, abs=0.01)
-    assert figures["longest_low_us"] == pytest.approx(1.0, abs=0.01)
+    assert figures["longest_low_us"] == pytest.approx(1.5, abs=0.01)
+    assert figures["beyond_us"] == pytest.approx(12.15 - 8.7, abs=0.05)
     assert figures["regained"] == 1
     assert figures["regained_us"] == pytest.approx(1.0, abs=0.01)
     assert figures["return_trip_error_ma"] == pytest.approx(3.0, abs=0.1)
@@ -100,5 +104,13 @@ def test_missing_vector_or_band_step_fails():
         figures_of(vectors)
     vectors = run(alternate(1e-6, 15.9e-6, 1e-6))
     vectors["v(thp_s)"] = vectors["v(out)"] + 0.03
+    with pytest.raises(MeasureError):
+        figures_of(vectors)
+
+
+def test_run_that_never_leaves_the_range_fails():
+    print("moving the range edge above the output")
+    vectors = run(alternate(1e-6, 15.9e-6, 1e-6))
+    vectors["v(range_edge)"] = np.full_like(vectors["time"], 1.0)
     with pytest.raises(MeasureError):
         figures_of(vectors)
