@@ -28,13 +28,25 @@ VTHVS thv_s out sin(-30m 20m 20k {t_tone})
 
 .save v(sw) v(vddh) v(pgnd) v(xdut.xcore.sns) v(fb) v(vthp) v(vthv) v(thp_s) v(thv_s) v(out)
 .save v(xdut.xcore.gp) v(xdut.xcore.gn) v(pd) v(xdut.xcore.drv_en_h) i(vsuph) i(vsupl) i(lcoil)
-.save @n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids] @n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]
+.save @n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids] @n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids] v(tight)
+
+* the end of the wake-up
+BTIGHT tight 0 v=time > {t_release + 4.9u} ? 1 : 0
+RTIGHT tight 0 1meg
 
 .tran 0.1n {t_stop} 0 2n
 
 .control
 set filetype=binary
+
+* Cross the clocked wake-up at a looser tolerance, as the bridge run does, and tighten it before
+* the drivers are enabled.
+option reltol=1e-3
+stop when v(tight) > 0.5
 run
+delete all
+option reltol=1e-4
+resume
 write bridge.raw
 rusage time
 rusage accept
