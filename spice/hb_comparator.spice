@@ -8,18 +8,18 @@ XCORE INP INN EN IBIAS OUT VDDH AGND DRAINP DRAINN DRAINP DRAINN hb_comparator_c
 .subckt hb_comparator_core INP INN EN IBIAS OUT VDDH AGND DRAINP DRAINN LOADP LOADN
 
 * enable inverter
-XENBP ENABLEB EN VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic only
-XENBN ENABLEB EN AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic only
+XENBP ENABLEB EN VDDH VDDH sg13_hv_pmos w=1u l=0.5u ; rated length, EN swings to VDDH
+XENBN ENABLEB EN AGND AGND sg13_hv_nmos w=0.5u l=0.6u ; rated length, EN swings to VDDH
 
 * bias input and gate switch
 XBIASDIODE IBIAS IBIAS VDDH VDDH sg13_hv_pmos w=20u l=1u ng=2 ; 20 uA sunk by hb_bias
-XBIASPASS IBIAS ENABLEB PBIAS VDDH sg13_hv_pmos w=2u l=0.4u ; closed while EN is high
-XBIASOFF PBIAS EN VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; parks every mirror off while EN is low
+XBIASPASS IBIAS ENABLEB PBIAS VDDH sg13_hv_pmos w=2u l=0.5u ; closed while EN is high, rated length
+XBIASOFF PBIAS EN VDDH VDDH sg13_hv_pmos w=1u l=0.5u ; parks every mirror off while EN is low, rated length
 
 * nmos bias
 XNBIASFEED NBIAS PBIAS VDDH VDDH sg13_hv_pmos w=5u l=1u ; 5 uA, quarter of the diode
 XNBIASDIODE NBIAS NBIAS AGND AGND sg13_hv_nmos w=2u l=2u ; unit for every nmos source
-XNBIASOFF NBIAS ENABLEB AGND AGND sg13_hv_nmos w=1u l=0.45u ; no floating gate while EN is low
+XNBIASOFF NBIAS ENABLEB AGND AGND sg13_hv_nmos w=1u l=0.6u ; no floating gate while EN is low, rated length
 
 * Keep added capacitance off TAIL and keep the dummies in the pair's well. Tied to a supply, either
 * one carries the bounce at each switch edge through the pair's gates into the threshold pin.
@@ -42,8 +42,8 @@ XBYPASSP DRAINP AVERAGE cap_cmim w=2u l=2u ; 6 fF lead across the gate pole of t
 XBYPASSN DRAINN AVERAGE cap_cmim w=2u l=2u ; 6 fF lead across the gate pole of the common-mode loop
 
 * second stage pair
-XSECONDP LEFT DRAINP SECONDTAIL AGND sg13_hv_nmos w=36u l=0.5u ng=6 ; near weak inversion, gm over the mirrors
-XSECONDN RIGHT DRAINN SECONDTAIL AGND sg13_hv_nmos w=36u l=0.5u ng=6 ; near weak inversion, gm over the mirrors
+XSECONDP LEFT DRAINP SECONDTAIL AGND sg13_hv_nmos w=36u l=0.6u ng=6 ; near weak inversion, gm over the mirrors, rated length for 3.2 V gate-drain while disabled
+XSECONDN RIGHT DRAINN SECONDTAIL AGND sg13_hv_nmos w=36u l=0.6u ng=6 ; near weak inversion, gm over the mirrors, rated length for 3.2 V gate-drain while disabled
 XSECONDTAIL SECONDTAIL NBIAS AGND AGND sg13_hv_nmos w=4u l=2u m=6 ; 60 uA, twelve units
 
 * diode loads and output mirrors
@@ -68,17 +68,17 @@ XTHIRDN THIRD SECOND AGND AGND sg13_hv_nmos w=3u l=0.7u ; copy of the turn diode
 XTHIRDLOAD THIRD THIRDBIAS VDDH VDDH sg13_hv_pmos w=1u l=0.5u m=6 ; 30 uA, small drain on THIRD
 
 * disable clamps
-XSECONDOFF SECOND ENABLEB AGND AGND sg13_hv_nmos w=1u l=0.45u ; third stage off while EN is low
-XTHIRDOFF THIRD ENABLEB AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; no floating gate in the logic
+XSECONDOFF SECOND ENABLEB AGND AGND sg13_hv_nmos w=1u l=0.6u ; third stage off while EN is low, rated length
+XTHIRDOFF THIRD ENABLEB AGND AGND sg13_hv_nmos w=0.5u l=0.6u ; no floating gate in the logic, rated length
 
 * output logic
-XINVP RESULT THIRD VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; small load on THIRD
-XINVN RESULT THIRD AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; small load on THIRD
-XGATEPA GATED RESULT VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; gate with EN
-XGATEPB GATED EN VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; gate with EN
-XGATENA GATED RESULT STACK AGND sg13_hv_nmos w=2u l=0.45u ; series pair, doubled
-XGATENB STACK EN AGND AGND sg13_hv_nmos w=2u l=0.45u ; series pair, doubled
-XOUTP OUT GATED VDDH VDDH sg13_hv_pmos w=8u l=0.4u ; 50 fF driver input
-XOUTN OUT GATED AGND AGND sg13_hv_nmos w=4u l=0.45u ; 50 fF driver input
+XINVP RESULT THIRD VDDH VDDH sg13_hv_pmos w=1u l=0.5u ; small load on THIRD, rated length
+XINVN RESULT THIRD AGND AGND sg13_hv_nmos w=0.5u l=0.6u ; small load on THIRD, rated length
+XGATEPA GATED RESULT VDDH VDDH sg13_hv_pmos w=2u l=0.5u ; gate with EN, rated length
+XGATEPB GATED EN VDDH VDDH sg13_hv_pmos w=2u l=0.5u ; gate with EN, rated length
+XGATENA GATED RESULT STACK AGND sg13_hv_nmos w=2u l=0.6u ; series pair, doubled, rated length
+XGATENB STACK EN AGND AGND sg13_hv_nmos w=2u l=0.6u ; series pair, doubled, rated length
+XOUTP OUT GATED VDDH VDDH sg13_hv_pmos w=8u l=0.5u ; 50 fF driver input, rated length
+XOUTN OUT GATED AGND AGND sg13_hv_nmos w=4u l=0.6u ; 50 fF driver input, rated length
 
 .ends hb_comparator_core
