@@ -19,13 +19,13 @@ ROW_DUMMIES = 2  # dummy fingers at each end of the input row
 TAIL_W, TAIL_L, TAIL_NG, TAIL_M = 20, 1, 2, 10
 BIASDIODE_W, BIASDIODE_NG = 20, 2
 NBIASFEED_W = 5
-SWITCH_PL, SWITCH_NL = 0.4, 0.45
+SWITCH_PL, SWITCH_NL = 0.5, 0.6
 BIASPASS_W, BIASOFF_W, NBIASOFF_W = 2, 1, 1
 NBIASDIODE_W, NBIAS_L = 2, 2
 LOAD_W, LOAD_L = 27, 9
 AVG_W, AVG_L = 1, 42
 BYPASS_W, BYPASS_L = 2, 2
-SECOND_W, SECOND_L, SECOND_NG = 36, 0.5, 6
+SECOND_W, SECOND_L, SECOND_NG = 36, 0.6, 6
 SECONDTAIL_W, SECONDTAIL_M = 4, 6
 MIRROR_W, MIRROR_L = 3, 0.7
 LOADMIRROR_W, LOADMIRROR_L = 4.2, 1  # twice the nmos mirror's area, for second-stage flicker
@@ -455,6 +455,7 @@ bus = stack.bus([0], +1, "RESULT", left=1.2)
 drop(stack.x(0) - 0.78, bus, "RESULT")
 bus = stack.bus([1], +1, "EN", right=stack.x(2) - stack.gate_x(1) + 0.02)
 drop(stack.x(2), bus, "EN")
+NMOS_AT["enable"] = NMOS_AT["gate"] + stack.x(2) - stack.x(0)
 x = stack.activ.right + 3.6
 NMOS_AT["output"] = x
 x = single("nmosHV", OUT_NW, SWITCH_NL, x, "OUT", "GATED") + 2.0
@@ -480,12 +481,16 @@ for column in third_drains:
     via("Metal1", "Metal2", third.x(column), pin_y(third), "THIRD")
 rect("Metal2", third.x(third_drains[0]) - 0.145, pin_y(third) - 0.15, third.x(third_drains[-1]) + 0.145, pin_y(third) + 0.15, "THIRD")
 drop(third.x(third_drains[len(third_drains) // 2]), pin_y(third), "THIRD", "Metal2")
-x = max(third.activ.right + 2.0, NMOS_AT["inverter"])
+# Shift each single pmos by half the difference of the rated lengths, so that its gate and drain
+# drops both land within 0.05 um of its nmos partner's and share their vias.
+ALIGN = (SWITCH_NL - SWITCH_PL) / 2
+x = max(third.activ.right + 2.0, NMOS_AT["inverter"] + ALIGN)
 x = single("pmosHV", INV_PW, SWITCH_PL, x, "RESULT", "THIRD") + 2.0
 x = max(x, NMOS_AT["gate"] - 0.78)
 x = single("pmosHV", GATE_PW, SWITCH_PL, x, "GATED", "RESULT") + 2.0
+x = max(x, NMOS_AT["enable"] + 0.6)
 x = single("pmosHV", GATE_PW, SWITCH_PL, x, "GATED", "EN") + 2.0
-x = max(x, NMOS_AT["output"])
+x = max(x, NMOS_AT["output"] + ALIGN)
 x = single("pmosHV", OUT_PW, SWITCH_PL, x, "OUT", "GATED") + 2.0
 ROW_P_RIGHT = x
 
