@@ -25,7 +25,7 @@ NBIASDIODE_W, NBIAS_L = 2, 2
 LOAD_W, LOAD_L = 27, 9
 AVG_W, AVG_L = 1, 42
 BYPASS_W, BYPASS_L = 2, 2
-SECOND_W, SECOND_L, SECOND_NG = 36, 0.6, 6
+SECOND_W, SECOND_L, SECOND_NG = 36, 0.6, 4
 SECONDTAIL_W, SECONDTAIL_M = 4, 6
 MIRROR_W, MIRROR_L = 3, 0.7
 LOADMIRROR_W, LOADMIRROR_L = 4.2, 1  # twice the nmos mirror's area, for second-stage flicker
@@ -387,14 +387,19 @@ x = single("pmosHV", ENB_PW, SWITCH_PL, x, "ENABLEB", "EN") + 2.0
 BIAS_RIGHT = x
 
 # second stage pair
-# A B B A interdigitation with the sources shared between each pair, so both halves share a centroid.
+# A A B B B B A A with the sources shared, so both halves share a centroid, and a SECONDTAIL-tied
+# dummy finger at each end.
 SECOND_FINGER = SECOND_W / SECOND_NG
-assert SECOND_NG % 2 == 0
-second_columns = ["LEFT", "SECONDTAIL", "RIGHT", "SECONDTAIL"] * SECOND_NG + ["LEFT"]
-second_columns = second_columns[:2 * SECOND_NG + 1]
-second_gates = ["DRAINP", "DRAINN", "DRAINN", "DRAINP"] * (SECOND_NG // 2)
+assert SECOND_NG % 4 == 0
+second_gates = ["SECONDTAIL"]
+second_columns = ["SECONDTAIL"]
+for gate, drain in [("DRAINP", "LEFT"), ("DRAINN", "RIGHT"), ("DRAINN", "RIGHT"), ("DRAINP", "LEFT")] * (SECOND_NG // 4):
+    second_gates += [gate, gate]
+    second_columns += ["SECONDTAIL", drain]
+second_gates += ["SECONDTAIL"]
+second_columns += ["SECONDTAIL", "SECONDTAIL"]
 XR = FRONT_RIGHT + 2.5
-second = placed_nmos(SECOND_FINGER * 2 * SECOND_NG, SECOND_L, 2 * SECOND_NG, XR)
+second = placed_nmos(SECOND_FINGER * len(second_gates), SECOND_L, len(second_gates), XR)
 strap = (SECOND_FINGER - 2.0) / 3
 SECOND_STRAPS = {"SECONDTAIL": ROW_N_TOP - 0.4 - strap, "LEFT": ROW_N_TOP - 1.0 - 2 * strap,
                  "RIGHT": ROW_N_TOP - 1.6 - 3 * strap}
@@ -403,15 +408,21 @@ rows = int((strap - 0.1 + 0.22) / 0.41)
 for column, net in enumerate(second_columns):
     second.column(column, net)
     via("Metal1", "Metal2", second.x(column), SECOND_STRAPS[net] + strap / 2, net, rows=rows)
+last = len(second_columns) - 1
 for net in ("LEFT", "RIGHT"):
-    rect("Metal2", second.x(0) - 0.2, SECOND_STRAPS[net], second.x(2 * SECOND_NG) + 0.2, SECOND_STRAPS[net] + strap, net)
-middle = SECOND_NG
+    rect("Metal2", second.x(1) - 0.2, SECOND_STRAPS[net], second.x(last - 1) + 0.2, SECOND_STRAPS[net] + strap, net)
+for end, column in ((0, 0), (last - 1, last - 1)):
+    dummy_bus = second.bus([end], -1, "SECONDTAIL", left=second.gate_x(end) - second.x(column),
+                           right=second.x(column + 1) - second.gate_x(end))
+    for tied in (column, column + 1):
+        second.extend(tied, dummy_bus - 0.15, "SECONDTAIL")
+middle = len(second_gates) // 2
 drop(second.x(middle - 1), SECOND_STRAPS["LEFT"] + strap / 2, "LEFT", "Metal2")
 drop(second.x(middle + 1), SECOND_STRAPS["RIGHT"] + strap / 2, "RIGHT", "Metal2")
 drainn_bus = second.bus([g for g, net in enumerate(second_gates) if net == "DRAINN"], +1, "DRAINN")
 drainp_bus = second.bus([g for g, net in enumerate(second_gates) if net == "DRAINP"], +1, "DRAINP", level=1)
 drop(second.x(middle - 2), drainp_bus, "DRAINP", channel="A")
-drop(second.x(middle + 2), drainn_bus, "DRAINN", channel="A")
+drop(second.x(middle), drainn_bus, "DRAINN", channel="A")
 
 # second-stage tail, sharing the source strap
 secondtail = placed_nmos(SECONDTAIL_W * SECONDTAIL_M, NBIAS_L, SECONDTAIL_M, second.activ.right + 1.5)
@@ -506,18 +517,30 @@ drop(snap(pads[1].center().x), snap(pads[1].center().y), "SECOND")
 rect("Metal1", pads[0].left, pads[0].bottom, pads[0].right + 1.5, pads[0].top, "TURN")
 drop(snap(pads[0].right + 1.2), snap(pads[0].center().y), "TURN")
 
-# loads, A B B A with the sources shared, in their own p+ ring
-LOAD_FINGER = LOAD_W / 2
+# loads, A A B B B B A A with the sources shared, in their own p+ ring
+# Every finger has a source on each side, so an AGND-tied dummy closes each end.
+LOAD_NG = 4
+LOAD_FINGER = LOAD_W / LOAD_NG
+assert LOAD_NG % 4 == 0
+load_gates = ["AGND"] + ["AVERAGE"] * 2 * LOAD_NG + ["AGND"]
+load_columns = ["AGND"]
+for device in ["DRAINP", "DRAINN", "DRAINN", "DRAINP"] * (LOAD_NG // 4):
+    load_columns += ["AGND", device]
+load_columns += ["AGND", "AGND"]
 load_top = CHANNEL_B_BOTTOM - 2.6
-load = Mos("nmosHV", 4 * LOAD_FINGER, LOAD_L, 4, 0.0, load_top - LOAD_FINGER)
+load = Mos("nmosHV", len(load_gates) * LOAD_FINGER, LOAD_L, len(load_gates), 0.0, load_top - LOAD_FINGER)
 ring(load.activ.left - 1.0, load.bottom - 1.0, load.activ.right + 1.0, load.top + 1.0, 0.6, "AGND", True)
-for column in (1, 3):
-    load.extend(column, load.bottom - 1.0, "AGND")
-for column, net in ((0, "DRAINP"), (2, "DRAINN"), (4, "DRAINP")):
-    load.column(column, net)
-    drop(load.x(column), load.top - 0.3, net, channel="B")
-drop(load.x(1), load.bus([0, 1, 2, 3], +1, "AVERAGE"), "AVERAGE")
-drop(load.x(1) + 0.8, load.top + 1.3, "AGND")
+for column, net in enumerate(load_columns):
+    if net == "AGND":
+        load.extend(column, load.bottom - 1.0, "AGND")
+    else:
+        load.column(column, net)
+        drop(load.x(column), load.top - 0.3, net, channel="B")
+for end, column in ((0, 0), (len(load_gates) - 1, len(load_gates) - 1)):
+    load.bus([end], -1, "AGND", left=load.gate_x(end) - load.x(column), right=load.x(column + 1) - load.gate_x(end))
+middle = len(load_gates) // 2
+drop(load.x(middle), load.bus(list(range(1, len(load_gates) - 1)), +1, "AVERAGE"), "AVERAGE")
+drop(load.x(middle) + 0.8, load.top + 1.3, "AGND")
 
 # averaging resistors under the loads, side by side with the same orientation
 bars = []
@@ -528,9 +551,9 @@ for index in range(2):
                         for p in db.Region(cell.begin_shapes_rec(LAYER["Metal1"])).merged().each()), key=lambda b: b.left))
 rect("Metal1", bars[1][0].left, bars[1][0].bottom, bars[0][0].right, bars[0][0].top, "AVERAGE")
 drop(snap(bars[0][0].center().x), snap(bars[0][0].center().y), "AVERAGE")
-rect("Metal1", min(bars[0][1].left, load.x(4) - 0.3), bars[0][1].bottom, max(bars[0][1].right, load.x(4) + 0.3),
-     bars[0][1].top, "DRAINP")
-drop(load.x(4), snap(bars[0][1].center().y), "DRAINP", channel="B")
+drainp_column = len(load_columns) - 3
+rect("Metal1", bars[0][1].left, bars[0][1].bottom, load.x(drainp_column) + 0.3, bars[0][1].top, "DRAINP")
+drop(load.x(drainp_column), snap(bars[0][1].center().y), "DRAINP", channel="B")
 rect("Metal1", bars[1][1].left, bars[1][1].bottom, bars[1][1].right + 2.9, bars[1][1].top, "DRAINN")
 drop(snap(bars[1][1].right + 2.6), snap(bars[1][1].center().y), "DRAINN", channel="B")
 

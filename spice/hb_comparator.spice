@@ -34,16 +34,16 @@ XNEUTP DRAINN INP DRAINN TAIL sg13_hv_pmos w=120u l=0.8u ng=10 ; two overlaps ma
 XNEUTN DRAINP INN DRAINP TAIL sg13_hv_pmos w=120u l=0.8u ng=10 ; two overlaps match one Cgd of the pair
 
 * averaged loads
-XLOADP LOADP AVERAGE AGND AGND sg13_hv_nmos w=27u l=9u ; high overdrive and 243 um2 keep load noise low
-XLOADN LOADN AVERAGE AGND AGND sg13_hv_nmos w=27u l=9u ; high overdrive and 243 um2 keep load noise low
+XLOADP LOADP AVERAGE AGND AGND sg13_hv_nmos w=27u l=9u ng=4 ; high overdrive and 243 um2 keep load noise low
+XLOADN LOADN AVERAGE AGND AGND sg13_hv_nmos w=27u l=9u ng=4 ; high overdrive and 243 um2 keep load noise low
 XAVGP DRAINP AVERAGE AGND rppd w=1u l=42u ; 10.8 kOhm, a tenth more first-stage gain holds down second-stage noise at low rppd
 XAVGN DRAINN AVERAGE AGND rppd w=1u l=42u ; 10.8 kOhm, a tenth more first-stage gain holds down second-stage noise at low rppd
 XBYPASSP DRAINP AVERAGE cap_cmim w=2u l=2u ; 6 fF lead across the gate pole of the common-mode loop
 XBYPASSN DRAINN AVERAGE cap_cmim w=2u l=2u ; 6 fF lead across the gate pole of the common-mode loop
 
 * second stage pair
-XSECONDP LEFT DRAINP SECONDTAIL AGND sg13_hv_nmos w=36u l=0.6u ng=6 ; near weak inversion, gm over the mirrors, rated length for 3.2 V gate-drain while disabled
-XSECONDN RIGHT DRAINN SECONDTAIL AGND sg13_hv_nmos w=36u l=0.6u ng=6 ; near weak inversion, gm over the mirrors, rated length for 3.2 V gate-drain while disabled
+XSECONDP LEFT DRAINP SECONDTAIL AGND sg13_hv_nmos w=36u l=0.6u ng=4 ; near weak inversion, gm over the mirrors, rated length for 3.2 V gate-drain while disabled
+XSECONDN RIGHT DRAINN SECONDTAIL AGND sg13_hv_nmos w=36u l=0.6u ng=4 ; near weak inversion, gm over the mirrors, rated length for 3.2 V gate-drain while disabled
 XSECONDTAIL SECONDTAIL NBIAS AGND AGND sg13_hv_nmos w=4u l=2u m=6 ; 60 uA, twelve units
 
 * diode loads and output mirrors
