@@ -86,8 +86,8 @@ echo "icomp_ua = $&icomp"
 * input crossing and holds its new level until the next step. The search starts from this run's own
 * common mode, which must pass the same test, and halves the bracket down to the resolution. Probes
 * go no further than range_bound from VDDH/2, and a side that still passes there ends the run with an
-* error, because no edge was found.
-if range_search gt 0
+* error, because no edge was found. A configuration that sets comp_range_off skips the search.
+if range_search gt 0 and $?comp_range_off eq 0
   set range_probes = 0
   set range_start = "$&range_start"
   set range_step = "$&range_step"

@@ -22,7 +22,7 @@ NBIASFEED_W = 5
 SWITCH_PL, SWITCH_NL = 0.5, 0.6
 BIASPASS_W, BIASOFF_W, NBIASOFF_W = 2, 1, 1
 NBIASDIODE_W, NBIAS_L = 2, 2
-LOAD_W, LOAD_L = 27, 9
+LOAD_W, LOAD_L, LOAD_NG = 27, 9, 4
 AVG_W, AVG_L = 1, 42
 BYPASS_W, BYPASS_L = 2, 2
 SECOND_W, SECOND_L, SECOND_NG = 36, 0.6, 4
@@ -519,7 +519,6 @@ drop(snap(pads[0].right + 1.2), snap(pads[0].center().y), "TURN")
 
 # loads, A A B B B B A A with the sources shared, in their own p+ ring
 # Every finger has a source on each side, so an AGND-tied dummy closes each end.
-LOAD_NG = 4
 LOAD_FINGER = LOAD_W / LOAD_NG
 assert LOAD_NG % 4 == 0
 load_gates = ["AGND"] + ["AVERAGE"] * 2 * LOAD_NG + ["AGND"]
