@@ -7,7 +7,7 @@ hopbridge overload: the band drives the output beyond the comparators' range and
 * -30 mA brings it back.
 .param t_bias=20n t_comp=0.4u t_release=1u
 .param t_over=4u t_back=12u t_stop=17u
-.param range_high={vdd < 3.15 ? 0.785 : (vdd < 3.45 ? 1.06 : 1.2)}
+.param range_high={vdd < 3.15 ? 0.785 : (vdd < 3.45 ? 1.055 : 1.195)}
 .param out_start={range_high - 0.15}
 
 .include $ROOT/benches/hb_core_enabled.spice
