@@ -1,4 +1,4 @@
-* comparator delay, peak instance
+hopbridge comparator delay, peak instance
 .param cm_shift=0
 .param threshold={vdd/2+cm_shift}
 .param overdrive=10m

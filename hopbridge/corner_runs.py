@@ -34,7 +34,11 @@ PARAMETER_DECKS = {
               "dead_hs_ls_soft_s", "dead_hs_ls_hard_s", "dead_ls_hs_soft_s", "dead_ls_hs_hard_s",
               "ron_hs_ohm", "ron_ls_ohm", "diode_hs_v", "diode_ls_v", "blanking_s",
               "switch_node_c_f"),
+    "ontime": ("max_on_hs_s", "max_on_ls_s"),
+    "range": ("cm_range_high_v", "cm_range_low_v"),
 }
+# decks kept outside the model's folder: the comp bench's own deck searches the input range
+DECK_FILES = {"range": ROOT / "benches" / "comp.sp"}
 
 # Delays outside these bounds mean that a measure took the wrong edge.
 DELAY_RANGE_S = (0.1e-9, 200e-9)
@@ -164,7 +168,7 @@ DECK_POINTS = []
 
 def run_deck(directory, name, header, netlist, params=None, replace=None, stem=None):
     """Write and run one deck; return its log and the CPU seconds it took."""
-    body = (DECKS / f"{name}.sp").read_text()
+    body = DECK_FILES.get(name, DECKS / f"{name}.sp").read_text()
     for old, new in (replace or {}).items():
         body = body.replace(old, new)
     stem = stem or name

@@ -19,6 +19,10 @@ class Board:
 
 
 # corner parameters, all from transistor runs at the corner
+# The offset and the range's lower edge, from VDDH/2, may be negative.
+SIGNED = ("comp_offset_v", "cm_range_low_v")
+
+
 @dataclass(frozen=True)
 class Parameters:
     vdd: float
@@ -46,6 +50,10 @@ class Parameters:
     threshold_lag_s: float
     comp_noise_audio_v: float
     comp_noise_wide_v: float
+    cm_range_high_v: float
+    cm_range_low_v: float
+    max_on_hs_s: float
+    max_on_ls_s: float
 
     @classmethod
     def from_dict(cls, values):
@@ -60,7 +68,7 @@ class Parameters:
                 raise ValueError(f"parameter {item.name} is not a number: {values[item.name]!r}")
             if not math.isfinite(number):
                 raise ValueError(f"parameter {item.name} is not finite: {number}")
-            if item.name != "comp_offset_v" and number < 0:
+            if item.name not in SIGNED and number < 0:
                 raise ValueError(f"parameter {item.name} is negative: {number}")
             taken[item.name] = number
         for name in ("vdd", "sense_r_ohm", "sense_c_f", "ramp_slow_v_per_s", "ramp_fast_v_per_s"):
@@ -68,6 +76,11 @@ class Parameters:
                 raise ValueError(f"parameter {name} must be positive")
         if taken["ramp_fast_v_per_s"] <= taken["ramp_slow_v_per_s"]:
             raise ValueError("the fast ramp must be steeper than the slow one")
+        if not taken["cm_range_low_v"] < 0 < taken["cm_range_high_v"]:
+            raise ValueError("the comparators' range must hold VDDH/2")
+        for name in ("max_on_hs_s", "max_on_ls_s"):
+            if taken[name] <= 0:
+                raise ValueError(f"parameter {name} must be positive")
         return cls(**taken)
 
     def scaled_delays(self, factor):
@@ -137,6 +150,7 @@ class Trip:
     threshold: float
     extremum: float
     coil: float = 0.0   # coil current at the same reversal
+    forced: bool = False  # ended by the driver's maximum on-time, not by a comparator
 
     @property
     def excess(self):
@@ -457,6 +471,7 @@ class Loop:
         config = LS
         edge = "valley"                       # the comparator that acts next
         mask_end = 0.0
+        on_since = 0.0                        # the on side's interval, which its timer bounds
         sample_times = np.arange(s.settle, s.duration, 1 / s.sample_hz) if s.sample_hz > 0 else np.zeros(0)
         samples = np.zeros(len(sample_times))
         next_sample = 0
@@ -479,24 +494,35 @@ class Loop:
         while time < s.duration:
             # search for the acting comparator's crossing, segment by segment
             # peak trips at SNS = VTHP + offset, valley at SNS = VTHV - offset (offset as INP - INN)
+            # A comparator whose common mode, the output, has left its range never trips, and
+            # the driver's timer ends the interval instead.
             shift = p.comp_offset_v + self.trip_noise(time)
             level_shift = shift if edge == "peak" else -shift
+            timer_end = on_since + (p.max_on_hs_s if edge == "peak" else p.max_on_ls_s)
             found = None
-            while found is None and time < s.duration:
-                stop = min(self.next_threshold_edge(time), s.duration)
+            while found is None and time < min(timer_end, s.duration):
+                stop = min(self.next_threshold_edge(time), timer_end, s.duration)
                 segment = Segment(self.system(config, self.supply(time)), state, self.vref)
-                found = self.find_crossing(segment, stop - time, edge, level_shift, self.band(time))
+                if self.in_range(state):
+                    found = self.find_crossing(segment, stop - time, edge, level_shift, self.band(time))
+                    if found is not None and not self.in_range(segment.at(found)):
+                        found = None
                 if found is None:
                     state, time = advance(config, state, time, stop, segment)
-            if found is None:
+            if time >= s.duration:
                 break
-            slope = abs(segment.sense_rate(found))
-            state, time = advance(config, state, time, time + found, segment)
+            forced = found is None
+            if not forced:
+                slope = abs(segment.sense_rate(found))
+                state, time = advance(config, state, time, time + found, segment)
             threshold_at_trip = self.threshold(state, edge, time)
 
             # comparator and driver delays, then the outgoing switch turns off
             # A crossing inside the blanking window acts once the window closes.
-            if edge == "peak":
+            if forced:
+                latch = time
+                off = latch + (p.drv_off_hs_s if edge == "peak" else p.drv_off_ls_s)
+            elif edge == "peak":
                 delay = ramp_delay(slope, p.ramp_slow_v_per_s, p.ramp_fast_v_per_s,
                                    p.comp_delay_rise_slow_s, p.comp_delay_rise_fast_s)
                 latch = max(time + delay, mask_end)
@@ -537,6 +563,7 @@ class Loop:
                 sense_at_swing = state[SENSE]
                 state, time = advance(far, state, time, min(end, s.duration))
             config = incoming
+            on_since = time
 
             # the extremum is where the switch node reverses the sense slope
             extremum = state[SENSE] if hard else sense_at_swing
@@ -545,7 +572,8 @@ class Loop:
             else:
                 coil_extremum = min(coil_at_off, state[COIL])
             if time >= s.settle:
-                result.trips.append(Trip(time, edge, hard, threshold_at_trip, extremum, coil_extremum))
+                result.trips.append(Trip(time, edge, hard, threshold_at_trip, extremum, coil_extremum,
+                                         forced))
 
             mask_end = latch + p.blanking_s
             edge = "valley" if edge == "peak" else "peak"
@@ -553,6 +581,11 @@ class Loop:
         result.sample_times = sample_times
         result.samples = samples
         return result
+
+    def in_range(self, state):
+        """Whether the output, the comparators' common mode, lies inside their input range."""
+        shift = state[OUT] - self.vref
+        return self.p.cm_range_low_v <= shift <= self.p.cm_range_high_v
 
     def initial_state(self):
         """Output at VDDH/2 and the coil at the valley threshold, or on the tone's steady state."""

@@ -188,8 +188,15 @@ def trip_errors(parameters, ring, offset_sigma):
             "offset_sigma_mv": offset_sigma * 1e3, "trip_error_3sigma_ma": sigma3 * 1e3}
 
 
+def largest_output_v(parameters):
+    """Largest output peak from VDDH/2 that both comparators still follow, either way."""
+    return min(parameters.cm_range_high_v, -parameters.cm_range_low_v)
+
+
 def model_figures(parameters, loop, offset_sigma, spectra=None):
     figures = compare(parameters, loop)
+    figures["largest_output_vpk"] = largest_output_v(parameters)
+    figures["largest_output_vrms"] = largest_output_v(parameters) / math.sqrt(2)
     ring = pad_ring(loop["offcentre"])
     figures["ring_hard_mv"], figures["ring_soft_mv"] = ring["hard"] * 1e3, ring["soft"] * 1e3
     figures.update(trip_errors(parameters, ring, offset_sigma))

@@ -2,12 +2,13 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 import time
 
 from hopbridge.model import Parameters
-from hopbridge.model_bench import rejection, thd_n
+from hopbridge.model_bench import largest_output_v, rejection, thd_n
 
 LEVELS_VRMS = (0.01, 0.03, 0.1, 0.2, 0.5, 1.0)
 TONES_HZ = (100.0, 300.0, 1e3, 3e3, 6e3)
@@ -26,8 +27,15 @@ def main(argv=None):
                "thd_vs_level": [], "thd_vs_frequency": [], "rejection_vs_frequency": []}
     started = time.process_time()
 
-    # THD+N against level at 1 kHz
+    # THD+N against level at 1 kHz, up to the largest output that the comparators follow
+    largest = largest_output_v(parameters) / math.sqrt(2)
+    results["largest_output_vrms"] = largest
     for level in LEVELS_VRMS:
+        if level > largest:
+            print(f"thd_n_db at {level} Vrms, 1 kHz: not run, above the largest output of {largest:.3f} Vrms",
+                  flush=True)
+            results["thd_above_range_vrms"] = results.get("thd_above_range_vrms", []) + [level]
+            continue
         value, _ = thd_n(parameters, level_vrms=level)
         print(f"thd_n_db at {level} Vrms, 1 kHz = {value:.2f}", flush=True)
         results["thd_vs_level"].append([level, value])

@@ -225,7 +225,7 @@ def parameters(tau=10e-6, delay=10e-9):
         comp_delay_fall_fast_s=delay, drv_off_hs_s=3e-9, drv_off_ls_s=3e-9, dead_hs_ls_soft_s=3e-9,
         dead_hs_ls_hard_s=3e-9, dead_ls_hs_soft_s=3e-9, dead_ls_hs_hard_s=4e-9, blanking_s=35e-9,
         switch_node_c_f=4.5e-12, comp_offset_v=0.0, threshold_lag_s=6e-9, comp_noise_audio_v=0.0,
-        comp_noise_wide_v=0.0)
+        comp_noise_wide_v=0.0, cm_range_high_v=1.0, cm_range_low_v=-1.2, max_on_hs_s=2e-6, max_on_ls_s=3e-6)
     return Parameters.from_dict(values)
 
 

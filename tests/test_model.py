@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from hopbridge import corner_runs, model_bench
-from hopbridge.model import Board, Loop, Parameters, Result, Stimulus, Trip, ramp_delay
+from hopbridge.model import COUPLE, OUT, Board, Loop, Parameters, Result, Stimulus, Trip, ramp_delay
 
 IDEAL_BOARD = Board(coil_loss=1e12, c_out=1.0, r_path=0.0)
 
@@ -23,7 +23,8 @@ def ideal(vdd=3.3, **changes):
         comp_delay_fall_fast_s=0.0, drv_off_hs_s=0.0, drv_off_ls_s=0.0, dead_hs_ls_soft_s=0.0,
         dead_hs_ls_hard_s=0.0, dead_ls_hs_soft_s=0.0, dead_ls_hs_hard_s=0.0, blanking_s=0.0,
         switch_node_c_f=0.0,
-        comp_offset_v=0.0, threshold_lag_s=0.0, comp_noise_audio_v=0.0, comp_noise_wide_v=0.0)
+        comp_offset_v=0.0, threshold_lag_s=0.0, comp_noise_audio_v=0.0, comp_noise_wide_v=0.0,
+        cm_range_high_v=10.0, cm_range_low_v=-10.0, max_on_hs_s=1.0, max_on_ls_s=1.0)
     values.update(changes)
     return Parameters.from_dict(values)
 
@@ -305,3 +306,30 @@ def test_ring_adds_to_its_own_edge_kind():
     assert Result(trips=trips).trip_error(ring_hard=1e-3) == pytest.approx(0.006)
     assert Result(trips=trips).trip_error(ring_soft=2e-3) == pytest.approx(0.006)
     assert Result(trips=trips[::-1]).trip_error(ring_hard=1e-3, ring_soft=3e-3) == pytest.approx(0.007)
+
+
+@pytest.mark.parametrize("shift, forced", [(0.5, True), (-0.5, True), (0.2, False)])
+def test_comparators_stop_outside_their_range(shift, forced):
+    print(f"output {shift:+.1f} V from VDDH/2 with a range of -0.3 to +0.3 V")
+    parameters = ideal(cm_range_high_v=0.3, cm_range_low_v=-0.3, max_on_hs_s=2e-6, max_on_ls_s=3e-6)
+    loop = Loop(parameters, Stimulus(duration=30e-6, noise=False, settle=1e-6), board=IDEAL_BOARD)
+    state = loop.initial_state()
+    state[OUT] += shift
+    state[COUPLE] += shift
+    trips = loop.run(state).trips
+    assert len(trips) >= 4
+    assert all(trip.forced == forced for trip in trips)
+    if forced:
+        # each side stays on for exactly its timer, and the idle band's levels are never read
+        times = [trip.time for trip in trips]
+        intervals = {trip.edge: later - trip.time for trip, later in zip(trips, times[1:])}
+        assert intervals["valley"] == pytest.approx(2e-6, rel=1e-3)
+        assert intervals["peak"] == pytest.approx(3e-6, rel=1e-3)
+
+
+def test_range_and_timers_are_checked():
+    print("a range that does not hold VDDH/2, and a timer of zero")
+    with pytest.raises(ValueError):
+        ideal(cm_range_high_v=-0.1)
+    with pytest.raises(ValueError):
+        ideal(max_on_ls_s=0.0)
