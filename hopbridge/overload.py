@@ -1,4 +1,4 @@
-"""Figures of the overload run: switch intervals, forced edges, return to control and stress."""
+"""Figures of the overload run: switch intervals, intervals not ended by a comparator, return to control and stress."""
 
 import sys
 
@@ -8,9 +8,8 @@ from hopbridge.rawfile import measure_main
 from hopbridge.waveform import MeasureError, crossings, extremum, switch_edges
 
 SENSE_GAIN_MV_PER_MA = 1.0
-# An edge whose sense stayed short of its threshold by more than the trip row's 8 mA was not ended
-# by its comparator.
-FORCED_SHORT_MA = 8.0
+# An interval whose sense turned more than the trip row's 8 mA from its threshold, short of it where
+# the timer cut it or beyond it where the comparator missed, was not ended by its comparator.
 TRIP_LIMIT_MA = 8.0
 # edges of comparator control that must close the run for control to count as regained
 REGAINED_EDGES = 4
@@ -80,9 +79,9 @@ def trip_error_ma(v, side, start, stop):
     return (value - threshold) * 1e3 / SENSE_GAIN_MV_PER_MA
 
 
-def forced(side, error):
-    """True where the sense stayed short of its threshold, so no comparator ended the interval."""
-    return error < -FORCED_SHORT_MA if side == "high" else error > FORCED_SHORT_MA
+def uncontrolled(error):
+    """True where the interval's trip lies outside the trip row, so its comparator did not end it."""
+    return abs(error) > TRIP_LIMIT_MA
 
 
 def measure(v):
@@ -111,15 +110,15 @@ def measure(v):
               if entry[2] < back and np.interp(entry[2], v["time"], offset - v["edge"]) < -INSIDE_MARGIN_V]
     if len(inside) < 4:
         raise MeasureError(f"{len(inside)} intervals inside the range, 4 needed")
-    figures["inside_forced"] = sum(forced(side, error) for side, _, _, error in inside)
+    figures["inside_uncontrolled"] = sum(uncontrolled(error) for *_, error in inside)
     figures["inside_high_us"] = max(stop - start for side, start, stop, _ in inside if side == "high") * 1e6
-    figures["overload_forced"] = sum(forced(side, error) for side, _, stop, error in closed if over < stop < back)
+    figures["overload_uncontrolled"] = sum(uncontrolled(error) for _, _, stop, error in closed if over < stop < back)
 
     # back in range: the closing run of edges within the trip row
     after = [entry for entry in closed if entry[2] > back]
     controlled = 0
-    for side, start, stop, error in reversed(after):
-        if abs(error) > TRIP_LIMIT_MA:
+    for *_, error in reversed(after):
+        if uncontrolled(error):
             break
         controlled += 1
     figures["regained"] = int(controlled >= REGAINED_EDGES)

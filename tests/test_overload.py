@@ -59,15 +59,15 @@ def figures_of(vectors):
     return overload.measure(overload.pick_vectors(vectors))
 
 
-def test_controlled_run_with_forced_edges_in_overload():
-    print("controlled inside, forced beyond the edge, controlled again from 12 us")
+def test_controlled_run_with_uncontrolled_edges_in_overload():
+    print("controlled inside, uncontrolled beyond the edge, controlled again from 12 us")
     edges = alternate(1e-6, OVER, 1e-6)
     edges += [(5.5e-6, "high", -3.0), (6.5e-6, "low", -3.0), (8.0e-6, "high", 20.0), (9.5e-6, "low", -40.0),
               (10.5e-6, "high", 20.0)]
     edges += [(11.5e-6, "low", -40.0)] + alternate(12e-6, 15.9e-6, 1e-6)
     figures = figures_of(run(edges))
-    assert figures["inside_forced"] == 0
-    assert figures["overload_forced"] == 3
+    assert figures["inside_uncontrolled"] == 0
+    assert figures["overload_uncontrolled"] == 3
     assert figures["longest_high_us"] == pytest.approx(1.5, abs=0.01)
     assert figures["longest_low_us"] == pytest.approx(1.5, abs=0.01)
     assert figures["beyond_us"] == pytest.approx(12.15 - 8.7, abs=0.05)
@@ -77,14 +77,14 @@ def test_controlled_run_with_forced_edges_in_overload():
 
 
 @pytest.mark.parametrize("side, error", [("low", -20.0), ("high", 20.0)])
-def test_forced_edge_inside_the_range_is_counted(side, error):
-    print(f"one {side} side on after a forced edge inside the range")
+def test_uncontrolled_edge_inside_the_range_is_counted(side, error):
+    print(f"one {side} side on after an edge 20 mA from its threshold inside the range")
     edges = alternate(1e-6, OVER, 1e-6)
     index = next(i for i, edge in enumerate(edges) if edge[1] == side and i > 1)
     edges[index] = (edges[index][0], side, error)
     edges += alternate(5.5e-6, 15.9e-6, 1e-6)
     figures = figures_of(run(edges))
-    assert figures["inside_forced"] == 1
+    assert figures["inside_uncontrolled"] == 1
 
 
 def test_stuck_side_runs_to_the_end():
