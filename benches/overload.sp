@@ -6,7 +6,7 @@ hopbridge overload: the band drives the output beyond the comparators' range and
 * the edge at the load's pace, the case of a loop filter at full scale, and a band of -90 to
 * -30 mA brings it back.
 .param t_bias=20n t_comp=0.4u t_release=1u
-.param t_over=3.5u t_back=9.5u t_stop=12.5u
+.param t_over=3.5u t_back=9.5u t_stop=13.5u
 .param range_high={vdd < 3.15 ? 0.785 : (vdd < 3.45 ? 1.055 : 1.195)}
 .param out_start={range_high - 0.12}
 

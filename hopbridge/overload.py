@@ -106,8 +106,10 @@ def measure(v):
     if not np.any(beyond):
         raise MeasureError("the output never leaves the comparators' range")
     figures["beyond_us"] = float(np.sum(np.diff(v["time"])[beyond[1:]])) * 1e6
-    inside = [entry for entry in closed
-              if entry[2] < back and np.interp(entry[2], v["time"], offset - v["edge"]) < -INSIDE_MARGIN_V]
+    # An interval across the band's step holds both bands' ramps, so it is left out.
+    inside = [(side, start, stop, error) for side, start, stop, error in closed
+              if stop < back and not start < over < stop
+              and np.interp(stop, v["time"], offset - v["edge"]) < -INSIDE_MARGIN_V]
     if len(inside) < 4:
         raise MeasureError(f"{len(inside)} intervals inside the range, 4 needed")
     figures["inside_uncontrolled"] = sum(uncontrolled(error) for *_, error in inside)
