@@ -89,7 +89,7 @@ def test_uncontrolled_edge_inside_the_range_is_counted(side, error):
 
 def test_interval_across_the_band_step_is_left_out_of_the_inside_case():
     print("a high-side interval from 4.5 to 6 us holds the band's step and ends 20 mA short")
-    edges = alternate(1.5e-6, 4.6e-6, 1e-6) + [(6e-6, "low", -20.0)] + alternate(6.5e-6, 15.9e-6, 1e-6)
+    edges = alternate(1.5e-6, 4.6e-6, 1e-6) + [(6e-6, "low", -20.0)] + alternate(6.25e-6, 15.9e-6, 1e-6)
     figures = figures_of(run(edges))
     assert figures["inside_uncontrolled"] == 0
     assert figures["overload_uncontrolled"] == 1
