@@ -37,6 +37,7 @@ SOURCES = {
     "stability": "schematic (comparator core)",
     "bridge": "schematic, comparator extracted",
     "tone": "schematic, comparator extracted",
+    "overload": "schematic, comparator extracted",
     "powerdown": "schematic, comparator extracted",
     "hold": "schematic, comparator extracted",
     "supply_vddh_first": "schematic, comparator extracted",
@@ -106,6 +107,12 @@ LABELS = {
     "bridge_start_offset": "Output offset at PD release",
     "switch_stress_low": "Largest drain-source voltage, low side",
     "switch_stress_high": "Largest drain-source voltage, high side",
+    "overload_longest_high": "Longest high-side interval, output beyond the range",
+    "overload_longest_low": "Longest low-side interval, output beyond the range",
+    "overload_inside_range": "Intervals cut inside the range",
+    "overload_return": "Control regained back in range",
+    "overload_stress_low": "Largest drain-source voltage in overload, low side",
+    "overload_stress_high": "Largest drain-source voltage in overload, high side",
 }
 
 # conditions of rows that set a parameter, as the datasheet gives them
