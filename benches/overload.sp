@@ -1,14 +1,14 @@
 hopbridge overload: the band drives the output beyond the comparators' range and back
 
 * timing and bands
-* The idle band settles the loop with the output 0.12 V inside the comparators' upper range edge at
+* The idle band settles the loop with the output 0.06 V inside the comparators' upper range edge at
 * the corner (comp bench, cm_range_high_v). A band of +30 to +90 mA then drives the output across
 * the edge at the load's pace, the case of a loop filter at full scale, and a band of -90 to
 * -30 mA brings it back.
 .param t_bias=20n t_comp=0.4u t_release=1u
 .param t_over=3.5u t_back=9.5u t_stop=13.5u
 .param range_high={vdd < 3.15 ? 0.785 : (vdd < 3.45 ? 1.055 : 1.195)}
-.param out_start={range_high - 0.12}
+.param out_start={range_high - 0.06}
 
 .include $ROOT/benches/hb_core_enabled.spice
 .include $ROOT/spice/hb_core.spice
