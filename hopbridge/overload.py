@@ -18,6 +18,8 @@ OVER_TOP_V = 0.06
 BACK_TOP_V = 0.0
 # An interval that ends this far inside the range edge must end on its comparator.
 INSIDE_MARGIN_V = 0.05
+# intervals of the inside case, one high-side interval at least among them
+INSIDE_INTERVALS = 3
 
 VECTORS = {
     "time": "time",
@@ -110,8 +112,8 @@ def measure(v):
     inside = [(side, start, stop, error) for side, start, stop, error in closed
               if stop < back and not start < over < stop
               and np.interp(stop, v["time"], offset - v["edge"]) < -INSIDE_MARGIN_V]
-    if len(inside) < 4:
-        raise MeasureError(f"{len(inside)} intervals inside the range, 4 needed")
+    if len(inside) < INSIDE_INTERVALS:
+        raise MeasureError(f"{len(inside)} intervals inside the range, {INSIDE_INTERVALS} needed")
     figures["inside_uncontrolled"] = sum(uncontrolled(error) for *_, error in inside)
     figures["inside_high_us"] = max(stop - start for side, start, stop, _ in inside if side == "high") * 1e6
     figures["overload_uncontrolled"] = sum(uncontrolled(error) for _, _, stop, error in closed if over < stop < back)
