@@ -10,6 +10,29 @@ After each switch edge the driver ignores the opposite comparator for a fixed bl
 
 The sense network reproduces the coil current exactly only where its time constant equals L/DCR of the coil (10 us). The kit's rhigh and cap_cmim move the time constant from about 5.4 us (fast_hot) to 16 us (slow_cold). At 1 kHz the sense gain lies within 0.4 % of 1 mV/mA at every corner, but at 20 kHz it runs from 0.71 mV/mA (slow_cold) through 0.99 mV/mA (typical) to 1.33 mV/mA (fast_hot), because the network's corner moves from 10 to 30 kHz with the time constant (sense bench, `signoff sim signoff/hopbridge.toml sense` at every corner on commit 912f43f with the 20 kHz print added). Within one switching cycle, however, the sense ramp follows the time constant, so the coil-current band and the idle frequency move with the corner while the sense voltage still trips at the thresholds. The trip errors below are read on the sense voltage against the thresholds at their source.
 
+## Input range and maximum on-time
+
+Both comparators take the output, through FB and the thresholds, as their input common mode. They follow it only inside their input range, which the comp bench searches at each corner as the highest and lowest common mode, from VDDH/2, at which the 10 mV step delay is still 15 ns or less (`signoff sim signoff/hopbridge.toml comp` at every corner, on the drawn comparator at rated length, commit aadaf58). The largest output level is the narrower side of that range, because the output of a sine swings both ways.
+
+| Corner | Upper range edge (V) | Lower range edge (V) | Largest output peak (V) | Largest output level (Vrms) |
+|---|---|---|---|---|
+| typical | +1.055 | -1.18 | 1.055 | 0.746 |
+| slow_cold | +0.785 | -1.075 | 0.785 | 0.555 |
+| slow_hot | +0.975 | -0.745 | 0.745 | 0.527 |
+| fast_cold | +1.195 | -1.405 | 1.195 | 0.845 |
+| fast_hot | +1.37 | -1.06 | 1.06 | 0.750 |
+
+Beyond the range a comparator trips late or not at all. A timer on each side of the driver therefore ends any switch interval that outlasts the longest one that the comparators still end, and forces the latch over. An output beyond the range then costs the accuracy of those trips but never control, and the loop walks the output back into range. The timers charge a MIM from the IREF-derived blanking bias, so their length follows neither rhigh nor the supply.
+
+| Timer | Shortest | Longest | Longest interval the comparators end on a 60 mV band |
+|---|---|---|---|
+| High side | 1.81 us (fast_cold) | 2.02 us (slow_hot) | 1.39 us (slow_cold, at the upper range edge) |
+| Low side | 2.81 us (fast_cold) | 3.15 us (slow_hot) | 2.33 us (slow_cold, at the lower range edge) |
+
+A band wider than 60 mV, or a threshold step in the middle of an interval, stretches an interval in proportion. Where such an interval outlasts the timer inside the range, the timer ends it and that trip lands short of its threshold. Keep the band at 60 mV and move it smoothly to avoid this.
+
+The overload bench holds the timer's action. It starts the loop near the upper range edge, steps the band to +30 to +90 mA so that the output climbs across the edge at the load's pace, and then steps it to -90 to -30 mA to bring the output back, at slow_cold, typical and fast_cold.
+
 Each comparator is a PMOS input pair with half-width neutralization dummies, which cancel the gate-drain kickback into the threshold pin. The comparator is the one drawn block of the macro. Every other block is simulated from its schematic with estimated junction areas and wire loads.
 
 ## Pins
@@ -172,11 +195,11 @@ Output spectra of the loop model at typical, with a 1 kHz tone at 0.2 Vrms, at i
 
 ![Model sweeps](model_sweeps.png)
 
-THD+N of the loop model against output level and frequency, and its rejection of VDDH against frequency. `make model-sweeps` at 1db9c3f read the typical corner's parameters and transistor loop, as a model bench run recorded them in tests/cases/model/typical.json, and took 403 s of CPU. At low levels THD+N follows the idle noise floor, and at 1 Vrms the output comes within 0.24 V of the rails.
+THD+N of the loop model against output level and frequency, and its rejection of VDDH against frequency. `make model-sweeps` at 1db9c3f read the typical corner's parameters and transistor loop, as a model bench run recorded them in tests/cases/model/typical.json, and took 403 s of CPU. At low levels THD+N follows the idle noise floor. The plot still shows the 1 Vrms point of that run, which lies above the largest output level at every corner (0.527 to 0.845 Vrms, see "Input range and maximum on-time"). The model of 1db9c3f did not yet stop its comparators outside their range, so that point is dropped from the table below and does not hold.
 
 | Sweep | Points |
 |---|---|
-| THD+N at 1 kHz against level (Vrms: dB) | 0.01: -55.5, 0.03: -65.2, 0.1: -75.6, 0.2: -81.4, 0.5: -88.9, 1.0: -76.4 |
+| THD+N at 1 kHz against level (Vrms: dB) | 0.01: -55.5, 0.03: -65.2, 0.1: -75.6, 0.2: -81.4, 0.5: -88.9 |
 | THD+N at 0.2 Vrms against frequency (Hz: dB) | 100: -82.1, 300: -79.6, 1k: -81.4, 3k: -81.7, 6k: -81.6 |
 | Rejection of a 500 mVpp square wave on VDDH (Hz: dB) | 100: 139.3, 217: 130.4, 1k: 106.3, 5k: 79.4, 20k: 60.9 |
 
@@ -196,4 +219,4 @@ The specification gives the idle frequency as about 1.25 to 1.5 MHz. It is a str
 
 A band that lies wholly above or below zero, as with a large signal, makes one edge in each cycle hard. The coil current then holds the switch node at the far rail's diode for the whole dead time while the sense voltage keeps moving, so each nanosecond of dead time adds up to about 0.5 mA to that trip's error. The loop model, held to a transistor loop with such a band at every corner, predicts a hard-edge trip error of 7.74 mA at fast_hot with the nominal offset, just under the 8 mA of the trip row. With 3 sigma of offset added it predicts 10.26 mA at fast_hot and 8.04 mA at fast_cold, so a part at the edge of the offset distribution can trip beyond 8 mA on hard edges at fast corners.
 
-The input common mode of the comparator is verified at VDDH/2 ± 0.3 V at 3.0 V, slow_cold only.
+The specification's common-mode row holds the comparator at VDDH/2 ± 0.3 V at 3.0 V and slow_cold. Its whole input range, and so the largest output level, is given at every corner under "Input range and maximum on-time".
