@@ -24,6 +24,12 @@ Floating blanking mirror in power-down
 Blanking figure after the bias parking
    Once the blanking bias was parked while the driver is off, the delay node starts discharged, so the blanking output falls once when the driver is enabled. The driver bench took that fall as the end of the mask after the first falling edge of Q and printed -257 ns. The bench now looks for the mask's fall after Q has fallen, which gives 34.4 ns at typical (``signoff sim signoff/hopbridge.toml driver --corner typical``). The driver also masks the set input for about 40 ns after it is enabled, which is harmless because the latch starts reset.
 
+Maximum on-time
+   The overload bench, run on the driver before its timers (``signoff sim signoff/hopbridge.toml overload --corner slow_cold`` on the rated-length comparator at 5bc32e0), lost control as the design review's whole-bridge run had: the output crossed the comparators' upper range edge at 0.785 V above VDDH/2, the high side stayed on for the last 9.4 us of the run, and no comparator ended an interval after the band stepped back. Each side of the driver now has a timer, a 1 uA mirror of the blanking bias into a MIM of 32 um (high side) or 40 um (low side) square, read by a long-channel inverter. It forces a reset after 1.81 to 2.02 us of high side and a set after 2.81 to 3.15 us of low side over the five corners, against 1.39 and 2.33 us for the longest intervals that the comparators still end on a 60 mV band at slow_cold. With the timers the same run kept switching, one interval of 1.95 us ended on the high side's timer, and the last four trips after the return lay within 2.2 mA of their thresholds. A prototype of the timer in its own deck moved by only 10 % over the corners, because the inverter's trip and the MIM's charge both scale with VDDH and IREF does not.
+
+Overload run's inside case
+   The first inside case took every interval that ended more than 50 mV inside the range edge. At slow_cold the band's step from the idle band to +30 to +90 mA fell inside a high-side interval, which then had to ramp 120 mV and outlasted the timer at the output's 0.57 V. That interval holds two bands' ramps, so the inside case now leaves out any interval across a step. A threshold step inside an interval can stretch it past the timer in use too, and the datasheet says so.
+
 Comparator
 ----------
 
@@ -97,6 +103,15 @@ Ideal capacitors in the schematic
 
 Whole-bridge runs
 -----------------
+
+Reference pin in power-down
+   Opening IREF in power-down left the board's ideal 10 uA source with no path: the bias bench put the open pin at 17.9 V at typical (``signoff sim signoff/hopbridge.toml bias`` at 97cd92a with the pass device in). The board now feeds IREF from a cascoded hv PMOS mirror (benches/hb_iref_source.spice) whose output runs from a supply of its own. It gives 10.00 uA from 0 to 2 V on the pin at typical, slow_cold and fast_hot, and the open pin settles at that supply, 3.0 to 3.6 V, taking 0.03 to 0.11 nA (``hold`` at every corner, 912f43f). The bias currents did not move, 20.274 uA at typical before and after.
+
+Channel currents in the raw file
+   The bridge post first asked for ``@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]`` and failed, because ngspice writes a saved device quantity as ``i(@n...[ids])``. The post now takes either name, and ``[ids]`` of an instance with m=4 is the whole current of the four.
+
+Wake-up at a looser tolerance
+   The bridge run at typical crossed its supply ramp and clocked wake-up at reltol 1e-3 and switched to 1e-4 0.35 us before the drivers start. It took 38,556 points in place of 45,096, and every figure stayed within 0.01 mA, 0.01 ns and 0.005 mV of the run at 1e-4 throughout (``signoff sim signoff/hopbridge.toml bridge --corner typical`` at 8db6de0 against 912f43f).
 
 CPU time of the bridge run
    The typical bridge run simulates 25.3 us (1 us supply ramp, 5.5 us until the monitor has released the sequencer at every corner, 5.5 us of wake-up, 14 idle cycles, power-down entry). In ``signoff run signoff/hopbridge.toml`` with all eight cores busy it took 1416 s of analysis CPU for 65,573 accepted points, which is 56 s per simulated microsecond and about 22 ms per point. Each switch edge costs about 1,000 points and each clock edge about 50, and every point costs about four Newton iterations of some 330 PSP devices. The idle stretch follows the corner's expected frequency, so slow_cold (32.3 us, 0.76 MHz) took 1453 s and fast_hot (21.3 us, 2.43 MHz) 1539 s. The tone run simulates 32 us and is the longest bench (2318 s of analysis CPU for 107,333 points at typical). The whole sign-off therefore takes 40 to 45 minutes on eight cores, which misses the 30-minute aim, and the long benches carry a 60-minute time-out.
