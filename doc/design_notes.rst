@@ -105,7 +105,7 @@ Whole-bridge runs
 -----------------
 
 Reference pin in power-down
-   Opening IREF in power-down left the board's ideal 10 uA source with no path: the bias bench put the open pin at 17.9 V at typical (``signoff sim signoff/hopbridge.toml bias`` at 97cd92a with the pass device in). The board now feeds IREF from a cascoded hv PMOS mirror (benches/hb_iref_source.spice) whose output runs from a supply of its own. It gives 10.00 uA from 0 to 2 V on the pin at typical, slow_cold and fast_hot, and the open pin settles at that supply, 3.0 to 3.6 V, taking 0.03 to 0.11 nA (``hold`` at every corner, 912f43f). The bias currents did not move, 20.274 uA at typical before and after.
+   Opening IREF in power-down left the board's ideal 10 uA source with no path: the bias bench put the open pin at 17.9 V at typical (``signoff sim signoff/hopbridge.toml bias`` on 97cd92a with the pass device added and the ideal source still on the bench). The board now feeds IREF from a cascoded hv PMOS mirror (benches/hb_iref_source.spice) whose output runs from a supply of its own. It gives 10.00 uA from 0 to 2 V on the pin at typical, slow_cold and fast_hot, and the open pin settles at that supply, 3.0 to 3.6 V, taking 0.03 to 0.11 nA (``hold`` at every corner, 912f43f). The bias currents did not move, 20.274 uA at typical before and after.
 
 Channel currents in the raw file
    The bridge post first asked for ``@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]`` and failed, because ngspice writes a saved device quantity as ``i(@n...[ids])``. The post now takes either name, and ``[ids]`` of an instance with m=4 is the whole current of the four.
