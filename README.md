@@ -46,11 +46,11 @@ The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it
 | hb_sense | spice/hb_sense.spice | rhigh 100 kOhm from SWK to SNS and cap_cmim 100 pF from SNS to FB, tau = L/DCR = 10 us |
 | hb_sense_clamp | spice/hb_sense_clamp.spice | Shorts the sense capacitor while PD_H is high, so the comparators' enable charge is gone before the drivers start |
 | hb_comparator | spice/hb_comparator.spice, layout/hb_comparator.py | PMOS input pair with half-width neutralization dummies, resistor-averaged loads, two gain stages, output low while disabled. Drawn, and simulated extracted in every bench but the stability bench |
-| hb_driver | spice/hb_driver.spice | SR latch, 35 ns blanking, non-overlap from the gate voltages, tapered gate drivers, both switches off while EN is low or PD_H high |
+| hb_driver | spice/hb_driver.spice | SR latch, 35 ns blanking, non-overlap from the gate voltages, tapered gate drivers, a maximum on-time for each side, both switches off while EN is low or PD_H high |
 | hb_level_shifter | spice/hb_level_shifter.spice | Cross-coupled VDDL to VDDH shifter, forced off while VDDL is not good |
 | hb_supply_monitor | spice/hb_supply_monitor.spice | VDDL-good from a weakened shifter replica, sequencer reset held for at least 1 us |
 | hb_switch | spice/hb_switch.spice | hv PMOS and NMOS switches, leakage balance, damped decoupling, 1 MOhm + 1 MOhm hold divider |
-| hb_bias | spice/hb_bias.spice | IREF diode and mirrors to the comparators and the blanking delay, cut while disabled |
+| hb_bias | spice/hb_bias.spice | IREF pass device, diode and mirrors to the comparators and the blanking delay. The pass device opens the IREF pin while disabled |
 | hb_decap | spice/hb_decap.spice | Damped decoupling of VDDL and VDDH to AGND |
 | hb_pad_damp | spice/hb_pad_damp.spice | Series RC on the SWK and FB Kelvin pads, which settles their bondwire ringing after each switch edge |
 | hb_core | spice/hb_core.spice | Every analog instance of the macro and the wires between them. hb_top (spice/hb_top.spice) adds the input gates, the sequencer with its output buffers and the supply monitor, and every bench that includes hb_top includes hb_core too |
@@ -113,7 +113,11 @@ Every bench that instantiates hb_comparator simulates its extracted netlist, bot
 
 ## Switch stress and gate voltage
 
-The switch node passes each rail by up to about 1 V on every soft edge, while the body diode carries the coil current for the rest of the dead time. The largest drain-source voltage of each switch over the whole bridge run is held to 4.8 V, 10 % under the 5.3 V minimum drain-source breakdown that the kit's process specification gives for hv devices (HV-NMOS and HV-PMOS sections). The same sections give 3.3 V as the hv gate voltage maximum. At VDDH = 3.6 V every switch and driver gate already runs beyond it, and the off switch's gate-drain overlap also sees the overshoot. Lifetime under these conditions is not characterised.
+The switch node passes each rail by up to about 1 V on every soft edge, while the body diode carries the coil current for the rest of the dead time. The largest drain-source voltage of each switch over the whole bridge run is held to 4.8 V, 10 % under the 5.3 V minimum drain-source breakdown that the kit's process specification gives for hv devices (HV-NMOS and HV-PMOS sections). The same sections give 3.3 V as the hv gate voltage maximum, at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every hv device whose gate can see VDDH is drawn at that length or longer, and `tests/test_rated_lengths.py` fails on any hv instance under spice/ below it. At VDDH = 3.6 V every switch and driver gate still runs beyond 3.3 V, and the off switch's gate-drain overlap also sees the overshoot. Lifetime under these conditions is not characterised.
+
+## Control at full scale
+
+The comparators take the output as their common mode and follow it only inside their input range, which the comp bench prints at every corner (`cm_range_high_v`, `cm_range_low_v`). Beyond it a comparator trips late or never. A timer on each side of `hb_driver` therefore ends any switch interval longer than the longest that the comparators still end at the range edge, and forces the latch over, so the loop keeps switching and walks the output back into range. The overload bench holds this at slow_cold, typical and fast_cold. It starts the loop just inside the upper range edge, steps the band to +30 to +90 mA so that the output climbs across the edge, and then to -90 to -30 mA to bring it back. Its rows hold the longest interval of each side, intervals inside the range that the timer must not cut, the return to control and both stress figures. The loop model takes the range and the timers from its own decks at the corner, stops its comparators outside the range, and prints the largest output level. The datasheet gives that level at each corner.
 
 ## Loop model
 

@@ -211,7 +211,7 @@ The drawn comparator (131.6 um by 97.2 um), made from the GDS by `make layout-pn
 
 The switch node passes each rail by up to about 1 V on every soft edge, while the body diode carries the coil current through the dead time. The largest drain-source voltage of each switch over the whole bridge run, power-down entry included, is held to 4.8 V. That is 10 % under the 5.3 V minimum drain-source breakdown that the kit's process specification gives for hv devices (HV-NMOS and HV-PMOS sections).
 
-The same sections give 3.3 V as the maximum gate voltage of hv devices. At VDDH = 3.6 V every switch and driver gate runs beyond it, and the off switch's gate-drain overlap also sees the overshoot. Lifetime under these conditions is not characterised.
+The same sections give 3.3 V as the maximum gate voltage of hv devices, at gate lengths of at least 0.6 um (NMOS) and 0.5 um (PMOS). Every hv device whose gate can see VDDH is drawn at that length or longer. At VDDH = 3.6 V every switch and driver gate still runs beyond 3.3 V, and the off switch's gate-drain overlap also sees the overshoot. Lifetime under these conditions is not characterised.
 
 ## Limitations
 
