@@ -5,7 +5,7 @@
 *   VTHPS thp_s out, VTHVS thv_s out (thresholds referred to the output node)
 
 * macro
-XDUT sw swk fb vthp vthv pd clk iref vddh vddl agnd pgnd hb_top
+XDUT sw swk fb vthp vthv pd clk ready iref vddh vddl agnd pgnd hb_top
 
 * VDDH supply and decoupling
 RSUPH vddh_s vddh_b 10m
@@ -76,6 +76,8 @@ CPADPD pd pd_pad 0.5p
 RPADPD pd_pad 0 20
 CPADCLK clk clk_pad 0.5p
 RPADCLK clk_pad 0 20
+CPADREADY ready ready_pad 0.5p
+RPADREADY ready_pad 0 20
 CPADIREF iref iref_pad 0.5p
 RPADIREF iref_pad 0 20
 CPADVDDH vddh vddh_pad 0.5p

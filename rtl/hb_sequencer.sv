@@ -13,7 +13,8 @@ module hb_sequencer #(
     output logic comp_en,
     output logic drv_en,
     output logic pd_n,
-    output logic clk_run
+    output logic clk_run,
+    output logic ready
 );
 
     logic clear_n;
@@ -35,6 +36,9 @@ module hb_sequencer #(
 
     // request the pad clock only while waking
     assign clk_run = clear_n & ~done;
+
+    // tell the chip that the bridge runs, so it knows when the pad clock is needed
+    assign ready = drv_en;
 
     // synchronise the release
     always_ff @(posedge gated_clk or negedge clear_n) begin

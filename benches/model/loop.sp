@@ -8,7 +8,7 @@ hopbridge model: short transistor loop, idle band then an off-centre band
 * The board instantiates hb_top, so the loop's macro takes that name here. It holds the analog core
 * alone. Sources at VDDL level through 1 kOhm stand in for the sequencer's buffered enables, and one
 * at VDDH level for the supply monitor's GOOD_H.
-.subckt hb_top SW SWK FB VTHP VTHV PD CLK IREF VDDH VDDL AGND PGND
+.subckt hb_top SW SWK FB VTHP VTHV PD CLK READY IREF VDDH VDDL AGND PGND
 
 * enables, power-down and supply good
 VBIASEN bias_en_s AGND pwl(0 0 {t_bias} 0 {t_bias+5n} {vddl})
@@ -21,6 +21,7 @@ VPDN pd_n_s AGND pwl(0 0 {t_release} 0 {t_release+5n} {vddl})
 RPDN pd_n_s PD_N 1k
 VGOOD good_s AGND {vdd}
 RGOOD good_s GOOD_H 1k
+RREADY READY AGND 1meg
 
 XCORE SW SWK FB VTHP VTHV IREF BIAS_EN COMP_EN DRV_EN PD_N GOOD_H VDDH VDDL AGND PGND hb_core
 

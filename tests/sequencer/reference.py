@@ -3,7 +3,8 @@
 SYNC_STAGES = 2
 COMP_COUNT = 30
 DRIVE_COUNT = 50
-OUTPUTS = ("bias_en", "comp_en", "drv_en", "pd_n", "clk_run")
+ENABLES = ("bias_en", "comp_en", "drv_en", "pd_n")
+OUTPUTS = ENABLES + ("clk_run", "ready")
 
 
 class Sequencer:
@@ -47,4 +48,5 @@ class Sequencer:
             "drv_en": driving,
             "pd_n": driving,
             "clk_run": int(self.released and not self.awake),
+            "ready": driving,
         }

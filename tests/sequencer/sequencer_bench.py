@@ -8,7 +8,7 @@ import cocotb
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, Timer
 
-from tests.sequencer.reference import COMP_COUNT, DRIVE_COUNT, OUTPUTS, SYNC_STAGES, Sequencer
+from tests.sequencer.reference import COMP_COUNT, DRIVE_COUNT, ENABLES, OUTPUTS, SYNC_STAGES, Sequencer
 
 HALF_PERIOD_NS = 50
 SETTLE_NS = 1
@@ -110,12 +110,13 @@ class Bench:
         while rises < SYNC_STAGES + DRIVE_COUNT + 10:
             if await self.half():
                 rises += 1
-                for name in OUTPUTS[:4]:
+                for name in ENABLES + ("ready",):
                     if name not in first and self.read(name) == "1":
                         first[name] = rises
         bias = SYNC_STAGES + 1
         self.expect(first.get("bias_en") == bias, f"bias_en rose at edge {first.get('bias_en')}, not {bias}")
-        for name, count in (("comp_en", COMP_COUNT), ("drv_en", DRIVE_COUNT), ("pd_n", DRIVE_COUNT)):
+        for name, count in (("comp_en", COMP_COUNT), ("drv_en", DRIVE_COUNT), ("pd_n", DRIVE_COUNT),
+                            ("ready", DRIVE_COUNT)):
             self.expect(first.get(name) == bias + count,
                         f"{name} rose at edge {first.get(name)}, not {bias + count}")
         period_us = 2 * HALF_PERIOD_NS / 1000
@@ -129,6 +130,7 @@ class Bench:
         await self.clock(cycles)
         self.expect(self.own_edges == edges, f"{self.own_edges - edges} own clock edges while awake")
         self.expect(self.read("clk_run") == "0", "clk_run high while awake")
+        self.expect(self.read("ready") == "1", "ready low while awake")
 
     def finish(self):
         self.expect(self.checks > 0, "no checks ran")
