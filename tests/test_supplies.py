@@ -91,3 +91,80 @@ def test_missing_vector_and_missing_file_fail(tmp_path):
     write_raw(tmp_path / "truncated.raw", vectors)
     (tmp_path / "truncated.raw").write_bytes((tmp_path / "truncated.raw").read_bytes()[:-8])
     assert supplies.main([str(tmp_path / "truncated.raw")]) == 1
+
+
+def dropped_run(drop_at=3e-6, back_at=5e-6, off_at=3.2e-6, again_at=11e-6, supply=1.2):
+    """A wake-up, a supply drop with the drivers off, the supply back and a second wake-up."""
+    vectors = run(bias_at=0.2e-6, comp_at=0.5e-6, drive_at=1e-6, low_side_at=1.1e-6)
+    time = np.arange(0, 20e-6, 1e-9)
+    for name, value in list(vectors.items()):
+        if name != "time":
+            vectors[name] = np.interp(time, vectors["time"], value)
+    vectors["time"] = time
+    drive = (time >= 1e-6) & ((time < off_at) | (time >= again_at))
+    vectors["v(xdut.xcore.drv_en_h)"] = np.where(drive, VDD, 0.0)
+    vectors["v(xdut.xcore.gn)"] = np.where(drive & (time >= 1.1e-6), VDD, 0.0)
+
+    # supply falls over 0.5 us and comes back over 0.5 us
+    vectors["v(vddl_s)"] = supply * np.interp(time, [0, drop_at, drop_at + 0.5e-6, back_at, back_at + 0.5e-6],
+                                              [1, 1, 0, 0, 1])
+    vectors["v(vddh_s)"] = np.full_like(time, VDD)
+    return vectors
+
+
+def test_rewake_counts_from_the_return():
+    print("VDDL back at 5.45 us, drivers again at 11 us")
+    figures = supplies.measure(supplies.pick_vectors(dropped_run(), "vddl"))
+    assert figures["rewake_us"] == pytest.approx(11 - 5.45, abs=2e-3)
+    assert figures["woke"] == 1
+    assert figures["order_faults"] == 0
+
+
+def test_late_rewake_fails():
+    print("drivers again 10.55 us after VDDL is back")
+    figures = supplies.measure(supplies.pick_vectors(dropped_run(again_at=16e-6), "vddl"))
+    assert figures["rewake_us"] == pytest.approx(10.55, abs=2e-3)
+    assert figures["woke"] == 0
+
+
+def test_first_wake_alone_is_not_a_rewake():
+    print("drivers never off through the drop")
+    figures = supplies.measure(supplies.pick_vectors(dropped_run(off_at=30e-6), "vddl"))
+    assert "rewake_us" not in figures
+    assert figures["woke"] == 0
+    print("the same run judged on its first wake-up")
+    assert supplies.measure(supplies.pick_vectors(dropped_run(off_at=30e-6)))["woke"] == 1
+
+
+def test_swapped_supply_edges_fail():
+    print("supply that rises from 0 V and never drops, then one that drops and never returns")
+    vectors = dropped_run()
+    time = vectors["time"]
+    vectors["v(vddl_s)"] = 1.2 * np.clip(time / 1e-6, 0, 1)
+    with pytest.raises(MeasureError):
+        supplies.measure(supplies.pick_vectors(vectors, "vddl"))
+    vectors["v(vddl_s)"] = 1.2 * np.where(time < 3e-6, 1.0, 0.0) + 0.01
+    with pytest.raises(MeasureError):
+        supplies.measure(supplies.pick_vectors(vectors, "vddl"))
+
+
+def test_return_of_the_other_supply_is_read():
+    vectors = dropped_run()
+    vectors["v(vddh_s)"], vectors["v(vddl_s)"] = vectors["v(vddl_s)"] * VDD / 1.2, np.full_like(vectors["time"], 1.2)
+    figures = supplies.measure(supplies.pick_vectors(vectors, "vddh"))
+    assert figures["rewake_us"] == pytest.approx(11 - 5.45, abs=2e-3)
+    with pytest.raises(MeasureError):
+        supplies.measure(supplies.pick_vectors(vectors, "vddl"))
+
+
+def test_missing_supply_vector_fails(tmp_path):
+    vectors = dropped_run()
+    del vectors["v(vddl_s)"]
+    with pytest.raises(MeasureError):
+        supplies.pick_vectors(vectors, "vddl")
+    write_raw(tmp_path / "supplies.raw", vectors)
+    shutil.copy(CASES / "tran.log", tmp_path / "run.log")
+    assert supplies.main([str(tmp_path / "supplies.raw"), "--return-of", "vddl"]) == 1
+    print("VDDH never drops in this run")
+    assert supplies.main([str(tmp_path / "supplies.raw"), "--return-of", "vddh"]) == 1
+    assert supplies.main([str(tmp_path / "supplies.raw")]) == 0
