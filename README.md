@@ -14,7 +14,7 @@ The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it
           ^ clk_run            ── drv_en  ─>   is not good)      ─> drv_en_h       v blanking bias
           └─────────────────── ── pd_n    ─>                     ─> pd_h
                    ^ reset_n                   ^ good
-                   └────────── hb_supply_monitor (VDDL good, in the VDDH domain)
+                   └────────── hb_supply_monitor (VDDL and VDDH good, in the VDDH domain)
  VTHP ─(10k)─> ┌───────────────┐ peak (reset)   ┐
           SNS >│ hb_comparator │                ├─> hb_driver ─ GP ─> hb_switch ── SW pad ───┐
  VTHV ─(10k)─> │  x2           │ valley (set)   ┘   latch, blanking,  GN ─> hv PMOS, hv NMOS │ 10 uH, 1 Ohm
@@ -34,7 +34,8 @@ The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it
 | FB | VDDH | input | Kelvin sense of the output node, reference of the sense capacitor and thresholds |
 | VTHP, VTHV | VDDH | input | Peak and valley thresholds, FB + 1 mV/mA, from a 10 kOhm source |
 | PD | VDDL | input | Power-down, active high, acts without the clock |
-| CLK | VDDL | input | 10 MHz sequencer clock, may stop while PD is high |
+| CLK | VDDL | input | 10 MHz sequencer clock, must run whenever PD is low and READY is low, after a brown-out of either supply too |
+| READY | VDDL | output | High while the drivers are enabled, low while PD is high or either supply is not good |
 | IREF | VDDH | input | 10 uA reference current, sunk to AGND |
 | VDDH, VDDL | | supply | 3.0 to 3.6 V and 1.08 to 1.32 V |
 | AGND, PGND | | ground | Clean ground and switching ground |
@@ -48,13 +49,13 @@ The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it
 | hb_comparator | spice/hb_comparator.spice, layout/hb_comparator.py | PMOS input pair with half-width neutralization dummies, resistor-averaged loads, two gain stages, output low while disabled. Drawn, and simulated extracted in every bench but the stability bench |
 | hb_driver | spice/hb_driver.spice | SR latch, 35 ns blanking, non-overlap from the gate voltages, tapered gate drivers, both switches off while EN is low or PD_H high |
 | hb_level_shifter | spice/hb_level_shifter.spice | Cross-coupled VDDL to VDDH shifter, forced off while VDDL is not good |
-| hb_supply_monitor | spice/hb_supply_monitor.spice | VDDL-good from a weakened shifter replica, sequencer reset held for at least 1 us |
+| hb_supply_monitor | spice/hb_supply_monitor.spice | VDDL good from a weakened shifter replica, VDDH good from a divider compared with VDDL, sequencer reset held for at least 1 us after both are good and at once without VDDH |
 | hb_switch | spice/hb_switch.spice | hv PMOS and NMOS switches, leakage balance, damped decoupling, 1 MOhm + 1 MOhm hold divider |
 | hb_bias | spice/hb_bias.spice | IREF diode and mirrors to the comparators and the blanking delay, cut while disabled |
 | hb_decap | spice/hb_decap.spice | Damped decoupling of VDDL and VDDH to AGND |
 | hb_pad_damp | spice/hb_pad_damp.spice | Series RC on the SWK and FB Kelvin pads, which settles their bondwire ringing after each switch edge |
 | hb_core | spice/hb_core.spice | Every analog instance of the macro and the wires between them. hb_top (spice/hb_top.spice) adds the input gates, the sequencer with its output buffers and the supply monitor, and every bench that includes hb_top includes hb_core too |
-| hb_sequencer | rtl/hb_sequencer.sv, spice/hb_sequencer_cosim.spice | Clears every enable at once on PD or reset, then bias, comparators at 3.0 us, drivers and pd_n at 5.0 us, then stops its clock. Co-simulated RTL in every bench but the power-down bench, which simulates its synthesised kit cells at transistor level |
+| hb_sequencer | rtl/hb_sequencer.sv, spice/hb_sequencer_cosim.spice | Clears every enable and READY at once on PD or reset, then bias, comparators at 3.0 us, drivers, pd_n and READY at 5.0 us, then stops its clock. Co-simulated RTL in every bench but the power-down bench, which simulates its synthesised kit cells at transistor level |
 
 ## Results
 
@@ -127,7 +128,7 @@ The `model` bench (`hopbridge/model_bench.py`) takes every parameter from short 
 
 The sequencer has two benches of its own in `signoff/hopbridge.toml`, and each compiles rtl/hb_sequencer.sv with Icarus Verilog when it runs. Both run once, at the typical corner, because no process, supply or temperature bears on a logic simulation.
 
-`seq_bench` is a self-checking cocotb bench. A cycle-level Python reference (tests/sequencer/reference.py) predicts every output after each pad clock edge and each change of PD or reset_n, and the bench also counts the edges of the sequencer's own gated clock. Its tests cover the wake-up order and counts (bias on the third edge after release, the comparators 3.0 us and the drivers and pd_n 5.0 us after the bias), PD and reset_n clearing every output with the clock stopped high or low, pulses of either pin during the count followed by a wake-up from zero, the gated clock once awake, and 20,000 half periods of random pin changes with a fixed seed. It prints `failures = N`, the number of failed checks. A test that stops on an error, a missing tally or a test without checks ends the run with an error and no figure.
+`seq_bench` is a self-checking cocotb bench. A cycle-level Python reference (tests/sequencer/reference.py) predicts every output after each pad clock edge and each change of PD or reset_n, and the bench also counts the edges of the sequencer's own gated clock. Its tests cover the wake-up order and counts (bias on the third edge after release, the comparators 3.0 us and the drivers, pd_n and READY 5.0 us after the bias), PD and reset_n clearing every output with the clock stopped high or low, pulses of either pin during the count followed by a wake-up from zero, the gated clock once awake, and 20,000 half periods of random pin changes with a fixed seed. It prints `failures = N`, the number of failed checks. A test that stops on an error, a missing tally or a test without checks ends the run with an error and no figure.
 
 `seq_reset` is a plain SystemVerilog testbench that drives known inputs and asserts PD and reset_n with the clock never run, mid-count and once awake. It prints `unknown_outputs = N`, the number of outputs found at x or z.
 

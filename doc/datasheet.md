@@ -22,7 +22,8 @@ Each comparator is a PMOS input pair with half-width neutralization dummies, whi
 | VTHP | VDDH | input | Peak threshold, FB + 1 mV for each mA, from a source of 10 kOhm. |
 | VTHV | VDDH | input | Valley threshold, FB + 1 mV for each mA, from a source of 10 kOhm. |
 | PD | VDDL | input | Power-down, active high. It acts without the clock. |
-| CLK | VDDL | input | Sequencer clock of 10 MHz. It is needed only during wake-up. |
+| CLK | VDDL | input | Sequencer clock of 10 MHz. It must run whenever PD is low and READY is low, after a brown-out of either supply too. |
+| READY | VDDL | output | High while the drivers are enabled. It falls at once when PD rises or either supply is not good, and rises at the end of the next wake-up. |
 | IREF | VDDH | input | Reference current of 10 uA into the macro, sunk by the bias diode to AGND. |
 | VDDH | | supply | Switches, drivers, comparators, bias and level shifters. |
 | VDDL | | supply | Sequencer and the low side of the level shifters. |
@@ -74,14 +75,23 @@ When PD falls, the sequencer enables the blocks in a fixed order, timed on CLK.
 |---|---|---|
 | 1 | Third CLK edge after PD falls | The release has passed two flip-flops and the bias is enabled. |
 | 2 | 3.0 us after the bias | The comparators are enabled. |
-| 3 | 5.0 us after the bias | The drivers are enabled and power-down is released in the VDDH domain. The latch starts reset, so the low side turns on first. |
+| 3 | 5.0 us after the bias | The drivers are enabled, power-down is released in the VDDH domain and READY rises. The latch starts reset, so the low side turns on first. |
 | 4 | About 5.4 us after PD falls | The first valley trip turns the high side on. |
 
-The wake-up time in the results runs from PD falling through 0.6 V to that first switch-node edge. Once the drivers are enabled, the sequencer gates CLK off at its input, so you can stop the clock. CLK may also stop while PD is high.
+The wake-up time in the results runs from PD falling through 0.6 V to that first switch-node edge. Once the drivers are enabled, the sequencer gates CLK off at its input and raises READY, so you can stop the clock. CLK may also stop while PD is high. While PD is low and READY is low, CLK must run, because the sequencer counts its edges and waits for them.
 
 When PD rises, every enable is cleared at once, without the clock. The drivers hold GP at VDDH and GN at PGND, so both switches are off, and the sense capacitor is shorted. A divider of two 1 MOhm rhigh legs then holds SW, and with it the output, at VDDH/2, so the 220 uF coupling capacitor stays charged for the next wake-up. The power-down current is given at fast_hot, where it is largest. In that bench the sequencer is simulated as its synthesised kit cells at transistor level with the pad clock running, so the figure includes its flip-flops and clock gate.
 
-The supplies can come up in either order. A supply monitor in the VDDH domain forces every level shifter to its off state while VDDL is low, and holds the sequencer in reset until VDDL has been good for at least 1 us. If VDDL drops while the bridge runs, both switches turn off, and the macro wakes again in the same order once VDDL returns with PD low.
+The supplies can come up in either order. A supply monitor in the VDDH domain watches both supplies. It forces every level shifter to its off state until both are good, and holds the sequencer in reset, with READY low, for a further 1.1 to 3.4 us over the corners. VDDL is good once a weakened replica of a level shifter's pull-down can flip its load, so the VDDL trip lies above the level at which every shifter flips. VDDH is good once a divider of VDDH passes VDDL, so the VDDH trip is 2.175 times VDDL rising (2.61 V at VDDL = 1.2 V) and 2.05 times VDDL falling. The reset output is made on VDDL from the VDDH side's ready signal, so a missing VDDH holds the sequencer in reset even with VDDL up.
+
+| Trip | Rising | Falling |
+|---|---|---|
+| VDDL, 1.2 V in 20 us | 0.83 to 0.96 V | 0.67 to 0.83 V |
+| VDDH at 0.16 V/us, VDDL at its corner value | 2.46 to 2.96 V | 2.06 to 2.58 V |
+
+These come from the monitor bench at all five corners, whose ramps add the detectors' delay of 0.3 to 0.5 us to the VDDH trips. The rising VDDL trip is held at 1.08 V or less and the rising VDDH trip at 3.0 V or less at every corner.
+
+If either supply drops below its falling trip while the bridge runs, both switches turn off and READY falls. Once the supply returns with PD low, the macro wakes again in the same order, provided that CLK runs. Keep CLK running while READY is low, so that the bridge is back within 10 us of the supply's return.
 
 ## Results
 
