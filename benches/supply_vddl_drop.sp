@@ -1,4 +1,4 @@
-hopbridge supply sequencing, VDDL dropped while running
+hopbridge supply sequencing, VDDL dropped while running and returned
 
 .include $ROOT/spice/hb_top.spice
 .include $ROOT/spice/hb_core.spice
@@ -7,29 +7,59 @@ hopbridge supply sequencing, VDDL dropped while running
 .include $ROOT/benches/hb_board.spice
 
 * supply timing
-* VDDL drops 0.4 us after the first valley trip at slow_cold, where the drivers are enabled at
-* 9.2 us and the high side first turns on at 9.6 us, so the bridge is switching when it drops.
-.param h_start=0 h_ramp=1u l_start=0 l_ramp=1u l_drop=10u
+* The run starts as a wake-up does, with VDDH up, the output held at VDDH/2 by the hold divider at
+* its operating point, and VDDL ramping. VDDL drops 0.5 us after the first switch edge at slow_cold,
+* stays at 0 V for 1 us and comes back.
+.param l_ramp=1u t_drop=9.2u t_back={t_drop + 2u}
+VSUPH vddh_s 0 dc {vdd}
+VSUPL vddl_s 0 pwl(0 0 {l_ramp} {vddl} {t_drop} {vddl} {t_drop+1u} 0 {t_back} 0 {t_back+1u} {vddl})
+BQUIET quiet 0 v=time > {t_drop + 1.5u} ? 1 : 0
+RQUIET quiet 0 1meg
 
-* supplies with PD held low, clock running from the start
-VSUPH vddh_s 0 pwl(0 0 {h_start} 0 {h_start+h_ramp} {vdd})
-VSUPL vddl_s 0 pwl(0 0 {l_start} 0 {l_start+l_ramp} {vddl} {l_drop} {vddl} {l_drop+1u} 0)
+* clock following READY
+* The chip runs CLK whenever PD is low and READY is low, and this one stops it once READY is high.
+* Its level follows VDDL, because the logic that makes it sits on the same supply.
+VCLKFREE clk_free 0 pulse(0 {vddl} 0 1n 1n 49n 100n)
+BCLK clk_s 0 v=max(min(v(clk_free), v(vddl_s) - v(ready)), 0)
 VPDS pd_s 0 dc 0
-VCLKS clk_s 0 pulse(0 {vddl} 0 1n 1n 49n 100n)
 VTHPS thp_s out dc 30m
 VTHVS thv_s out dc -30m
 
-* output pre-charged to VDDH/2
-.ic v(out)={vdd/2}
-
-.save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn)
+.save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vddh_s) v(vddl_s) v(ready) v(clk)
 .save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
+.save v(quiet)
 
-.tran 0.1n 12u 0 2n
+* The run stops 0.4 us after the drivers are enabled again, just after the first valley
+* trip has turned the high side on.
+.tran 0.1n 40u 0 10n
 
 .control
 set filetype=binary
+
+* cross the supply ramps and the wake-up at a loose tolerance
+option reltol=1e-3
+stop when v(xdut.xcore.drv_en_h) > 1.5
 run
+
+* switch at the sign-off's tolerance until the drivers are off and the coil current is gone
+delete all
+option reltol=1e-4
+stop when v(quiet) > 0.5
+resume
+
+* cross the return and the second wake-up at the loose tolerance again
+delete all
+option reltol=1e-3
+stop when v(xdut.xcore.drv_en_h) > 1.5
+resume
+
+* switch at the sign-off's tolerance and end just after the first switch edge
+delete all
+option reltol=1e-4
+let t_end = time[length(time) - 1] + 0.4e-6
+stop when time > $&t_end
+resume
+
 write supplies.raw
 rusage time
 rusage accept

@@ -7,30 +7,43 @@ hopbridge supply sequencing, VDDL first, VDDH slowly after it
 .include $ROOT/benches/hb_board.spice
 
 * supply timing
-.param h_start=1.5u h_ramp=4u l_start=0 l_ramp=1u l_drop=1
-
-* supplies with PD held low, clock running from the start
+* The system starts cold, with the output and the coupling capacitor at 0 V. VDDH ramps over 20 us,
+* as slowly as a board brings it up, so the monitor's VDDH trip and not its delay holds the wake-up.
+.param l_ramp=1u h_start=1.5u h_ramp=20u
 VSUPH vddh_s 0 pwl(0 0 {h_start} 0 {h_start+h_ramp} {vdd})
-VSUPL vddl_s 0 pwl(0 0 {l_start} 0 {l_start+l_ramp} {vddl} {l_drop} {vddl} {l_drop+1u} 0)
+VSUPL vddl_s 0 pwl(0 0 {l_ramp} {vddl})
+
+* clock following READY
+* The chip runs CLK whenever PD is low and READY is low, and this one stops it once READY is high.
+* Its level follows VDDL, because the logic that makes it sits on the same supply.
+VCLKFREE clk_free 0 pulse(0 {vddl} 0 1n 1n 49n 100n)
+BCLK clk_s 0 v=max(min(v(clk_free), v(vddl_s) - v(ready)), 0)
 VPDS pd_s 0 dc 0
-VCLKS clk_s 0 pulse(0 {vddl} 0 1n 1n 49n 100n)
 VTHPS thp_s out dc 30m
 VTHVS thv_s out dc -30m
 
-* output pre-charged to VDDH/2
-.ic v(out)={vdd/2}
-
-.save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn)
+.save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vddh_s) v(vddl_s) v(ready) v(clk)
 .save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
 
-* The run ends just after the first valley trip has turned the high side on at slow_cold, where
-* the drivers are enabled at 12.7 us and the high side turns on at 13.2 us. The sequencing rows need
-* no more switching, and steady switching is held by the bridge bench at every corner.
-.tran 0.1n 13.3u 0 2n
+* The run stops 0.2 us after the drivers are enabled, once the low side is on. The output
+* starts at 0 V, so no valley trip follows and the low side stays on.
+.tran 0.1n 50u 0 10n
 
 .control
 set filetype=binary
+
+* cross the supply ramps and the wake-up at a loose tolerance
+option reltol=1e-3
+stop when v(xdut.xcore.drv_en_h) > 1.5
 run
+
+* turn the low side on at the sign-off's tolerance
+delete all
+option reltol=1e-4
+let t_end = time[length(time) - 1] + 0.2e-6
+stop when time > $&t_end
+resume
+
 write supplies.raw
 rusage time
 rusage accept
