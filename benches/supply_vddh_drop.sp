@@ -8,9 +8,10 @@ hopbridge supply sequencing, VDDH dropped while running and returned
 
 * supply timing
 * The run starts as a wake-up does, with VDDH up, the output held at VDDH/2 by the hold divider at
-* its operating point, and VDDL ramping. VDDH drops 0.5 us after the first switch edge at slow_cold
-* to 1.8 V, under the monitor's VDDH trip at every corner and above the output, so no body diode
-* conducts into VDDH. It stays there for 1 us and comes back.
+* its operating point, and VDDL ramping. VDDH starts to fall at 9.0 us, after the first valley trip
+* at slow_cold (8.85 us), and the monitor turns the drivers off at 10.35 us, after one more edge.
+* It falls to 1.8 V, under the monitor's VDDH trip at every corner and above the output, so no body
+* diode conducts into VDDH, stays there for 1 us and comes back.
 .param l_ramp=1u t_drop=9.0u t_back={t_drop + 2u} v_low=1.8
 VSUPH vddh_s 0 pwl(0 {vdd} {t_drop} {vdd} {t_drop+1u} {v_low} {t_back} {v_low} {t_back+1u} {vdd})
 VSUPL vddl_s 0 pwl(0 0 {l_ramp} {vddl})
@@ -30,8 +31,8 @@ VTHVS thv_s out dc -30m
 .save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
 .save v(quiet)
 
-* The run stops 0.4 us after the drivers are enabled again, just after the first valley
-* trip has turned the high side on.
+* The run stops 0.45 us after the drivers are enabled again, just after the first valley
+* trip has turned the high side on (0.36 us at slow_cold).
 .tran 0.1n 40u 0 10n
 
 .control
@@ -57,7 +58,7 @@ resume
 * switch at the sign-off's tolerance and end just after the first switch edge
 delete all
 option reltol=1e-4
-let t_end = time[length(time) - 1] + 0.4e-6
+let t_end = time[length(time) - 1] + 0.45e-6
 stop when time > $&t_end
 resume
 

@@ -8,8 +8,9 @@ hopbridge supply sequencing, VDDL dropped while running and returned
 
 * supply timing
 * The run starts as a wake-up does, with VDDH up, the output held at VDDH/2 by the hold divider at
-* its operating point, and VDDL ramping. VDDL drops 0.5 us after the first switch edge at slow_cold,
-* stays at 0 V for 1 us and comes back.
+* its operating point, and VDDL ramping. VDDL starts to fall at 9.2 us, after the first valley trip
+* at slow_cold (8.85 us), and the monitor turns the drivers off at 9.69 us, after one more edge.
+* VDDL stays at 0 V for 1 us and comes back.
 .param l_ramp=1u t_drop=9.2u t_back={t_drop + 2u}
 VSUPH vddh_s 0 dc {vdd}
 VSUPL vddl_s 0 pwl(0 0 {l_ramp} {vddl} {t_drop} {vddl} {t_drop+1u} 0 {t_back} 0 {t_back+1u} {vddl})
@@ -29,8 +30,8 @@ VTHVS thv_s out dc -30m
 .save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
 .save v(quiet)
 
-* The run stops 0.4 us after the drivers are enabled again, just after the first valley
-* trip has turned the high side on.
+* The run stops 0.45 us after the drivers are enabled again, just after the first valley
+* trip has turned the high side on (0.36 us at slow_cold).
 .tran 0.1n 40u 0 10n
 
 .control
@@ -56,7 +57,7 @@ resume
 * switch at the sign-off's tolerance and end just after the first switch edge
 delete all
 option reltol=1e-4
-let t_end = time[length(time) - 1] + 0.4e-6
+let t_end = time[length(time) - 1] + 0.45e-6
 stop when time > $&t_end
 resume
 
