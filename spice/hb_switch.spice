@@ -5,15 +5,17 @@
 * high side
 * Each side is one instance with m=4 in place of four copies, because no mismatch matters in the
 * array and the transient then evaluates one model instead of four.
-XHIGH SW GP VDDH VDDH sg13_hv_pmos w=1120u l=0.4u ng=112 m=4 ; 1.7 Ohm at slow_hot, 10 um fingers (the model's widest), minimum length keeps the gate charge down
+XHIGH SW GP VDDH VDDH sg13_hv_pmos w=1400u l=0.5u ng=140 m=4 ; rated length, 1.7 Ohm at slow_hot, 10 um fingers (the model's widest)
 
 * low side
-XLOW SW GN PGND PGND sg13_hv_nmos w=360u l=0.45u ng=36 m=4 ; 1.5 Ohm at slow_hot
+XLOW SW GN PGND PGND sg13_hv_nmos w=480u l=0.6u ng=48 m=4 ; rated length, 1.6 Ohm at slow_hot
 
 * leakage balance
 * The off PMOS leaks several times more per width than the off NMOS at 125 C, so this gate-grounded
-* NMOS adds the missing pull-down leakage and keeps SW near VDDH/2 in power-down.
-XBALANCE SW PGND PGND PGND sg13_hv_nmos w=1540u l=0.45u ng=154 m=4 ; matches the high side's excess leakage at fast_hot
+* NMOS adds the missing pull-down leakage and keeps SW near VDDH/2 in power-down. At the rated
+* length an NMOS leaks about a quarter as much per width at fast_hot as at 0.45 um, so the device is wide and
+* puts about 7 pF on SW.
+XBALANCE SW PGND PGND PGND sg13_hv_nmos w=5240u l=0.6u ng=524 m=4 ; rated length since its gate faces SW, matches the high side's excess leakage at fast_hot
 
 * hold divider
 XHOLDUP VDDH SW PGND rhigh w=1e-6 l=672e-6 b=0 m=1 ; 1 MOhm at 27 C
