@@ -70,6 +70,33 @@ echo "rst_to_gn_ns = $&rst_to_gn_ns"
 echo "set_to_gn_off_ns = $&set_to_gn_off_ns"
 echo "rst_to_gp_off_ns = $&rst_to_gp_off_ns"
 
+* gate edges, 10 to 90 %, the second cycle
+let high_10 = 0.1 * vhigh
+let high_90 = 0.9 * vhigh
+set high_10 = "$&high_10"
+set high_90 = "$&high_90"
+* Start each edge 2 ns before its mid-rail crossing, because the rail's ring crosses 90 % earlier.
+meas tran gp_fall_mid when v(gp)=$half_high fall=2
+meas tran gp_rise_mid when v(gp)=$half_high rise=2
+meas tran gn_rise_mid when v(gn)=$half_high rise=3
+meas tran gn_fall_mid when v(gn)=$half_high fall=2
+let gp_fall_from = gp_fall_mid - 2n
+let gp_rise_from = gp_rise_mid - 2n
+let gn_rise_from = gn_rise_mid - 2n
+let gn_fall_from = gn_fall_mid - 2n
+meas tran gp_fall trig v(gp) val=$high_90 fall=1 td=$&gp_fall_from targ v(gp) val=$high_10 fall=1 td=$&gp_fall_from
+meas tran gp_rise trig v(gp) val=$high_10 rise=1 td=$&gp_rise_from targ v(gp) val=$high_90 rise=1 td=$&gp_rise_from
+meas tran gn_rise trig v(gn) val=$high_10 rise=1 td=$&gn_rise_from targ v(gn) val=$high_90 rise=1 td=$&gn_rise_from
+meas tran gn_fall trig v(gn) val=$high_90 fall=1 td=$&gn_fall_from targ v(gn) val=$high_10 fall=1 td=$&gn_fall_from
+let gp_fall_ns = gp_fall * 1e9
+let gp_rise_ns = gp_rise * 1e9
+let gn_rise_ns = gn_rise * 1e9
+let gn_fall_ns = gn_fall * 1e9
+echo "gp_fall_ns = $&gp_fall_ns"
+echo "gp_rise_ns = $&gp_rise_ns"
+echo "gn_rise_ns = $&gn_rise_ns"
+echo "gn_fall_ns = $&gn_fall_ns"
+
 * blanking, mask length after each edge of Q
 meas tran mask_rise trig v(xdrv.q) val=$half_high rise=1 targ v(xdrv.delayed) val=$half_high rise=1
 * DELAYED also falls once when the parked bias is released, so look for its fall after Q's.
