@@ -2,53 +2,56 @@
 
 .subckt hb_driver SET RST EN PD_H IBIAS GP GN SW VDDH AGND PGND
 
+* Every device is at the hv gate's rated length or longer (0.6 um NMOS, 0.5 um PMOS), because
+* every node of the driver swings to VDDH. Logic widths grew with the length to keep their drive.
+
 * enable
-XPENB ENB EN VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNENB ENB EN AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
-XPON1 ON_MID ENB VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; series pair of the NOR
-XPON2 ON PD_H ON_MID VDDH sg13_hv_pmos w=2u l=0.4u ; series pair of the NOR
-XNON1 ON ENB AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
-XNON2 ON PD_H AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
+XPENB ENB EN VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XNENB ENB EN AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
+XPON1 ON_MID ENB VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; series pair of the NOR
+XPON2 ON PD_H ON_MID VDDH sg13_hv_pmos w=2.5u l=0.5u ; series pair of the NOR
+XNON1 ON ENB AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
+XNON2 ON PD_H AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
 * input complements
-XPRSTB RSTB RST VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNRSTB RSTB RST AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
-XPDELAYB DELAYB DELAYED VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNDELAYB DELAYB DELAYED AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
+XPRSTB RSTB RST VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XNRSTB RSTB RST AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
+XPDELAYB DELAYB DELAYED VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XNDELAYB DELAYB DELAYED AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
 * set, masked after a fall of Q and by reset
-XPSET1 SETB_GATE SET VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XPSET2 SETB_GATE RSTB VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XPSET3 SETB_GATE DELAYB VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XPSET4 SETB_GATE ON VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNSET1 SETB_GATE SET SET_N1 AGND sg13_hv_nmos w=2u l=0.45u ; four in series
-XNSET2 SET_N1 RSTB SET_N2 AGND sg13_hv_nmos w=2u l=0.45u ; four in series
-XNSET3 SET_N2 DELAYB SET_N3 AGND sg13_hv_nmos w=2u l=0.45u ; four in series
-XNSET4 SET_N3 ON AGND AGND sg13_hv_nmos w=2u l=0.45u ; four in series
-XPSETI SET_GATE SETB_GATE VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNSETI SET_GATE SETB_GATE AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
+XPSET1 SETB_GATE SET VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XPSET2 SETB_GATE RSTB VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XPSET3 SETB_GATE DELAYB VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XPSET4 SETB_GATE ON VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XNSET1 SETB_GATE SET SET_N1 AGND sg13_hv_nmos w=2.67u l=0.6u ; four in series
+XNSET2 SET_N1 RSTB SET_N2 AGND sg13_hv_nmos w=2.67u l=0.6u ; four in series
+XNSET3 SET_N2 DELAYB SET_N3 AGND sg13_hv_nmos w=2.67u l=0.6u ; four in series
+XNSET4 SET_N3 ON AGND AGND sg13_hv_nmos w=2.67u l=0.6u ; four in series
+XPSETI SET_GATE SETB_GATE VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XNSETI SET_GATE SETB_GATE AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
 * reset, masked after a rise of Q, forced while off
-XPRES1 RES_P1 RST VDDH VDDH sg13_hv_pmos w=3u l=0.4u ; parallel pair, then two in series
-XPRES2 RES_P1 DELAYED VDDH VDDH sg13_hv_pmos w=3u l=0.4u ; parallel pair, then two in series
-XPRES3 RES_P2 ENB RES_P1 VDDH sg13_hv_pmos w=3u l=0.4u ; three in series
-XPRES4 RESB_GATE PD_H RES_P2 VDDH sg13_hv_pmos w=3u l=0.4u ; three in series
-XNRES1 RESB_GATE RST RES_N1 AGND sg13_hv_nmos w=1u l=0.45u ; two in series
-XNRES2 RES_N1 DELAYED AGND AGND sg13_hv_nmos w=1u l=0.45u ; two in series
-XNRES3 RESB_GATE ENB AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
-XNRES4 RESB_GATE PD_H AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
-XPRESI RES_GATE RESB_GATE VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNRESI RES_GATE RESB_GATE AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
+XPRES1 RES_P1 RST VDDH VDDH sg13_hv_pmos w=3.75u l=0.5u ; parallel pair, then two in series
+XPRES2 RES_P1 DELAYED VDDH VDDH sg13_hv_pmos w=3.75u l=0.5u ; parallel pair, then two in series
+XPRES3 RES_P2 ENB RES_P1 VDDH sg13_hv_pmos w=3.75u l=0.5u ; three in series
+XPRES4 RESB_GATE PD_H RES_P2 VDDH sg13_hv_pmos w=3.75u l=0.5u ; three in series
+XNRES1 RESB_GATE RST RES_N1 AGND sg13_hv_nmos w=1.33u l=0.6u ; two in series
+XNRES2 RES_N1 DELAYED AGND AGND sg13_hv_nmos w=1.33u l=0.6u ; two in series
+XNRES3 RESB_GATE ENB AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
+XNRES4 RESB_GATE PD_H AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
+XPRESI RES_GATE RESB_GATE VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XNRESI RES_GATE RESB_GATE AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
 * latch
-XPQ1 Q_P1 RES_GATE VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; NOR pull-up
-XPQ2 Q QB Q_P1 VDDH sg13_hv_pmos w=2u l=0.4u ; NOR pull-up
-XNQ1 Q RES_GATE AGND AGND sg13_hv_nmos w=1u l=0.45u ; logic gate
-XNQ2 Q QB AGND AGND sg13_hv_nmos w=1u l=0.45u ; logic gate
-XPQB1 QB_P1 SET_GATE VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; NOR pull-up
-XPQB2 QB Q QB_P1 VDDH sg13_hv_pmos w=2u l=0.4u ; NOR pull-up
-XNQB1 QB SET_GATE AGND AGND sg13_hv_nmos w=1u l=0.45u ; logic gate
-XNQB2 QB Q AGND AGND sg13_hv_nmos w=1u l=0.45u ; logic gate
+XPQ1 Q_P1 RES_GATE VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; NOR pull-up
+XPQ2 Q QB Q_P1 VDDH sg13_hv_pmos w=2.5u l=0.5u ; NOR pull-up
+XNQ1 Q RES_GATE AGND AGND sg13_hv_nmos w=1.33u l=0.6u ; logic gate
+XNQ2 Q QB AGND AGND sg13_hv_nmos w=1.33u l=0.6u ; logic gate
+XPQB1 QB_P1 SET_GATE VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; NOR pull-up
+XPQB2 QB Q QB_P1 VDDH sg13_hv_pmos w=2.5u l=0.5u ; NOR pull-up
+XNQB1 QB SET_GATE AGND AGND sg13_hv_nmos w=1.33u l=0.6u ; logic gate
+XNQB2 QB Q AGND AGND sg13_hv_nmos w=1.33u l=0.6u ; logic gate
 
 * blanking bias
 XPBIAS IBIAS IBIAS VDDH VDDH sg13_hv_pmos w=4u l=2u ; diode for the 10 uA sink
@@ -58,65 +61,65 @@ XNBIAS NBIAS NBIAS AGND AGND sg13_hv_nmos w=2u l=2u ; diode for the discharge mi
 * bias parked while off
 * Without these the mirror gates float once hb_bias is cut and take microseconds to leak off,
 * which shows as tens of microamps of power-down current.
-XPBIASOFF IBIAS ON VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; switch only
-XNBIASOFF1 NBIAS ENB AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; switch only
-XNBIASOFF2 NBIAS PD_H AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; switch only
+XPBIASOFF IBIAS ON VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; switch only
+XNBIASOFF1 NBIAS ENB AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; switch only
+XNBIASOFF2 NBIAS PD_H AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; switch only
 
 * blanking delay of both edges of Q
 XPSTARVE DELAY_P IBIAS VDDH VDDH sg13_hv_pmos w=4u l=2u ; 10 uA charge
-XPDELAY DELAY_NODE Q DELAY_P VDDH sg13_hv_pmos w=1u l=0.4u ; switch only
-XNDELAY DELAY_NODE Q DELAY_N AGND sg13_hv_nmos w=0.5u l=0.45u ; switch only
+XPDELAY DELAY_NODE Q DELAY_P VDDH sg13_hv_pmos w=1.25u l=0.5u ; switch only
+XNDELAY DELAY_NODE Q DELAY_N AGND sg13_hv_nmos w=0.67u l=0.6u ; switch only
 XNSTARVE DELAY_N NBIAS AGND AGND sg13_hv_nmos w=2u l=2u ; 10 uA discharge
 XCDELAY DELAY_NODE AGND cap_cmim w=12e-6 l=12e-6 ; 220 fF, 40 ns at 10 uA to mid-rail
-XPDLY1 DELAYED DELAY_NODE VDDH VDDH sg13_hv_pmos w=1u l=0.4u ; logic gate
-XNDLY1 DELAYED DELAY_NODE AGND AGND sg13_hv_nmos w=0.5u l=0.45u ; logic gate
+XPDLY1 DELAYED DELAY_NODE VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XNDLY1 DELAYED DELAY_NODE AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
 * gate sensing
 * Thresholds sit near each switch's own threshold so the incoming side waits until the outgoing switch is off.
-XPGPHI GP_LOW_RAW GP VDDH VDDH sg13_hv_pmos w=4u l=0.4u ; strong, trips with GP about 0.7 V below VDDH
+XPGPHI GP_LOW_RAW GP VDDH VDDH sg13_hv_pmos w=5u l=0.5u ; strong, trips with GP about 0.7 V below VDDH
 XNGPHI GP_LOW_RAW GP AGND AGND sg13_hv_nmos w=0.3u l=2u ; weak, trips with GP about 0.7 V below VDDH
-XPGPHI2 GP_HIGH GP_LOW_RAW VDDH VDDH sg13_hv_pmos w=0.3u l=2.8u ; slow, length trimmed for 2.2 ns of dead time at fast_cold
-XNGPHI2 GP_HIGH GP_LOW_RAW AGND AGND sg13_hv_nmos w=0.3u l=2.8u ; slow, length trimmed for 2.2 ns of dead time at fast_cold
+XPGPHI2 GP_HIGH GP_LOW_RAW VDDH VDDH sg13_hv_pmos w=0.3u l=1.65u ; slow, length trimmed for 2.3 ns of dead time at fast_cold
+XNGPHI2 GP_HIGH GP_LOW_RAW AGND AGND sg13_hv_nmos w=0.3u l=1.65u ; slow, length trimmed for 2.3 ns of dead time at fast_cold
 XPGNLO GN_LOW_RAW GN VDDH VDDH sg13_hv_pmos w=0.3u l=2u ; weak, trips with GN about 0.7 V
-XNGNLO GN_LOW_RAW GN AGND AGND sg13_hv_nmos w=4u l=0.45u ; strong, trips with GN about 0.7 V
-XPGNLO2 GN_HIGH GN_LOW_RAW VDDH VDDH sg13_hv_pmos w=0.3u l=3.3u ; slow, longer than on GP because this edge's fixed path is faster
-XNGNLO2 GN_HIGH GN_LOW_RAW AGND AGND sg13_hv_nmos w=0.3u l=3.3u ; slow, longer than on GP because this edge's fixed path is faster
-XPGNLO3 GN_LOW GN_HIGH VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; drives one NAND input
-XNGNLO3 GN_LOW GN_HIGH AGND AGND sg13_hv_nmos w=1u l=0.45u ; drives one NAND input
+XNGNLO GN_LOW_RAW GN AGND AGND sg13_hv_nmos w=5.33u l=0.6u ; strong, trips with GN about 0.7 V
+XPGNLO2 GN_HIGH GN_LOW_RAW VDDH VDDH sg13_hv_pmos w=0.3u l=1.7u ; slow, length trimmed for 2.3 ns of dead time at fast_cold
+XNGNLO2 GN_HIGH GN_LOW_RAW AGND AGND sg13_hv_nmos w=0.3u l=1.7u ; slow, length trimmed for 2.3 ns of dead time at fast_cold
+XPGNLO3 GN_LOW GN_HIGH VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; drives one NAND input
+XNGNLO3 GN_LOW GN_HIGH AGND AGND sg13_hv_nmos w=1.33u l=0.6u ; drives one NAND input
 
 * high side command
-XPHS1 HS_ONB Q VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; NAND pull-up
-XPHS2 HS_ONB GN_LOW VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; NAND pull-up
-XPHS3 HS_ONB ON VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; NAND pull-up
-XNHS1 HS_ONB Q HS_N1 AGND sg13_hv_nmos w=3u l=0.45u ; three in series
-XNHS2 HS_N1 GN_LOW HS_N2 AGND sg13_hv_nmos w=3u l=0.45u ; three in series
-XNHS3 HS_N2 ON AGND AGND sg13_hv_nmos w=3u l=0.45u ; three in series
+XPHS1 HS_ONB Q VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; NAND pull-up
+XPHS2 HS_ONB GN_LOW VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; NAND pull-up
+XPHS3 HS_ONB ON VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; NAND pull-up
+XNHS1 HS_ONB Q HS_N1 AGND sg13_hv_nmos w=4u l=0.6u ; three in series
+XNHS2 HS_N1 GN_LOW HS_N2 AGND sg13_hv_nmos w=4u l=0.6u ; three in series
+XNHS3 HS_N2 ON AGND AGND sg13_hv_nmos w=4u l=0.6u ; three in series
 
 * low side command
-XPLS1 LS_ONB QB VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; NAND pull-up
-XPLS2 LS_ONB GP_HIGH VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; NAND pull-up
-XPLS3 LS_ONB ON VDDH VDDH sg13_hv_pmos w=2u l=0.4u ; NAND pull-up
-XNLS1 LS_ONB QB LS_N1 AGND sg13_hv_nmos w=3u l=0.45u ; three in series
-XNLS2 LS_N1 GP_HIGH LS_N2 AGND sg13_hv_nmos w=3u l=0.45u ; three in series
-XNLS3 LS_N2 ON AGND AGND sg13_hv_nmos w=3u l=0.45u ; three in series
+XPLS1 LS_ONB QB VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; NAND pull-up
+XPLS2 LS_ONB GP_HIGH VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; NAND pull-up
+XPLS3 LS_ONB ON VDDH VDDH sg13_hv_pmos w=2.5u l=0.5u ; NAND pull-up
+XNLS1 LS_ONB QB LS_N1 AGND sg13_hv_nmos w=4u l=0.6u ; three in series
+XNLS2 LS_N1 GP_HIGH LS_N2 AGND sg13_hv_nmos w=4u l=0.6u ; three in series
+XNLS3 LS_N2 ON AGND AGND sg13_hv_nmos w=4u l=0.6u ; three in series
 
 * high side taper
-XPHT1 HS_T1 HS_ONB VDDH VDDH sg13_hv_pmos w=8u l=0.4u ; taper of about 5
-XNHT1 HS_T1 HS_ONB AGND AGND sg13_hv_nmos w=4u l=0.45u ; taper of about 5
-XPHT2 HS_T2 HS_T1 VDDH VDDH sg13_hv_pmos w=40u l=0.4u ; taper of about 5
-XNHT2 HS_T2 HS_T1 AGND AGND sg13_hv_nmos w=20u l=0.45u ; taper of about 5
-XPHT3 HS_T3 HS_T2 VDDH VDDH sg13_hv_pmos w=200u l=0.4u ng=20 ; taper of about 5
-XNHT3 HS_T3 HS_T2 PGND PGND sg13_hv_nmos w=100u l=0.45u ng=10 ; taper of about 5
-XPHOUT GP HS_T3 VDDH VDDH sg13_hv_pmos w=1000u l=0.4u ng=100 ; turns the high side off, 1.5 ns into 10 pF
-XNHOUT GP HS_T3 PGND PGND sg13_hv_nmos w=400u l=0.45u ng=40 ; turns the high side on
+XPHT1 HS_T1 HS_ONB VDDH VDDH sg13_hv_pmos w=14u l=0.5u ; sized for the NAND that drives it
+XNHT1 HS_T1 HS_ONB AGND AGND sg13_hv_nmos w=7.5u l=0.6u ; sized for the NAND that drives it
+XPHT2 HS_T2 HS_T1 VDDH VDDH sg13_hv_pmos w=80u l=0.5u ; taper of about 6
+XNHT2 HS_T2 HS_T1 AGND AGND sg13_hv_nmos w=43u l=0.6u ; taper of about 6
+XPHT3 HS_T3 HS_T2 VDDH VDDH sg13_hv_pmos w=460u l=0.5u ng=46 ; taper of about 6
+XNHT3 HS_T3 HS_T2 PGND PGND sg13_hv_nmos w=245u l=0.6u ng=25 ; taper of about 6
+XPHOUT GP HS_T3 VDDH VDDH sg13_hv_pmos w=2600u l=0.5u ng=260 ; turns the high side off, 0.27 ns edge at typical
+XNHOUT GP HS_T3 PGND PGND sg13_hv_nmos w=1100u l=0.6u ng=110 ; turns the high side on, 0.35 ns edge at typical
 
 * low side taper
-XPLT1 LS_T1 LS_ONB VDDH VDDH sg13_hv_pmos w=8u l=0.4u ; taper of about 5
-XNLT1 LS_T1 LS_ONB AGND AGND sg13_hv_nmos w=4u l=0.45u ; taper of about 5
-XPLT2 LS_T2 LS_T1 VDDH VDDH sg13_hv_pmos w=40u l=0.4u ; taper of about 5
-XNLT2 LS_T2 LS_T1 PGND PGND sg13_hv_nmos w=20u l=0.45u ; taper of about 5
-XPLOUT GN LS_T2 VDDH VDDH sg13_hv_pmos w=400u l=0.4u ng=40 ; turns the low side on
-XNLOUT GN LS_T2 PGND PGND sg13_hv_nmos w=300u l=0.45u ng=30 ; turns the low side off, 1.5 ns into 4 pF
+XPLT1 LS_T1 LS_ONB VDDH VDDH sg13_hv_pmos w=14u l=0.5u ; sized for the NAND that drives it
+XNLT1 LS_T1 LS_ONB AGND AGND sg13_hv_nmos w=7.5u l=0.6u ; sized for the NAND that drives it
+XPLT2 LS_T2 LS_T1 VDDH VDDH sg13_hv_pmos w=110u l=0.5u ; taper of about 8
+XNLT2 LS_T2 LS_T1 PGND PGND sg13_hv_nmos w=58u l=0.6u ; taper of about 8
+XPLOUT GN LS_T2 VDDH VDDH sg13_hv_pmos w=1100u l=0.5u ng=110 ; turns the low side on, 0.37 ns edge at typical
+XNLOUT GN LS_T2 PGND PGND sg13_hv_nmos w=880u l=0.6u ng=88 ; turns the low side off, 0.32 ns edge at typical
 
 * wire
 CWGP GP PGND 50f ; wire
