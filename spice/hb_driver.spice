@@ -20,14 +20,18 @@ XPDELAYB DELAYB DELAYED VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
 XNDELAYB DELAYB DELAYED AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
 * set, masked after a fall of Q and by reset
-XPSET1 SETB_GATE SET VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XPSET1 SETB_GATE SET SET_P1 VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
 XPSET2 SETB_GATE RSTB VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
-XPSET3 SETB_GATE DELAYB VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
+XPSET3 SETB_GATE DELAYB SET_P1 VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
 XPSET4 SETB_GATE ON VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
 XNSET1 SETB_GATE SET SET_N1 AGND sg13_hv_nmos w=2.67u l=0.6u ; four in series
 XNSET2 SET_N1 RSTB SET_N2 AGND sg13_hv_nmos w=2.67u l=0.6u ; four in series
 XNSET3 SET_N2 DELAYB SET_N3 AGND sg13_hv_nmos w=2.67u l=0.6u ; four in series
 XNSET4 SET_N3 ON AGND AGND sg13_hv_nmos w=2.67u l=0.6u ; four in series
+XPSET5 SET_P1 TIMEOUT_LS VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; forced set, in series with the set pair
+XNSET5 SETB_GATE TIMEOUT_LS SET_N5 AGND sg13_hv_nmos w=1u l=0.6u ; forced set, still yields to reset
+XNSET6 SET_N5 RSTB SET_N6 AGND sg13_hv_nmos w=1u l=0.6u ; forced set, still yields to reset
+XNSET7 SET_N6 ON AGND AGND sg13_hv_nmos w=1u l=0.6u ; forced set, still yields to reset
 XPSETI SET_GATE SETB_GATE VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
 XNSETI SET_GATE SETB_GATE AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
@@ -35,11 +39,13 @@ XNSETI SET_GATE SETB_GATE AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 XPRES1 RES_P1 RST VDDH VDDH sg13_hv_pmos w=3.75u l=0.5u ; parallel pair, then two in series
 XPRES2 RES_P1 DELAYED VDDH VDDH sg13_hv_pmos w=3.75u l=0.5u ; parallel pair, then two in series
 XPRES3 RES_P2 ENB RES_P1 VDDH sg13_hv_pmos w=3.75u l=0.5u ; three in series
-XPRES4 RESB_GATE PD_H RES_P2 VDDH sg13_hv_pmos w=3.75u l=0.5u ; three in series
+XPRES4 RES_P3 PD_H RES_P2 VDDH sg13_hv_pmos w=3.75u l=0.5u ; three in series
+XPRES5 RESB_GATE TIMEOUT_HS RES_P3 VDDH sg13_hv_pmos w=3.75u l=0.5u ; forced reset, in series
 XNRES1 RESB_GATE RST RES_N1 AGND sg13_hv_nmos w=1.33u l=0.6u ; two in series
 XNRES2 RES_N1 DELAYED AGND AGND sg13_hv_nmos w=1.33u l=0.6u ; two in series
 XNRES3 RESB_GATE ENB AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 XNRES4 RESB_GATE PD_H AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
+XNRES5 RESB_GATE TIMEOUT_HS AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; forced reset
 XPRESI RES_GATE RESB_GATE VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
 XNRESI RES_GATE RESB_GATE AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
@@ -73,6 +79,36 @@ XNSTARVE DELAY_N NBIAS AGND AGND sg13_hv_nmos w=2u l=2u ; 10 uA discharge
 XCDELAY DELAY_NODE AGND cap_cmim w=12e-6 l=12e-6 ; 220 fF, 40 ns at 10 uA to mid-rail
 XPDLY1 DELAYED DELAY_NODE VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
 XNDLY1 DELAYED DELAY_NODE AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
+
+* maximum on-time
+* A comparator whose common mode, the output, has left its input range never trips. A timer on each
+* side therefore ends any interval longer than the longest that the comparators still end, 1.39 us
+* high and 2.33 us low at slow_cold at the range edges, and forces the latch over. Each runs from
+* the IREF-derived blanking bias into a MIM, so its length tracks neither rhigh nor VDDH's ripple.
+XPRUNH1 RUNB_HS Q VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u ; NAND of Q and ON
+XPRUNH2 RUNB_HS ON VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u ; NAND of Q and ON
+XNRUNH1 RUNB_HS Q RUNH_N AGND sg13_hv_nmos w=0.5u l=0.6u ; NAND of Q and ON
+XNRUNH2 RUNH_N ON AGND AGND sg13_hv_nmos w=0.5u l=0.6u ; NAND of Q and ON
+XPTIMEH CHARGE_HS IBIAS VDDH VDDH sg13_hv_pmos w=0.8u l=4u ; 1 uA, a tenth of the blanking diode
+XPRAMPH RAMP_HS RUNB_HS CHARGE_HS VDDH sg13_hv_pmos w=0.5u l=0.5u ; switch only
+XNCLRH RAMP_HS RUNB_HS AGND AGND sg13_hv_nmos w=1u l=0.6u ; empties the ramp within nanoseconds
+XCRAMPH RAMP_HS AGND cap_cmim w=32e-6 l=32e-6 ; about 2 us to mid-rail at 1 uA
+XPTH1 TOUTB_HS RAMP_HS VDDH VDDH sg13_hv_pmos w=0.3u l=2u ; long, limits current while the ramp crawls
+XNTH1 TOUTB_HS RAMP_HS AGND AGND sg13_hv_nmos w=0.3u l=2u ; long, limits current while the ramp crawls
+XPTH2 TIMEOUT_HS TOUTB_HS VDDH VDDH sg13_hv_pmos w=1u l=0.5u ; one gate
+XNTH2 TIMEOUT_HS TOUTB_HS AGND AGND sg13_hv_nmos w=0.5u l=0.6u ; one gate
+XPRUNL1 RUNB_LS QB VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u ; NAND of QB and ON
+XPRUNL2 RUNB_LS ON VDDH VDDH sg13_hv_pmos w=0.5u l=0.5u ; NAND of QB and ON
+XNRUNL1 RUNB_LS QB RUNL_N AGND sg13_hv_nmos w=0.5u l=0.6u ; NAND of QB and ON
+XNRUNL2 RUNL_N ON AGND AGND sg13_hv_nmos w=0.5u l=0.6u ; NAND of QB and ON
+XPTIMEL CHARGE_LS IBIAS VDDH VDDH sg13_hv_pmos w=0.8u l=4u ; 1 uA, a tenth of the blanking diode
+XPRAMPL RAMP_LS RUNB_LS CHARGE_LS VDDH sg13_hv_pmos w=0.5u l=0.5u ; switch only
+XNCLRL RAMP_LS RUNB_LS AGND AGND sg13_hv_nmos w=1u l=0.6u ; empties the ramp within nanoseconds
+XCRAMPL RAMP_LS AGND cap_cmim w=40e-6 l=40e-6 ; about 3.1 us to mid-rail at 1 uA
+XPTL1 TOUTB_LS RAMP_LS VDDH VDDH sg13_hv_pmos w=0.3u l=2u ; long, limits current while the ramp crawls
+XNTL1 TOUTB_LS RAMP_LS AGND AGND sg13_hv_nmos w=0.3u l=2u ; long, limits current while the ramp crawls
+XPTL2 TIMEOUT_LS TOUTB_LS VDDH VDDH sg13_hv_pmos w=1u l=0.5u ; one gate
+XNTL2 TIMEOUT_LS TOUTB_LS AGND AGND sg13_hv_nmos w=0.5u l=0.6u ; one gate
 
 * gate sensing
 * Thresholds sit near each switch's own threshold so the incoming side waits until the outgoing switch is off.
