@@ -82,7 +82,7 @@ The wake-up time in the results runs from PD falling through 0.6 V to that first
 
 When PD rises, every enable is cleared at once, without the clock. The drivers hold GP at VDDH and GN at PGND, so both switches are off, and the sense capacitor is shorted. A divider of two 1 MOhm rhigh legs then holds SW, and with it the output, at VDDH/2, so the 220 uF coupling capacitor stays charged for the next wake-up. The power-down current is given at fast_hot, where it is largest. In that bench the sequencer is simulated as its synthesised kit cells at transistor level with the pad clock running, so the figure includes its flip-flops and clock gate.
 
-The supplies can come up in either order. A supply monitor in the VDDH domain watches both supplies. It forces every level shifter to its off state until both are good, and holds the sequencer in reset, with READY low, for a further 1.1 to 3.4 us over the corners. VDDL is good once a weakened replica of a level shifter's pull-down can flip its load, so the VDDL trip lies above the level at which every shifter flips. VDDH is good once a divider of VDDH passes VDDL, so the VDDH trip is 2.175 times VDDL rising (2.61 V at VDDL = 1.2 V) and 2.05 times VDDL falling. The reset output is made on VDDL from the VDDH side's ready signal, so a missing VDDH holds the sequencer in reset even with VDDL up.
+The supplies can come up in either order. A supply monitor, powered from VDDH apart from its reset output, watches both supplies. It forces every level shifter to its off state until both are good, and holds the sequencer in reset, with READY low, for a further 1.1 to 3.4 us over the corners. VDDL is good once a weakened replica of a level shifter's pull-down can flip its load, so the VDDL trip lies above the level at which every shifter flips. VDDH is good once a divider of VDDH passes VDDL, so the VDDH trip is 2.175 times VDDL rising (2.61 V at VDDL = 1.2 V) and 2.05 times VDDL falling. The reset output is made on VDDL from the VDDH side's ready signal, so a missing VDDH holds the sequencer in reset even with VDDL up.
 
 | Trip | Rising | Falling |
 |---|---|---|
@@ -91,7 +91,7 @@ The supplies can come up in either order. A supply monitor in the VDDH domain wa
 
 These come from the monitor bench at all five corners, whose ramps add the detectors' delay of 0.3 to 0.5 us to the VDDH trips. The rising VDDL trip is held at 1.08 V or less and the rising VDDH trip at 3.0 V or less at every corner.
 
-If either supply drops below its falling trip while the bridge runs, both switches turn off and READY falls. Once the supply returns with PD low, the macro wakes again in the same order, provided that CLK runs. Keep CLK running while READY is low, so that the bridge is back within 10 us of the supply's return.
+If either supply drops below its falling trip while the bridge runs, both switches turn off and READY falls. Once the supply returns with PD low, the macro wakes again in the same order, provided that CLK runs. Keep CLK running while READY is low, so that the bridge is back within 10 us of the supply's return. In the supply benches, with a clock that runs only while READY is low, the drivers were enabled again 7.2 us (typical) and 7.6 us (slow_cold) after VDDL came back from 0 V, and 7.3 us and 7.7 us after VDDH came back from 1.8 V. The return is where the supply passes 90 % of its level.
 
 ## Results
 
