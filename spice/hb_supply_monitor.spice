@@ -6,23 +6,22 @@
 XPLOAD DETECT AGND VDDH VDDH sg13_hv_pmos w=0.3u l=48u ; shifter load at 24 times its length, 0.6 uA
 
 * VDDL detector, weakened replica pull-down
-* These gates see VDDL alone, so they keep the shifter pull-down's 0.45 um length that they copy.
-XNPULL1 DETECT VDDL PULL1 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL2 PULL1 VDDL PULL2 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL3 PULL2 VDDL PULL3 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL4 PULL3 VDDL PULL4 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL5 PULL4 VDDL PULL5 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL6 PULL5 VDDL PULL6 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL7 PULL6 VDDL PULL7 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL8 PULL7 VDDL PULL8 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL9 PULL8 VDDL PULL9 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL10 PULL9 VDDL PULL10 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL11 PULL10 VDDL PULL11 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL12 PULL11 VDDL PULL12 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL13 PULL12 VDDL PULL13 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL14 PULL13 VDDL PULL14 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL15 PULL14 VDDL PULL15 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
-XNPULL16 PULL15 VDDL AGND AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter
+XNPULL1 DETECT VDDL PULL1 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL2 PULL1 VDDL PULL2 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL3 PULL2 VDDL PULL3 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL4 PULL3 VDDL PULL4 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL5 PULL4 VDDL PULL5 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL6 PULL5 VDDL PULL6 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL7 PULL6 VDDL PULL7 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL8 PULL7 VDDL PULL8 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL9 PULL8 VDDL PULL9 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL10 PULL9 VDDL PULL10 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL11 PULL10 VDDL PULL11 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL12 PULL11 VDDL PULL12 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL13 PULL12 VDDL PULL13 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL14 PULL13 VDDL PULL14 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL15 PULL14 VDDL PULL15 AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
+XNPULL16 PULL15 VDDL AGND AGND sg13_hv_nmos w=1.5u l=0.45u ; shifter pull-down unit, weakened so the trip lies above every shifter, gate on VDDL alone
 
 * VDDL detector, hysteresis
 XNHYSTGATE HYST GOOD_H PULL2 AGND sg13_hv_nmos w=0.4u l=0.6u ; switch only, rated length
