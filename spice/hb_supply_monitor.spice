@@ -6,7 +6,7 @@
 XPLOAD DETECT AGND VDDH VDDH sg13_hv_pmos w=0.3u l=48u ; shifter load at 24 times its length, 0.6 uA
 
 * VDDL detector, weakened replica pull-down
-* These gates see VDDL alone, so they keep the shifter pull-down's 0.45 um length that they copy.
+* These copy the shifter's pull-downs at their rated length, and their drains can reach VDDH.
 XNPULL1 DETECT VDDL PULL1 AGND sg13_hv_nmos w=2u l=0.6u ; shifter pull-down unit, weakened so the trip lies above every shifter
 XNPULL2 PULL1 VDDL PULL2 AGND sg13_hv_nmos w=2u l=0.6u ; shifter pull-down unit, weakened so the trip lies above every shifter
 XNPULL3 PULL2 VDDL PULL3 AGND sg13_hv_nmos w=2u l=0.6u ; shifter pull-down unit, weakened so the trip lies above every shifter
