@@ -126,7 +126,7 @@ The comparators take the output as their common mode and follow it only inside t
 
 The `model` bench (`hopbridge/model_bench.py`) takes every parameter from short transistor decks at the corner (`benches/model/`). These give the sense R and C, the comparator's delay on two ramps, its nominal offset and noise, the threshold pins' lag, the driver's delays and dead times, the on-resistances, the diodes and the switch node's capacitance. The comparator's offset sigma is drawn in the same run, from 14 mismatch samples of its schematic core with the seeds 1 to 14, on the offset bench's circuit. The bench then runs a short transistor loop of `hb_core` on the same board, with the enables and GOOD_H from sources. It runs two cycles of the idle band (thresholds at +30 and -30 mA), then the thresholds step to 10 and 70 mA, where the valley trip is a hard edge, for two more cycles. The model itself times the step and the run's end from the corner's parameters. The model is held to that loop on the ripple of both bands (10 %, the specification's row, on the worse of the two) and on the mean excess of each trip beyond its threshold on the off-centre band, hard and soft edges apart (30 %, a row of the project's own). Then it predicts the trip error over the idle band and bands wholly above and below zero, with the corner's nominal offset and with 3 sigma of the sigma that it drew, and prints THD+N, rejection of the 217 Hz supply square wave and idle noise.
 
-`make model-sweeps` runs THD+N against level and frequency and rejection against frequency at typical, from the inputs that a model bench recorded in `tests/cases/model/`. The planted fault tests/faults/slow_low_side_sensing.patch draws the low-side gate-sensing inverter twice as long, which adds about 3 ns to the dead time before the high side turns on. The dead time stays within its row, but the model's hard-edge trip error at fast_hot rises above 8 mA.
+`make model-sweeps` runs THD+N against level and frequency and rejection against frequency at typical, from the inputs that a model bench recorded in `tests/cases/model/`. The planted fault tests/faults/slow_low_side_sensing.patch draws the low-side gate-sensing inverter at three times its length, which adds about 1.5 ns at fast_hot to the dead time before the high side turns on. The dead time stays within its row, but the model's hard-edge trip error at fast_hot rises above 8 mA.
 
 ## Sequencer logic
 
