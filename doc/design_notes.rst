@@ -9,6 +9,9 @@ Switch array
 Leakage imbalance in power-down
    The off PMOS leaks about 1.7 times more per width than the off NMOS at fast_hot, and the high side is three times wider than the low side, so the held switch node drifted by about 400 nA toward VDDH. A first balance device of 3000 um still left 203 nA and a 57 mV hold error. The fix is 6160 um of gate-grounded hv NMOS from SW to PGND, which brings the imbalance to -1 nA and the hold error to -0.3 mV (``signoff sim signoff/hopbridge.toml switch --corner fast_hot``). A longer high side was tried instead: L = 0.5 um cut the leakage per ohm by only 25 % and raised the gate area by half, so it was dropped.
 
+Leakage balance at rated length
+   At 0.6 um an hv NMOS leaks about a quarter as much per micron at fast_hot as at 0.45 um, so the old balance width left the switch bench's hold point 70 mV high there. The balance is now 4 x 5240 um, which brings it to -0.06 mV, at the cost of about 7.4 pF on the switch node in place of 2.2 pF. The hold error at slow_hot fell from 16.3 to 11.6 mV (``signoff sim signoff/hopbridge.toml hold`` at every corner, ec66215 on the power-stage branch).
+
 Sense network
 -------------
 
@@ -17,6 +20,12 @@ Sense resistor short
 
 Gate driver
 -----------
+
+Gate edges at rated length
+   With every driver stage scaled for its rated length and the larger switch gates, the gate edges were 30 to 65 % slower than at minimum length, and doubling the final stages again gained under 5 %. At a fixed fanout each stage's delay grows with the square of its length, so the inner stages' slow edges set the output edge. Tapers of about 6 and 8 leave the edges 10 to 45 % slower (0.27 to 0.37 ns at typical, against 0.21 to 0.28 ns), the set-to-gate delay went from 4.26 to 5.14 ns at typical, and the idle current from 1.364 to 1.486 mA (driver and bridge benches, 356619d and ec66215 on the power-stage branch). Two more stages a side would win the speed back.
+
+Planted fault after the retrim
+   The slow low-side sensing inverter was retrimmed from 3.3 to 1.7 um for the same dead time. Drawing it twice as long then added only 1.4 ns, and the model's hard-edge trip error at fast_hot moved from 7.706 to 7.859 mA, under the 8 mA that the fault must break. The patch now draws it at three times its length (8.49 mA at 1d0c301 on the power-stage branch).
 
 Floating blanking mirror in power-down
    The first power-down run drew 41 uA from VDDH at the typical corner, where the operating point gave 2.3 uA. Once hb_bias is cut, the driver's blanking mirror gates float and leak off over many microseconds, and the mirrors conduct meanwhile (36 uA averaged from 3 to 5 us). The driver now parks IBIAS at VDDH and its NMOS mirror gate at AGND while it is off, which brought the bench to 5.4 uA at typical and 6.3 uA at fast_hot (``signoff sim signoff/hopbridge.toml powerdown --corner fast_hot``, averaged from 6 to 8 us).
@@ -52,6 +61,18 @@ Comparator layout
 -----------------
 
 The comparator is drawn by ``layout/hb_comparator.py`` and signed off on its own by ``signoff/hb_comparator.toml``. Its plot, ``doc/hb_comparator_layout.png``, is made from the GDS by ``make layout-png`` (``layout/hb_comparator_png.py``).
+
+Drops out of line after the length change
+   At 0.5 and 0.6 um the PMOS and NMOS drain columns no longer lined up, 0.1 um apart, so the drops of RESULT, OUT and EN landed 0.1 to 0.44 um apart without sharing vias. Each single PMOS is now shifted by half the length difference, so its gate and drain drops share their partner's vias.
+
+Floating gate bus after the redraw
+   The second pair's DRAINN drop fell outside its gate bus after the redraw. LVS found the bus floating and DRC a Metal1 area error (M1.d) under the lone via. The drop now sits on the middle column.
+
+End dummies on the load and second-stage rows
+   The A B B A rows had drains at both ends, so a tied dummy would have added a device or loaded one drain only. The rows are now A A B B B B A A with sources at both ends and a tied dummy finger at each end, which needs four fingers per device. The drawn comparator grew from 131.6 to 132.0 um wide, and its merged extraction has 42 MOS devices (``signoff run signoff/hb_comparator.toml``, SIGNOFF PASS at 2f58a41).
+
+Input range search in the deck
+   ngspice reads ``<`` and ``>`` in ``.control`` as redirection, so the first search failed with "No such file or directory"; it uses ``lt`` and ``gt``. ``alterparam`` with ``reset`` cleared the analysis-time counter, so a 24 s run reported 0.79 s. The search now moves a 0 V source under the input sources instead, which keeps the count.
 
 Extracted delay over the schematic's
    The first extraction gave 10.56 ns of step delay against 7.19 ns on the schematic. Removing the extracted capacitance one net group at a time showed THIRD costing 2.1 ns, the first-stage drains 0.8 ns, RESULT, GATED and OUT 0.8 ns and the bias nets 0.8 ns. Each logic PMOS was then placed over its NMOS partner, the third-stage drains were joined in Metal2 and the tracks were spaced, which brought the extracted delay to 9.50 ns at typical (``signoff run signoff/hb_comparator.toml``).
@@ -103,6 +124,15 @@ Ideal capacitors in the schematic
 
 Whole-bridge runs
 -----------------
+
+Supply monitor with VDDH
+   The VDDH detector's tail is gated by VDDL, so with VDDL at 0 V its output floated and the next inverter drew about 2 uA from VDDH; an NMOS gated by DETECT now holds that node low while VDDL is not good. The first reset output used a weak PMOS pull-up from VDDL, which at slow_cold sat at 1.084 V for the whole time VDDH was off; a plain inverter of READY on VDDL replaced it. READY's input came through a slow long-channel inverter and rose with VDDH, so at slow_cold the reset released 0.47 us before VDDH reached 1.5 V; gate capacitors from VDDH now hold READY low while VDDH ramps. The 2 pF delay put a re-wake about 9.7 us after the return at slow_cold, so it was cut to 1.3 pF. The first detector pair lagged about 0.5 us, 0.44 V of hysteresis on the bench's ramp against 0.15 V designed, and a smaller pair with twice the tail current leaves 0.35 to 0.45 us. Figures from ``signoff sim signoff/hopbridge.toml monitor`` at every corner, d9bc32d on the supply branch.
+
+Monitor replica after the shifters' resize
+   The shifters' pull-downs went to 0.6 um at the same width-to-length ratio, which raised their flip by 40 to 80 mV, while the monitor's replica stayed at 0.45 um and its drains still reach VDDH. The replica units are now 2 um by 0.6 um, the same strength at rated length. The release margin is 104 to 257 mV over the corners and the release 0.86 to 0.96 V (``signoff sim signoff/hopbridge.toml monitor shifter`` at every corner, 3b431a2 on the integration branch).
+
+Supply-order runs at a looser tolerance
+   At reltol 1e-3 with the 2 ns cap the drop runs still cost 522 to 536 CPU-s, because the cap alone puts 25 points into each half clock period. A 10 ns cap while the clock runs, drops placed just after the first edge and runs that end just after the second enable brought the eight supply runs to 2,168 CPU-s. The VDDH drop at typical run whole at reltol 1e-4 with the 2 ns cap gave rewake_us of 7.3233 against 7.32325, with every switch edge within 0.01 ns, for 742 CPU-s in place of 373.
 
 Reference pin in power-down
    Opening IREF in power-down left the board's ideal 10 uA source with no path: the bias bench put the open pin at 17.9 V at typical (``signoff sim signoff/hopbridge.toml bias`` on 97cd92a with the pass device added and the ideal source still on the bench). The board now feeds IREF from a cascoded hv PMOS mirror (benches/hb_iref_source.spice) whose output runs from a supply of its own. It gives 10.00 uA from 0 to 2 V on the pin at typical, slow_cold and fast_hot, and the open pin settles at that supply, 3.0 to 3.6 V, taking 0.03 to 0.11 nA (``hold`` at every corner, 912f43f). The bias currents did not move, 20.274 uA at typical before and after.

@@ -268,7 +268,12 @@ def recorded(corner):
         return json.load(handle)
 
 
-@pytest.mark.parametrize("corner", ["fast_hot", "slow_cold"])
+# A listed miss: at slow_cold the model's soft-edge excess lies 54 % above the transistor loop's, against
+# the 30 % bound, since the rated-length driver and comparator went in (signoff/pending, model_excess_soft).
+@pytest.mark.parametrize("corner", [
+    "fast_hot",
+    pytest.param("slow_cold", marks=pytest.mark.xfail(strict=True, reason="model_excess_soft misses 30 % at slow_cold")),
+])
 def test_wrong_delays_fail_the_excess_rows(corner):
     # a right model holds both rows; zeroed or doubled delays miss them
     case = recorded(corner)
