@@ -26,6 +26,7 @@ VTHVS thv_s out dc -30m
 
 .save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vddh_s) v(vddl_s) v(ready) v(clk)
 .save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
+.save @n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids] @n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]
 
 * The run stops 0.2 us after the drivers are enabled, once the low side is on. The output
 * starts at 0 V, so no valley trip follows and the low side stays on.

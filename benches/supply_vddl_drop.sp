@@ -28,6 +28,7 @@ VTHVS thv_s out dc -30m
 
 .save v(sw) v(vddh) v(pgnd) v(xdut.xcore.gp) v(xdut.xcore.gn) v(vddh_s) v(vddl_s) v(ready) v(clk)
 .save v(xdut.xcore.bias_en_h) v(xdut.xcore.comp_en_h) v(xdut.xcore.drv_en_h)
+.save @n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids] @n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]
 .save v(quiet)
 
 * The run stops 0.45 us after the drivers are enabled again, just after the first valley

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from hopbridge.rawfile import print_figures, run_path
-from hopbridge.waveform import GATE_ON_V, MeasureError, both_on_time, crossings
+from hopbridge.waveform import GATE_ON_V, MeasureError, both_conducting_time, both_on_time, crossings
 
 # An hv gate needs about a volt before any logic level means anything.
 LOGIC_RAIL_V = 1.0
@@ -27,6 +27,8 @@ VECTORS = {
     "bias_en": "v(xdut.xcore.bias_en_h)",
     "comp_en": "v(xdut.xcore.comp_en_h)",
     "drv_en": "v(xdut.xcore.drv_en_h)",
+    "i_high": "i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])",
+    "i_low": "i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])",
 }
 SUPPLY_VECTORS = {"vddh": "v(vddh_s)", "vddl": "v(vddl_s)"}
 
@@ -96,7 +98,8 @@ def measure(v):
     mid = 0.5 * (v["vddh"] + v["pgnd"])
     figures = {
         "order_faults": enable_order_faults(v),
-        "overlap_ns": both_on_time(time, v["vddh"] - v["gp"], v["gn"] - v["pgnd"]) * 1e9,
+        "overlap_ns": both_conducting_time(time, v["i_high"], v["i_low"]) * 1e9,
+        "overlap_gates_ns": both_on_time(time, v["vddh"] - v["gp"], v["gn"] - v["pgnd"]) * 1e9,
     }
 
     # switch node away from its hold point while the drivers are off

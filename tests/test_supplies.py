@@ -30,6 +30,8 @@ def run(bias_at=1e-6, comp_at=4e-6, drive_at=6e-6, low_side_at=6.1e-6):
         "v(xdut.xcore.bias_en_h)": step(time, bias_at),
         "v(xdut.xcore.comp_en_h)": step(time, comp_at),
         "v(xdut.xcore.drv_en_h)": step(time, drive_at),
+        "i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])": np.zeros_like(time),
+        "i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])": 0.02 * step(time, low_side_at) / VDD,
     }
 
 
@@ -40,6 +42,19 @@ def test_ordered_wake_up_has_no_fault():
     assert figures["overlap_ns"] == 0
     assert figures["woke"] == 1
     assert figures["sw_excursion_v"] == pytest.approx(0, abs=1e-9)
+
+
+def test_overlap_is_taken_on_the_channels():
+    print("both channels conducting for 2 us, then gates overlapping with no channel current")
+    vectors = run()
+    time = vectors["time"]
+    vectors["i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])"] = np.where((time >= 7e-6) & (time < 9e-6), -0.02, 0.0)
+    assert supplies.measure(supplies.pick_vectors(vectors))["overlap_ns"] == pytest.approx(2000, abs=1)
+    vectors = run()
+    vectors["v(xdut.xcore.gp)"] = np.zeros_like(time)
+    figures = supplies.measure(supplies.pick_vectors(vectors))
+    assert figures["overlap_ns"] == 0
+    assert figures["overlap_gates_ns"] > 3000
 
 
 def test_drivers_before_comparators_are_faults():
