@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from hopbridge.rawfile import measure_main
-from hopbridge.waveform import MeasureError, crossings, extremum, switch_edges
+from hopbridge.waveform import MeasureError, crossings, extremum, pick, switch_edges
 
 SENSE_GAIN_MV_PER_MA = 1.0
 # An interval whose sense turned more than the trip row's 8 mA from its threshold, short of it where
@@ -36,10 +36,7 @@ VECTORS = {
 
 
 def pick_vectors(raw):
-    missing = [name for name in VECTORS.values() if name not in raw]
-    if missing:
-        raise MeasureError(f"vectors missing: {', '.join(missing)}")
-    return {key: raw[name] for key, name in VECTORS.items()}
+    return pick(raw, VECTORS)
 
 
 def phase_times(v):

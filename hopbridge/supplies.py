@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 from hopbridge.rawfile import print_figures, run_path
-from hopbridge.waveform import GATE_ON_V, MeasureError, both_conducting_time, both_on_time, crossings
+from hopbridge.waveform import (GATE_ON_V, MeasureError, both_conducting_time, both_on_time, crossings,
+                                pick)
 
 # An hv gate needs about a volt before any logic level means anything.
 LOGIC_RAIL_V = 1.0
@@ -37,10 +38,7 @@ def pick_vectors(raw, returning=None):
     wanted = dict(VECTORS)
     if returning:
         wanted["supply"] = SUPPLY_VECTORS[returning]
-    missing = [name for name in wanted.values() if name not in raw]
-    if missing:
-        raise MeasureError(f"vectors missing: {', '.join(missing)}")
-    return {key: raw[name] for key, name in wanted.items()}
+    return pick(raw, wanted)
 
 
 def enable_order_faults(v):

@@ -13,6 +13,14 @@ class MeasureError(ValueError):
     pass
 
 
+def pick(raw, wanted):
+    """The raw file's vectors under the names used here, given as {name: vector}; all must be there."""
+    missing = [vector for vector in wanted.values() if vector not in raw]
+    if missing:
+        raise MeasureError(f"vectors missing: {', '.join(missing)}")
+    return {name: raw[vector] for name, vector in wanted.items()}
+
+
 def crossings(time, value, direction):
     """Interpolated times where value crosses zero upward (+1) or downward (-1)."""
     before, after = value[:-1], value[1:]
