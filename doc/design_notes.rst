@@ -36,6 +36,9 @@ Blanking figure after the bias parking
 Maximum on-time
    The overload bench, run on the driver before its timers (``signoff sim signoff/hopbridge.toml overload --corner slow_cold`` on the rated-length comparator at 5bc32e0), lost control as the design review's whole-bridge run had: the output crossed the comparators' upper range edge at 0.785 V above VDDH/2, the high side stayed on for the last 9.4 us of the run, and no comparator ended an interval after the band stepped back. Each side of the driver now has a timer, a 1 uA mirror of the blanking bias into a MIM of 32 um (high side) or 40 um (low side) square, read by a long-channel inverter. It forces a reset after 1.81 to 2.02 us of high side and a set after 2.81 to 3.15 us of low side over the five corners, against 1.39 and 2.33 us for the longest intervals that the comparators still end on a 60 mV band at slow_cold. With the timers the same run kept switching, one interval of 1.95 us ended on the high side's timer, and the last four trips after the return lay within 2.2 mA of their thresholds. A prototype of the timer in its own deck moved by only 10 % over the corners, because the inverter's trip and the MIM's charge both scale with VDDH and IREF does not.
 
+Soft-edge excess read at the gate
+   With the rated-length driver the model's soft-edge excess lay 53.6 % above the transistor loop's at slow_cold, against the 30 % row, and 13 to 24 % at the other corners (``signoff run --only spec -j 5`` on the integration branch at 3b431a2). At 0c67256, before the driver's resize, slow_cold was at 26.8 %. The loop read a soft edge's reversal at the outgoing gate's 50 % point. In the slow_cold loop the delay from the programmed threshold's crossing to that point grew from 7.84 to 8.67 ns, yet the sense there fell from 0.529 to 0.488 mV above the threshold on the same 0.08 mV/ns ramp, because the slower gate reaches its 50 % point before the switch turns off and the sense keeps climbing until the node swings. The model takes the reversal at the middle of the node's swing, and there the loop's sense agrees with it within 2.1 to 15.7 % at every corner (0.734 mV against 0.718 mV at slow_cold), from the same run's recorded loops. The soft edge is therefore read at the switch node's mid-rail crossing. Hard edges keep the incoming gate's turn-on, 5 to 9 % from the model. The pad ring that the trip-error prediction adds on a soft edge is measured from the same point, so it fell from 0.58 to 0.31 mV at slow_cold.
+
 Overload run's inside case
    The first inside case took every interval that ended more than 50 mV inside the range edge. At slow_cold the band's step from the idle band to +30 to +90 mA fell inside a high-side interval, which then had to ramp 120 mV and outlasted the timer at the output's 0.57 V. That interval holds two bands' ramps, so the inside case now leaves out any interval across a step. A threshold step inside an interval can stretch it past the timer in use too, and the datasheet says so.
 
@@ -298,7 +301,7 @@ Small currents counted as soft edges
    At slow_cold the valley current drifts to a few milliamps below zero, and the model commutated the node at once, so it took those valleys for soft edges. The loop's node barely moves in the dead time. The stage deck now measures the switch node's capacitance from its swing (4.5 pF at 50 mA), and the model commutates the node only where the current can swing it within the dead time. Every corner's soft excess then lands within 30 % of the loop (27.5 % at slow_cold).
 
 Pads' ring in the trip extremum
-   After each edge the FB and SWK pads ring the sense by 0.5 to 1.7 mV beyond the point where the switch node turns the sense round. The model leaves that ring out and is compared with the loop at the reversal point (the outgoing gate on a soft edge, the incoming gate on a hard one). Its trip-error prediction adds the ring that the loop shows on each edge kind at the corner.
+   After each edge the FB and SWK pads ring the sense by 0.5 to 1.7 mV beyond the point where the switch node turns the sense round. The model leaves that ring out and is compared with the loop at the reversal point (the switch node's mid-rail crossing on a soft edge, the incoming gate on a hard one). Its trip-error prediction adds the ring that the loop shows on each edge kind at the corner.
 
 Idle ripple and the bench's own offset sigma
    The bench held the model to ripple on the off-centre band alone, while the ripple row is about idle ripple, and its 3 sigma prediction used a sigma typed in from an earlier offset run. The transistor loop now runs two cycles of the idle band (+30 and -30 mA), and then both thresholds step to 10 and 70 mA halfway through the next low-side interval. The coil current lies below the new valley there, so the valley trips at once and the first off-centre cycle starts, and two off-centre cycles are read. The model runs the same stimulus and is read on the same cycles, and ``ripple_error_pct`` is the worse of the two bands. The model also times the run at the corner: the step, and the end at 3 % of the run and a quarter period after the last edge that it needs. In the after run below, two successive cycles of one band differ by under 0.2 % in ripple, 0.7 to 1.9 % in the hard excess and 0.7 to 7.1 % in the soft excess (7.1 % at slow_cold, where it is 0.5 mA), as the output drifts. The model is read on the same cycles, so two of each are enough. The trip-error prediction keeps its own seven cycles a band from rest, so that its figures do not shrink with the loop.

@@ -22,13 +22,18 @@ from hopbridge.runcost import command_cpu_s, print_cost
 # dead time on a hard edge. A model with its delays zeroed or doubled misses that excess by
 # 60 to 100% (the dead time keeps part of it on the hard edge). A right model differs from the
 # transistor loop by the ramp-delay fit (under 5%), the threshold pins' lag, which a separate
-# deck measures (its 0.5 to 1 ns spread in 12 to 20 ns, under 10%), and the loop's reversal,
-# read at the gate's 50% point rather than where the node turns (a few %). 30% lies between.
+# deck measures (its 0.5 to 1 ns spread in 12 to 20 ns, under 10%), and where the loop's reversal
+# is read (a few %). 30% lies between.
 EXCESS_BOUND_PCT = 30.0
 
 # loop figures the model is held to: the sense where the switch node turns it round, before the
 # pads ring after the edge
-LOOP_EXCESS = {"hard": "excess_hard_at_reversal_v", "soft": "excess_soft_at_reversal_v"}
+# A soft edge turns the sense as the switch node swings past the output, which the model takes
+# at the middle of its swing, so the loop is read at the node's mid-rail crossing. The outgoing
+# gate's 50 % point comes 0.3 to 3 ns earlier once the rated-length gates edge more slowly, and
+# the sense still climbs until the node moves (slow_cold, 0.47 mV there against 0.73 mV at the
+# crossing). A hard edge turns it as the incoming gate turns on.
+LOOP_EXCESS = {"hard": "excess_hard_at_reversal_v", "soft": "excess_soft_at_edge_v"}
 LOOP_EXTREMUM = {"hard": "excess_hard_v", "soft": "excess_soft_v"}
 
 # bands of the comparison and of the trip-error prediction, V on the sense node (1 mV/mA)
@@ -226,8 +231,7 @@ def check_loop(loop):
     if not loop["release_s"] < loop["step_s"] < loop["loop_stop_s"]:
         raise SystemExit("model bench: the loop's step does not lie between its release and its end")
     needed = {"idle": ("ripple_a", "cycles"),
-              "offcentre": ("ripple_a", "cycles", "excess_hard_v", "excess_soft_v",
-                            "excess_hard_at_reversal_v", "excess_soft_at_reversal_v")}
+              "offcentre": ("ripple_a", "cycles", "excess_hard_v", "excess_soft_v", *LOOP_EXCESS.values())}
     for band, names in needed.items():
         if not isinstance(loop.get(band), dict):
             raise SystemExit(f"model bench: transistor loop band {band} is missing")

@@ -174,7 +174,7 @@ def own_loop(parameters, ring=(1e-3, 0.5e-3)):
     loop["offcentre"]["ripple_a"] = offcentre.ripple()
     for kind, extra in zip(("hard", "soft"), ring):
         excess = offcentre.excess(hard=kind == "hard")
-        loop["offcentre"][f"excess_{kind}_at_reversal_v"] = excess
+        loop["offcentre"][model_bench.LOOP_EXCESS[kind]] = excess
         loop["offcentre"][f"excess_{kind}_v"] = excess + extra
     return loop
 
@@ -268,12 +268,7 @@ def recorded(corner):
         return json.load(handle)
 
 
-# A listed miss: at slow_cold the model's soft-edge excess lies 54 % above the transistor loop's, against
-# the 30 % bound, since the rated-length driver and comparator went in (signoff/pending, model_excess_soft).
-@pytest.mark.parametrize("corner", [
-    "fast_hot",
-    pytest.param("slow_cold", marks=pytest.mark.xfail(strict=True, reason="model_excess_soft misses 30 % at slow_cold")),
-])
+@pytest.mark.parametrize("corner", ["fast_hot", "slow_cold"])
 def test_wrong_delays_fail_the_excess_rows(corner):
     # a right model holds both rows; zeroed or doubled delays miss them
     case = recorded(corner)
@@ -300,7 +295,7 @@ def test_excess_rows_hold_the_derived_bound():
 def test_pad_ring_keeps_each_kind():
     for hard, soft in ((1.0e-3, 0.5e-3), (0.5e-3, 1.0e-3)):
         loop = {"excess_hard_v": 3e-3 + hard, "excess_hard_at_reversal_v": 3e-3,
-                "excess_soft_v": 2e-3 + soft, "excess_soft_at_reversal_v": 2e-3}
+                "excess_soft_v": 2e-3 + soft, "excess_soft_at_edge_v": 2e-3}
         ring = model_bench.pad_ring(loop)
         assert ring["hard"] == pytest.approx(hard)
         assert ring["soft"] == pytest.approx(soft)
