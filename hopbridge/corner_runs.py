@@ -376,10 +376,10 @@ def trip_kinds(v, cycles):
 
 
 def reversal_times(v, cycles, hard):
-    """Where the switch node turns the sense ramp round, before the pads ring.
-
-    A soft edge reverses it as the outgoing gate turns off, a hard edge only as the incoming gate
-    turns on at the end of the dead time.
+    """The gate edges that end each trip: the outgoing gate's turn-off on a soft edge, and on a hard
+    edge the incoming gate's turn-on at the end of the dead time, where the switch node turns the
+    sense ramp round. On a soft edge the node turns it a little later, once the switch is off, and
+    the sense at the node's own edge is read beside it.
     """
     high_off, high_on, low_off, low_on = gate_edges(v)
     peak = [last_before(low_on if hard == "peak" else high_off, fall) for _, fall, _ in cycles]
