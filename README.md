@@ -106,11 +106,11 @@ The drawn comparator passes DRC with 0 errors, matches its schematic in LVS, and
 
 ## Drawn comparator
 
-One neutralized comparator is drawn by `layout/hb_comparator.py` from the PDK's PCells and signed off on its own by `signoff/hb_comparator.toml` (DRC, LVS, capacitance extraction and the delay row on the extracted netlist). The input pair and the half-width dummies are interdigitated in one common-centroid row in their own n-well on TAIL, with dummy fingers at both ends, an n+ ring on TAIL and a p+ ring on AGND around it. The loads and the averaging resistors are drawn as matched pairs. The input row uses 20 um fingers where the schematic gives 12 um, because every extracted finger is a device of its own and fewer fingers keep the whole-bridge runs short. The plot below is made from the GDS by `make layout-png` (`layout/hb_comparator_png.py`).
+One neutralized comparator is drawn by `layout/hb_comparator.py` from the PDK's PCells and signed off on its own by `signoff/hb_comparator.toml` (DRC, LVS, capacitance extraction and the delay row on the extracted netlist). The input pair and the half-width dummies are interdigitated in one common-centroid row in their own n-well on TAIL, with dummy fingers at both ends, an n+ ring on TAIL and a p+ ring on AGND around it. The loads and the second-stage pair are drawn as A A B B B B A A rows with a dummy finger at each end, and the averaging resistors as a matched pair. Every device whose gate can see VDDH is at its rated length. The input row uses 20 um fingers where the schematic gives 12 um, because every extracted finger is a device of its own and fewer fingers keep the whole-bridge runs short. The plot below is made from the GDS by `make layout-png` (`layout/hb_comparator_png.py`).
 
 ![hb_comparator layout](doc/hb_comparator_layout.png)
 
-Every bench that instantiates hb_comparator simulates its extracted netlist, both bridge instances included. That netlist is Magic's extraction with each group of parallel fingers merged into one device through m, which `make layout` builds with `hopbridge/merge_fingers.py` (40 MOS devices in place of 118). The stability bench opens the common-mode loop inside the comparator, which the flat extracted netlist cannot offer, so its loop gain and phase margin come from the schematic core. It steps the drawn comparator's input common mode beside the same step on the core. The offset row is taken from mismatch on the schematic core, as the specification asks.
+Every bench that instantiates hb_comparator simulates its extracted netlist, both bridge instances included. That netlist is Magic's extraction with each group of parallel fingers merged into one device through m, which `make layout` builds with `hopbridge/merge_fingers.py` (42 MOS devices in place of 122). The stability bench opens the common-mode loop inside the comparator, which the flat extracted netlist cannot offer, so its loop gain and phase margin come from the schematic core. It steps the drawn comparator's input common mode beside the same step on the core. The offset row is taken from mismatch on the schematic core, as the specification asks.
 
 ## Switch stress and gate voltage
 

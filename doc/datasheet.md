@@ -215,7 +215,7 @@ THD+N of the loop model against output level and frequency, and its rejection of
 
 ![Comparator layout](hb_comparator_layout.png)
 
-The drawn comparator (131.6 um by 97.2 um), made from the GDS by `make layout-png`. The input pair and the half-width dummies are interdigitated in one common-centroid row.
+The drawn comparator (132.0 um by 97.2 um), made from the GDS by `make layout-png`. The input pair and the half-width dummies are interdigitated in one common-centroid row, and the load and second-stage pairs are drawn as A A B B B B A A rows with a dummy finger at each end.
 
 ## Switch stress and gate voltage
 
