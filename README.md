@@ -59,50 +59,50 @@ The [datasheet](doc/datasheet.md) describes the macro as a chip designer uses it
 
 ## Results
 
-Every figure below comes from one run of `.ci/run`, which calls `make check` (`signoff run signoff/hb_comparator.toml` and `signoff run signoff/hopbridge.toml`), on a clean clone of commit 1843619, with an empty HOME. Both configurations ended in SIGNOFF PASS, with every row of `signoff/hopbridge.toml` met (44 of 44) and all four planted faults caught. The comparator is simulated from its extracted layout, with parallel fingers merged, in every bench that holds it, both bridge instances and the model bench's transistor runs included, and every other block from its schematic. The offset and the common-mode loop come from the comparator's schematic core, because the offset row asks for mismatch on the schematic and a flat extracted netlist cannot be opened inside. The datasheet gives every row at every corner. Open items are in `signoff/pending`, and the failures met on the way are in `doc/design_notes.rst`.
+Every figure below comes from one run of `.ci/run`, which calls `make check` (`signoff run signoff/hb_comparator.toml` and `signoff run signoff/hopbridge.toml`), on a clean clone of commit 49a19b8, with an empty HOME. Both configurations ended in SIGNOFF PASS, with every row of `signoff/hopbridge.toml` met (56 of 56) and all four planted faults caught. The comparator is simulated from its extracted layout, with parallel fingers merged, in every bench that holds it, both bridge instances and the model bench's transistor runs included, and every other block from its schematic. The offset and the common-mode loop come from the comparator's schematic core, because the offset row asks for mismatch on the schematic and a flat extracted netlist cannot be opened inside. The datasheet gives every row at every corner. Open items are in `signoff/pending`, and the failures met on the way are in `doc/design_notes.rst`.
 
 <!-- results table: written by hopbridge/datasheet_table.py, edit the generator, not the table -->
 
-The figures below come from the sign-off runs of .ci/run on a clean clone of 1843619. The worst figure is the one that the run held against the limit, and a stretch row gates nothing. Trip error predicted at 3 sigma of offset, three bands has no row of its own and is judged here against the 8 mA of the trip row.
+The figures below come from signoff runs of .ci/run on a clean clone of 49a19b8. The worst figure is the one that the run held against the limit, and a stretch row gates nothing. Trip error predicted at 3 sigma of offset, three bands has no row of its own and is judged here against the 8 mA of the trip row.
 
 | Figure | Limit | Typical | Worst | Worst corner | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|
-| Comparator delay, 10 mV step | at most 15 ns | 9.58 ns | 10.7 ns | slow_hot | extracted layout | comp | met |
-| Comparator delay, 10 mV step, input common mode VDDH/2 ± 0.3 V | at most 15 ns |  | 10.04 ns | slow_cold, input common mode VDDH/2 - 0.3 V | extracted layout | comp | met |
-| Kickback at the threshold pin | at most 2 mV | 1.181 mV | 1.224 mV | fast_cold | extracted layout | kickback | met |
-| Offset sigma, untrimmed | at most 3 mV | 0.8415 mV | 0.8415 mV | typical | schematic (comparator core) | offset | met |
-| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 uVrms | 7.664 uVrms | 9.322 uVrms | slow_hot | extracted layout | noise | met |
-| Phase margin, common-mode loop | at least 45 deg | 55.7 deg | 53.45 deg | slow_cold | schematic (comparator core) | stability | met |
-| Trip error, 12 idle cycles | at most 8 mA | 2.257 mA | 4.628 mA | fast_hot | schematic, comparator extracted | bridge | met |
-| Sense to switch delay | at most 25 ns | 11.36 ns | 13.9 ns | slow_hot | schematic, comparator extracted | bridge | met |
-| Dead time, shortest | at least 2 ns | 3.274 ns | 2.286 ns | fast_cold | schematic, comparator extracted | bridge | met |
-| Dead time, longest | at most 10 ns | 3.34 ns | 5.339 ns | slow_hot | schematic, comparator extracted | bridge | met |
+| Comparator delay, 10 mV step | at most 15 ns | 9.989 ns | 11.28 ns | slow_hot | extracted layout | comp | met |
+| Comparator delay, 10 mV step, input common mode VDDH/2 ± 0.3 V | at most 15 ns |  | 10.46 ns | slow_cold, input common mode VDDH/2 - 0.3 V | extracted layout | comp | met |
+| Kickback at the threshold pin | at most 2 mV | 1.184 mV | 1.229 mV | fast_cold | extracted layout | kickback | met |
+| Offset sigma, untrimmed | at most 3 mV | 0.8387 mV | 0.8387 mV | typical | schematic (comparator core) | offset | met |
+| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 uVrms | 7.689 uVrms | 9.355 uVrms | slow_hot | extracted layout | noise | met |
+| Phase margin, common-mode loop | at least 45 deg | 56.16 deg | 53.93 deg | slow_cold | schematic (comparator core) | stability | met |
+| Trip error, 12 idle cycles | at most 8 mA | 2.458 mA | 5.238 mA | fast_hot | schematic, comparator extracted | bridge | met |
+| Sense to switch delay | at most 25 ns | 13.01 ns | 16.09 ns | slow_hot | schematic, comparator extracted | bridge | met |
+| Dead time, shortest | at least 2 ns | 3.299 ns | 2.31 ns | fast_cold | schematic, comparator extracted | bridge | met |
+| Dead time, longest | at most 10 ns | 3.35 ns | 5.396 ns | slow_hot | schematic, comparator extracted | bridge | met |
 | Both switches on | at most 0 ns | 0 ns | 0 ns | every corner | schematic, comparator extracted | bridge | met |
-| Wake-up | at most 10 us | 5.404 us | 5.547 us | slow_cold | schematic, comparator extracted | bridge | met |
-| Idle current, both supplies | at most 2.4 mA | 1.364 mA | 1.364 mA | typical | schematic, comparator extracted | bridge | met |
-| Idle switching frequency (stretch) | 1.25 to 1.5 MHz | 1.272 MHz | 2.397 MHz | fast_hot | schematic, comparator extracted | bridge | missed |
-| Largest drain-source voltage, low side | at most 4.8 V | 4.026 V | 4.274 V | fast_cold | schematic, comparator extracted | bridge | met |
-| Largest drain-source voltage, high side | at most 4.8 V | 3.945 V | 4.021 V | fast_hot | schematic, comparator extracted | bridge | met |
-| Trip error, 20 kHz tone | at most 8 mA | 2.789 mA | 2.789 mA | typical | schematic, comparator extracted | tone | met |
-| Power-down current | at most 10 uA |  | 5.789 uA | fast_hot | schematic, comparator extracted | powerdown | met |
-| Ripple, model against transistors | at most 10 % | 0.7194 % | 1.284 % | fast_hot | model | model | met |
-| Hard-edge trip excess, model against transistors | at most 30 % | 2.908 % | 3.318 % | slow_hot | model | model | met |
-| Soft-edge trip excess, model against transistors | at most 30 % | 11.87 % | 28.12 % | slow_cold | model | model | met |
-| Trip error predicted over three bands, nominal offset | at most 8 mA | 4.405 mA | 7.61 mA | fast_hot | model | model | met |
-| Trip error predicted at 3 sigma of offset, three bands | at most 8 mA | 6.88 mA | 10.8 mA | fast_hot | model | model | missed |
-| THD+N, 1 kHz, 0.2 Vrms (stretch) | at most -80 dB | -82.05 dB | -79.5 dB | slow_hot | model | model | missed |
-| Rejection of 217 Hz on VDDH (stretch) | at least 70 dB | 136.8 dB | 123.1 dB | slow_cold | model | model | met |
-| Idle output noise, 20 Hz to 20 kHz (stretch) | none | 13.48 uVrms |  |  | model | model | measured |
+| Wake-up | at most 10 us | 5.407 us | 5.55 us | slow_cold | schematic, comparator extracted | bridge | met |
+| Idle current, both supplies | at most 2.4 mA | 1.494 mA | 1.494 mA | typical | schematic, comparator extracted | bridge | met |
+| Idle switching frequency (stretch) | 1.25 to 1.5 MHz | 1.261 MHz | 2.35 MHz | fast_hot | schematic, comparator extracted | bridge | missed |
+| Largest drain-source voltage, low side | at most 4.8 V | 4.04 V | 4.161 V | fast_cold | schematic, comparator extracted | bridge | met |
+| Largest drain-source voltage, high side | at most 4.8 V | 3.944 V | 3.944 V | typical | schematic, comparator extracted | bridge | met |
+| Trip error, 20 kHz tone | at most 8 mA | 3.492 mA | 3.492 mA | typical | schematic, comparator extracted | tone | met |
+| Power-down current | at most 10 uA |  | 6.847 uA | fast_hot | schematic, comparator extracted | powerdown | met |
+| Ripple, model against transistors | at most 10 % | 0.7621 % | 1.544 % | fast_hot | model | model | met |
+| Hard-edge trip excess, model against transistors | at most 30 % | 8.612 % | 8.612 % | typical | model | model | met |
+| Soft-edge trip excess, model against transistors | at most 30 % | 12.16 % | 15.74 % | slow_hot | model | model | met |
+| Trip error predicted over three bands, nominal offset | at most 8 mA | 4.432 mA | 7.865 mA | fast_hot | model | model | met |
+| Trip error predicted at 3 sigma of offset, three bands | at most 8 mA | 6.767 mA | 10.84 mA | fast_hot | model | model | missed |
+| THD+N, 1 kHz, 0.2 Vrms (stretch) | at most -80 dB | -82.11 dB | -79.4 dB | fast_hot | model | model | missed |
+| Rejection of 217 Hz on VDDH (stretch) | at least 70 dB | 136.1 dB | 123.5 dB | slow_cold | model | model | met |
+| Idle output noise, 20 Hz to 20 kHz (stretch) | none | 12.94 uVrms |  |  | model | model | measured |
 | Sequencer bench, failed checks | at most 0 | 0 | 0 | typical | RTL | seq_bench | met |
 | Sequencer outputs unknown after reset | at most 0 | 0 | 0 | typical | RTL | seq_reset | met |
 | Sequencer setup slack | at least 0 ns | 29.51 ns | 29.51 ns | typical | routed netlist (OpenROAD flow) | seq_flow | met |
-| Sequencer hold slack | at least 0 ns | 0.1351 ns | 0.1351 ns | typical | routed netlist (OpenROAD flow) | seq_flow | met |
+| Sequencer hold slack | at least 0 ns | 0.1372 ns | 0.1372 ns | typical | routed netlist (OpenROAD flow) | seq_flow | met |
 | Sequencer routing violations | at most 0 | 0 | 0 | typical | routed netlist (OpenROAD flow) | seq_flow | met |
-| Comparator delay, drawn comparator alone | at most 15 ns | 9.58 ns | 10.7 ns | slow_hot | extracted layout | comp in hb_comparator.toml | met |
+| Comparator delay, drawn comparator alone | at most 15 ns | 9.989 ns | 11.28 ns | slow_hot | extracted layout | comp in hb_comparator.toml | met |
 
 <!-- end of results table -->
 
-The drawn comparator passes DRC with 0 errors, matches its schematic in LVS, and covers 131.6 um by 97.2 um (12,789 um2). That `.ci/run` took 27 minutes 34 seconds on 8 cores, with nothing else running on the machine. The benches of both configurations, planted faults included, took about 9,680 CPU-s together (the sum of every run's `cpu_s`), against a budget of 10,000 CPU-s that a 2-core CI machine finishes within its 120 minutes. The longest run was the tone run at typical, 800 CPU-s. The design notes give every bench's CPU time and points before and after the cuts that brought the sign-off from about 17,000 CPU-s to this.
+The drawn comparator passes DRC with 0 errors, matches its schematic in LVS, and covers 132.0 um by 97.2 um (12,832 um2). That `.ci/run` took 35 minutes 12 seconds on 8 cores, with nothing else running on the machine. The benches of both configurations, planted faults included, took about 11,760 CPU-s together (the sum of every run's `cpu_s`), over the budget of 10,000 CPU-s that a 2-core CI machine finishes within its 120 minutes, and `signoff/pending` lists the overrun. The longest run was the tone run at typical, 918 CPU-s. The design notes give every bench's CPU time and points.
 
 ## Drawn comparator
 

@@ -122,60 +122,72 @@ The Source column gives the netlist behind each figure. "Extracted layout" is th
 
 <!-- results table: written by hopbridge/datasheet_table.py, edit the generator, not the table -->
 
-The figures below come from the sign-off runs of .ci/run on a clean clone of 1843619. A blank cell is a corner at which the row is not run. The status says whether that run met the row, and a stretch row gates nothing.
+The figures below come from signoff runs of .ci/run on a clean clone of 49a19b8. A blank cell is a corner at which the row is not run. The status says whether that run met the row, and a stretch row gates nothing.
 
 | Row | Limit | Unit | Typical | Slow, cold | Slow, hot | Fast, cold | Fast, hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Comparator delay, 10 mV step | at most 15 | ns | 9.58 | 9.988 | 10.7 | 8.794 | 9.575 | extracted layout | met |
-| Comparator delay, 10 mV step, input common mode VDDH/2 - 0.3 V | at most 15 | ns |  | 10.04 |  |  |  | extracted layout | met |
-| Comparator delay, 10 mV step, input common mode VDDH/2 + 0.3 V | at most 15 | ns |  | 9.903 |  |  |  | extracted layout | met |
-| Kickback at the threshold pin | at most 2 | mV | 1.181 | 1.209 | 1.124 | 1.224 | 1.145 | extracted layout | met |
-| Offset sigma, untrimmed | at most 3 | mV | 0.8415 |  |  |  |  | schematic (comparator core) | met |
-| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 | uVrms | 7.664 | 6.863 | 9.322 | 6.474 | 8.843 | extracted layout | met |
-| Phase margin, common-mode loop | at least 45 | deg | 55.7 | 53.45 | 56.52 | 55.71 | 58.74 | schematic (comparator core) | met |
-| Trip error, 12 idle cycles | at most 8 | mA | 2.257 | 1.265 | 2.12 | 2.921 | 4.628 | schematic, comparator extracted | met |
-| Sense to switch delay | at most 25 | ns | 11.36 | 12 | 13.9 | 9.76 | 11.65 | schematic, comparator extracted | met |
-| Dead time, shortest | at least 2 | ns | 3.274 | 3.093 | 5.285 | 2.286 | 3.828 | schematic, comparator extracted | met |
-| Dead time, longest | at most 10 | ns | 3.34 | 3.201 | 5.339 | 2.291 | 3.87 | schematic, comparator extracted | met |
+| Comparator delay, 10 mV step | at most 15 | ns | 9.989 | 10.38 | 11.28 | 9.107 | 10.07 | extracted layout | met |
+| Comparator delay, 10 mV step, input common mode VDDH/2 - 0.3 V | at most 15 | ns |  | 10.46 |  |  |  | extracted layout | met |
+| Comparator delay, 10 mV step, input common mode VDDH/2 + 0.3 V | at most 15 | ns |  | 10.3 |  |  |  | extracted layout | met |
+| Kickback at the threshold pin | at most 2 | mV | 1.184 | 1.227 | 1.13 | 1.229 | 1.151 | extracted layout | met |
+| Offset sigma, untrimmed | at most 3 | mV | 0.8387 |  |  |  |  | schematic (comparator core) | met |
+| Input noise, 20 Hz to 20 kHz (.noise estimate) | at most 10 | uVrms | 7.689 | 6.884 | 9.355 | 6.5 | 8.885 | extracted layout | met |
+| Phase margin, common-mode loop | at least 45 | deg | 56.16 | 53.93 | 57.02 | 56.16 | 59.18 | schematic (comparator core) | met |
+| Trip error, 12 idle cycles | at most 8 | mA | 2.458 | 1.331 | 2.378 | 3.609 | 5.238 | schematic, comparator extracted | met |
+| Sense to switch delay | at most 25 | ns | 13.01 | 13.51 | 16.09 | 11.22 | 13.68 | schematic, comparator extracted | met |
+| Dead time, shortest | at least 2 | ns | 3.299 | 3.209 | 5.234 | 2.31 | 3.723 | schematic, comparator extracted | met |
+| Dead time, longest | at most 10 | ns | 3.35 | 3.245 | 5.396 | 2.342 | 3.926 | schematic, comparator extracted | met |
 | Both switches on | at most 0 | ns | 0 | 0 | 0 | 0 | 0 | schematic, comparator extracted | met |
-| Wake-up | at most 10 | us | 5.404 | 5.547 | 5.446 | 5.348 | 5.309 | schematic, comparator extracted | met |
-| Idle current, both supplies | at most 2.4 | mA | 1.364 |  |  |  |  | schematic, comparator extracted | met |
-| Idle switching frequency | 1.25 to 1.5 (stretch) | MHz | 1.272 | 0.7528 | 1.069 | 1.735 | 2.397 | schematic, comparator extracted | missed |
-| Power-down current | at most 10 | uA |  |  |  |  | 5.789 | schematic, comparator extracted | met |
-| Trip error, 20 kHz tone | at most 8 | mA | 2.789 |  |  |  |  | schematic, comparator extracted | met |
-| Ripple, model against transistors | at most 10 | % | 0.7194 | 0.5318 | 0.55 | 0.9701 | 1.284 | model | met |
-| THD+N, 1 kHz, 0.2 Vrms | at most -80 (stretch) | dB | -82.05 | -81.28 | -79.5 | -85.14 | -83.49 | model | missed |
-| Rejection of 217 Hz on VDDH | at least 70 (stretch) | dB | 136.8 | 123.1 | 136.3 | 136.7 | 136.5 | model | met |
-| Idle output noise, 20 Hz to 20 kHz | none (stretch) | uVrms | 13.48 | 29.58 | 16.91 | 10.69 | 12.62 | model | measured |
+| Wake-up | at most 10 | us | 5.407 | 5.55 | 5.452 | 5.35 | 5.313 | schematic, comparator extracted | met |
+| Idle current, both supplies | at most 2.4 | mA | 1.494 |  |  |  |  | schematic, comparator extracted | met |
+| Idle switching frequency | 1.25 to 1.5 (stretch) | MHz | 1.261 | 0.7493 | 1.059 | 1.718 | 2.35 | schematic, comparator extracted | missed |
+| Power-down current | at most 10 | uA |  |  |  |  | 6.847 | schematic, comparator extracted | met |
+| Trip error, 20 kHz tone | at most 8 | mA | 3.492 |  |  |  |  | schematic, comparator extracted | met |
+| Ripple, model against transistors | at most 10 | % | 0.7621 | 0.4833 | 0.5633 | 1.087 | 1.544 | model | met |
+| THD+N, 1 kHz, 0.2 Vrms | at most -80 (stretch) | dB | -82.11 | -83.19 | -79.71 | -85.32 | -79.4 | model | missed |
+| Rejection of 217 Hz on VDDH | at least 70 (stretch) | dB | 136.1 | 123.5 | 128.1 | 130.8 | 131.5 | model | met |
+| Idle output noise, 20 Hz to 20 kHz | none (stretch) | uVrms | 12.94 | 14.6 | 16.49 | 10.64 | 12.34 | model | measured |
 | Sequencer bench, failed checks | at most 0 |  | 0 |  |  |  |  | RTL | met |
 | Sequencer outputs unknown after reset | at most 0 |  | 0 |  |  |  |  | RTL | met |
 | Sequencer setup slack | at least 0 | ns | 29.51 |  |  |  |  | routed netlist (OpenROAD flow) | met |
-| Sequencer hold slack | at least 0 | ns | 0.1351 |  |  |  |  | routed netlist (OpenROAD flow) | met |
+| Sequencer hold slack | at least 0 | ns | 0.1372 |  |  |  |  | routed netlist (OpenROAD flow) | met |
 | Sequencer routing violations | at most 0 |  | 0 |  |  |  |  | routed netlist (OpenROAD flow) | met |
-| Hold error in power-down | -50 to 50 | mV | -0.04447 | -0.05574 | 16.3 | -0.03512 | -0.3032 | schematic, comparator extracted | met |
+| Hold error in power-down | -50 to 50 | mV | -0.0294 | -0.05619 | 11.6 | -0.03151 | -0.0802 | schematic, comparator extracted | met |
 | Order faults, VDDH first | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met |
 | Both switches on, VDDH first | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met |
 | Order faults, VDDL first | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met |
 | Both switches on, VDDL first | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met |
 | Order faults, VDDL dropped | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met |
 | Both switches on, VDDL dropped | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met |
+| Order faults, VDDH dropped | at most 0 |  | 0 | 0 |  |  |  | schematic, comparator extracted | met |
+| Both switches on, VDDH dropped | at most 0 | ns | 0 | 0 |  |  |  | schematic, comparator extracted | met |
 | Sense gain at 1 kHz | 0.95 to 1.05 | mV/mA | 0.9997 | 0.9965 | 0.9993 | 1 | 1.001 | schematic | met |
-| High-side on-resistance | at most 2 | Ohm | 1.056 | 1.327 | 1.73 | 0.7016 | 0.9535 | schematic | met |
-| Low-side on-resistance | at most 2 | Ohm | 0.9688 | 0.8534 | 1.517 | 0.6993 | 1.177 | schematic | met |
-| Lowest VDDL at which a shifter flips | at most 1.08 | V | 0.6902 | 0.7951 | 0.6778 | 0.6546 | 0.543 | schematic | met |
-| Monitor release above the shifter flip | at least 0 | mV | 153.8 | 108 | 180.2 | 148.4 | 235.6 | schematic | met |
-| Blanking window, shortest | 20 to 60 | ns | 34.4 | 34.05 | 35.62 | 33.38 | 34.49 | schematic | met |
+| High-side on-resistance | at most 2 | Ohm | 1.061 | 1.262 | 1.702 | 0.7259 | 1.014 | schematic | met |
+| Low-side on-resistance | at most 2 | Ohm | 0.9681 | 0.8394 | 1.568 | 0.6704 | 1.199 | schematic | met |
+| Lowest VDDL at which a shifter flips | at most 1.08 | V | 0.7412 | 0.8347 | 0.6991 | 0.7343 | 0.6048 | schematic | met |
+| Monitor release above the shifter flip | at least 0 | mV | 161.4 | 104 | 191.4 | 147.6 | 257.3 | schematic | met |
+| Monitor release, VDDL | at most 1.08 | V | 0.9197 | 0.9587 | 0.8969 | 0.902 | 0.8579 | schematic | met |
+| Monitor release, VDDH | at most 3 | V | 2.715 | 2.478 | 2.455 | 2.961 | 2.949 | schematic | met |
+| Sequencer reset without VDDH | at most 0.1 | V | -9.542e-09 | 4.098e-08 | 4.118e-07 | -4.927e-09 | 1.256e-06 | schematic | met |
+| Blanking window, shortest | 20 to 60 | ns | 35.11 | 34.38 | 36.65 | 33.52 | 35.57 | schematic | met |
 | Drivers enabled, VDDH first | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met |
 | Drivers enabled, VDDL first | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met |
-| Drivers enabled, VDDL dropped | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met |
-| Output offset at PD release | -50 to 50 | mV | -0.04267 | -0.05578 | 16.3 | -0.01648 | -0.2428 | schematic, comparator extracted | met |
-| Largest drain-source voltage, low side | at most 4.8 | V | 4.026 | 3.901 | 3.696 | 4.274 | 4.105 | schematic, comparator extracted | met |
-| Largest drain-source voltage, high side | at most 4.8 | V | 3.945 | 3.853 | 3.652 | 4.003 | 4.021 | schematic, comparator extracted | met |
-| Hard-edge trip excess, model against transistors | at most 30 | % | 2.908 | 2.031 | 3.318 | 2.476 | 2.559 | model | met |
-| Soft-edge trip excess, model against transistors | at most 30 | % | 11.87 | 28.12 | 7.46 | 8.057 | 7.279 | model | met |
-| Trip error predicted over three bands, nominal offset | at most 8 | mA | 4.405 | 2.931 | 4.199 | 5.443 | 7.61 | model | met |
-| Trip error predicted on hard edges, nominal offset | at most 8 | mA |  |  |  |  | 7.61 | model | met |
-| Comparator delay, drawn comparator alone | at most 15 | ns | 9.58 | 9.988 | 10.7 | 8.794 | 9.575 | extracted layout | met |
+| Drivers enabled again, VDDL dropped | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met |
+| Drivers enabled again, VDDH dropped | at least 1 |  | 1 | 1 |  |  |  | schematic, comparator extracted | met |
+| Output offset at PD release | -50 to 50 | mV | -0.03147 | -0.05615 | 11.6 | -0.02833 | -0.01616 | schematic, comparator extracted | met |
+| Largest drain-source voltage, low side | at most 4.8 | V | 4.04 | 3.921 | 3.722 | 4.161 | 4.01 | schematic, comparator extracted | met |
+| Largest drain-source voltage, high side | at most 4.8 | V | 3.944 | 3.885 | 3.621 | 3.743 | 3.749 | schematic, comparator extracted | met |
+| Hard-edge trip excess, model against transistors | at most 30 | % | 8.612 | 7.886 | 5.033 | 6.217 | 6.344 | model | met |
+| Soft-edge trip excess, model against transistors | at most 30 | % | 12.16 | 2.12 | 15.74 | 3.687 | 2.347 | model | met |
+| Trip error predicted over three bands, nominal offset | at most 8 | mA | 4.432 | 2.935 | 4.461 | 5.52 | 7.865 | model | met |
+| Trip error predicted on hard edges, nominal offset | at most 8 | mA |  |  |  |  | 7.865 | model | met |
+| Longest high-side interval, output beyond the range | at most 2.5 | us | 1.942 | 1.95 |  | 1.804 |  | schematic, comparator extracted | met |
+| Longest low-side interval, output beyond the range | at most 3.6 | us | 0.4668 | 1.139 |  | 0.5093 |  | schematic, comparator extracted | met |
+| Intervals cut inside the range | at most 0 |  | 0 | 0 |  | 0 |  | schematic, comparator extracted | met |
+| Control regained back in range | at least 1 |  | 1 | 1 |  | 1 |  | schematic, comparator extracted | met |
+| Largest drain-source voltage in overload, low side | at most 4.8 | V | 4.547 | 4.61 |  | 4.725 |  | schematic, comparator extracted | met |
+| Largest drain-source voltage in overload, high side | at most 4.8 | V | 4.508 | 4.385 |  | 4.759 |  | schematic, comparator extracted | met |
+| Comparator delay, drawn comparator alone | at most 15 | ns | 9.989 | 10.38 | 11.28 | 9.107 | 10.07 | extracted layout | met |
 
 <!-- end of results table -->
 
