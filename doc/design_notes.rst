@@ -252,6 +252,39 @@ Sign-off cost before and after
 
    The spec check went from 17,029 to 9,367 CPU-s. The planted faults added 294 CPU-s (the model bench at fast_hot and the sequencer bench) and the drawn comparator's configuration 13 CPU-s, so the sign-off took about 9,680 CPU-s against its budget of 10,000. The longest run is the tone run at 800 CPU-s, where the slow_hot bridge run took 1,546 s before, and the whole ``.ci/run`` took 27 minutes 34 seconds. Most of the saving is in the cost of a point. The merged comparator netlist took a bridge point from 28.5 to 15.9 ms, the block decks take a tenth of their points, and the power-down run is a fifth as long. The whole-bridge runs kept 86 to 100 % of their points, because each edge costs as many points as before (see "Steps at each edge").
 
+Sign-off cost with the tape-out repairs
+   The table gives each bench's CPU time and accepted points, summed over its runs. Before is ``.ci/run`` on a clean clone of 1843619, after is ``.ci/run`` on a clean clone of 49a19b8, each alone on eight cores. The supply benches' runs changed their cases between the two (see "Supply-order runs at a looser tolerance").
+
+   ==================  ====  ============  =============  ===========  ============
+   Bench               Runs  CPU-s before  Points before  CPU-s after  Points after
+   ==================  ====  ============  =============  ===========  ============
+   bridge              5     3,520         221,878        4,016        185,493
+   model               5     1,393         152,171        1,955        233,324
+   overload            3     none          none           968          63,049
+   tone                1     800           48,358         918          41,035
+   supply_vddh_first   2     1,135         69,908         439          22,173
+   supply_vddl_first   2     933           53,740         564          33,046
+   supply_vddl_drop    2     903           51,021         779          36,973
+   supply_vddh_drop    2     none          none           759          36,673
+   seq_flow            1     225           none           269          none
+   monitor             5     123           42,409         166          50,125
+   driver              5     121           25,907         140          26,721
+   comp                7     22            16,699         114          73,187
+   powerdown           1     68            1,768          94           1,859
+   stability           5     38            5,244          40           5,021
+   offset              30    34            26,251         39           26,263
+   kickback            5     14            4,949          17           4,924
+   hold                5     8             0              15           0
+   shifter             5     17            24,038         15           24,740
+   seq_bench           1     5             none           7            none
+   noise               5     4             0              3            0
+   switch              5     3             3,630          3            3,916
+   sense               5     0             0              0            0
+   seq_reset           1     0             none           0            none
+   ==================  ====  ============  =============  ===========  ============
+
+   The spec check went from 9,367 to 11,321 CPU-s, the planted faults from 294 to 425 CPU-s (the model bench at fast_hot and the sequencer bench), and the drawn comparator's configuration took about 13 CPU-s, so the sign-off took about 11,760 CPU-s against its budget of 10,000. The longest run is the tone run at 918 CPU-s, and the whole ``.ci/run`` took 35 minutes 12 seconds. The overload bench adds 968 CPU-s. The whole-bridge runs take fewer points, the bridge 16 % fewer with its wake-up at a looser tolerance and the supply runs 26 % fewer for two more cases, but each point costs more: a bridge point took 21.7 ms in place of 15.9 ms. Between the two runs the driver went to rated length with wider switches, larger tapers and its timers, the balance device grew, and the monitor gained its VDDH detector; which of these raised the cost of a point was not measured, and no cut of the points made up for it. The model bench takes 81,000 more points, the comparator's range search and the on-time deck at each corner, at block-deck cost.
+
 Figures before and after
    Between the same two runs (spec/values.csv) the figures below moved by more than 0.5 %. Every other figure stayed within 0.5 %: dead times, wake-up, idle current, switch stress, kickback, noise, offset, phase margin, blanking, on-resistance and the supply-order rows. The largest of these is the shifter's flip at fast_cold, 0.657 to 0.655 V, whose bisection now runs on steps that the truncation error sets.
 
