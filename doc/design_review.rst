@@ -179,25 +179,25 @@ Once every row was met, the finished macro was read again for tape-out, and the 
      - high
      - Every hv device whose gate can see VDDH moves to its rated length. The switches widen to keep 2 Ohm at slow_hot, and the tapers and interlock are trimmed again.
      - ``tests/test_rated_lengths.py`` (every sg13_hv instance under spice/, none named as an exception), then every bench at every corner
-     - closed: the test passes, and every locked row holds at every corner in ``signoff run --only spec -j 5`` on the integration branch at 3b431a2
+     - closed: the test passes, and every locked row holds at every corner in ``.ci/run`` on a clean clone of 49a19b8
    * - DR-21
      - In a slow_cold bridge run with the band stepped to +30 to +90 mA, the switching stopped once the output passed about VDDH/2 + 0.7 V, beyond the comparators' input range. The high side stayed on and the coil current reached 167 mA.
      - high
      - The comp bench prints the input range at every corner. A maximum on-time in ``hb_driver`` forces the latch over, so the loop walks back into range. The model clips at the range and the datasheet gives the largest output level.
      - ``comp`` at every corner (``cm_range_high_v``, ``cm_range_low_v``), ``overload`` at slow_cold, typical and fast_cold (``longest_high_us``, ``longest_low_us``, ``regained``), and the model's own range and timers (``largest_output_vrms``)
-     - closed: the overload rows hold at all three corners in ``signoff run --only spec -j 5`` on the integration branch at 3b431a2, while the slow_cold overload run without the timers (5bc32e0) held the high side on for the last 9.4 us
+     - closed: the overload rows hold at all three corners in ``.ci/run`` on a clean clone of 49a19b8, while the slow_cold overload run without the timers (5bc32e0) held the high side on for the last 9.4 us
    * - DR-22
      - With CLK stopped after wake-up, a VDDL dip left every enable low after VDDL returned. ``supply_vddl_drop`` never brings VDDL back, and the supply benches ramp VDDH from 0 V with the output already at VDDH/2.
      - high
      - A READY output, and CLK required while PD is low and READY is low. The drop bench brings VDDL back with the clock following READY and counts the second wake-up. The supply benches start from states a system can have.
      - ``supply_vddl_drop`` at typical and slow_cold, second wake-up within 10 us of VDDL's return (``woke``, ``rewake_us``)
-     - closed: re-wake 7.20 us at typical and 7.60 us at slow_cold after VDDL returns, 7.32 and 7.65 us after VDDH returns, every supply row met in ``signoff run --only spec -j 5`` on the integration branch at 3b431a2
+     - closed: re-wake 7.20 us at typical and 7.60 us at slow_cold after VDDL returns, 7.32 and 7.65 us after VDDH returns, every supply row met in ``.ci/run`` on a clean clone of 49a19b8
    * - DR-23
      - In power-down ``hb_bias`` shorts IREF to AGND, so the reference's 10 uA is still drawn but not counted (7.60 uA at fast_hot, 17.6 uA with IREF).
      - medium
      - The IREF path opens in power-down, and ``ipd_ua`` counts what IREF still sinks.
      - ``powerdown`` at fast_hot, with the reference supply's current in ``ipd_ua``
-     - closed: 6.85 uA at fast_hot, 0.0001 uA of it from the reference, in ``signoff run --only spec -j 5`` on the integration branch at 3b431a2
+     - closed: 6.85 uA at fast_hot, 0.0001 uA of it from the reference, in ``.ci/run`` on a clean clone of 49a19b8
    * - DR-24
      - Slow devices with fast passives at 125 C and 3.6 V give 8.16 mA of hard-edge trip error in the model at nominal offset, and 10.68 mA at 3 sigma. fast_hot gives 10.26 mA at 3 sigma.
      - medium
@@ -215,7 +215,7 @@ Once every row was met, the finished macro was read again for tape-out, and the 
      - low
      - Overlap is judged on the two switches' drain currents.
      - ``bridge`` at every corner and the supply runs, ``overlap_ns`` on the switches' channel currents, ``overlap_gates_ns`` beside it
-     - closed: 0 ns at every corner of the bridge in ``signoff run --only spec -j 5`` on the integration branch at 3b431a2; the supply runs moved to channel currents after that run
+     - closed: 0 ns at every corner of the bridge in ``.ci/run`` on a clean clone of 49a19b8
    * - DR-27
      - Once IREF opens in power-down, the board's ideal 10 uA source has no DC path. The pin sits near 10 MV at the hold bench's operating point and charges to about 130 V in the bridge bench, and the ideal source is counted whatever the macro does.
      - high
@@ -227,13 +227,13 @@ Once every row was met, the finished macro was read again for tape-out, and the 
      - high
      - The monitor also detects VDDH good (about 2.7 V) and holds the reset until both supplies are good. ``supply_vddl_first`` ramps VDDH over 20 us or more, and a VDDH dropout case runs with the clock following READY.
      - ``supply_vddl_first`` with VDDH ramped over 20 us and ``supply_vddh_drop`` at typical and slow_cold, ``monitor`` at every corner (VDDH trips)
-     - closed: every supply row met in ``signoff run --only spec -j 5`` on the integration branch at 3b431a2; the re-wake at slow_hot is not run and stands in signoff/pending
+     - closed: every supply row met in ``.ci/run`` on a clean clone of 49a19b8; the re-wake at slow_hot is not run and stands in signoff/pending
    * - DR-29
      - A 1 us maximum on-time would cut high-side intervals that the comparator still controls from VDDH/2 + 0.48 V at slow_cold. Each forced 1 us low-side interval moves the coil current by about -0.21 A, which no stress row holds.
      - medium
      - The bound is sized per side from the range edge at the slowest corner (about 1.5 us on the high side), a case at the range edge fails if the timer fires, and the bound is set by current instead if the stress rows break.
      - ``overload`` at slow_cold, typical and fast_cold with both stress rows and the inside case (``inside_uncontrolled``)
-     - closed: the timers end intervals after 1.81 to 2.02 us (high) and 2.81 to 3.15 us (low), the inside case and both stress rows hold in ``signoff run --only spec -j 5`` on the integration branch at 3b431a2 (high side 4.76 V at fast_cold)
+     - closed: the timers end intervals after 1.81 to 2.02 us (high) and 2.81 to 3.15 us (low), the inside case and both stress rows hold in ``.ci/run`` on a clean clone of 49a19b8 (high side 4.76 V at fast_cold)
    * - DR-30
      - At fast_hot the hard-edge excess is about 7.4 mV and 3 sigma of offset adds 2.5 mV, about 2.1 mV too much. The interlock, the offset or the comparator alone cannot take that out, and a sense time constant trimmed at 25 C still leaves 8.45 mA at 3 sigma in the model.
      - medium
@@ -245,4 +245,4 @@ Once every row was met, the finished macro was read again for tape-out, and the 
      - high
      - The drawn comparator is simulated with its parallel fingers merged, which takes a bridge point from 28.5 to 15.9 ms. The block decks step by truncation error, the power-down run starts from its operating point, and the whole-bridge runs keep only the cycles and time that their rows need. The points of each edge could not be halved (design notes, "Steps at each edge"). Every new run is costed before it is added, and runs that no row needs become recorded make targets.
      - ``cpu_s`` and ``points`` of every bench, with their sum and the longest bench in the design notes, before and after
-     - closed: about 9,680 CPU-s with the faults, longest run 800 CPU-s, in ``.ci/run`` on a clean clone of 1843619
+     - open again: about 9,680 CPU-s with the faults in ``.ci/run`` on a clean clone of 1843619, but about 11,760 CPU-s, longest run 918 CPU-s, in ``.ci/run`` on a clean clone of 49a19b8 once the tape-out repairs went in (``signoff/pending``, sign_off_budget)
