@@ -12,7 +12,7 @@ The sense network reproduces the coil current exactly only where its time consta
 
 ## Input range and maximum on-time
 
-Both comparators take the output, through FB and the thresholds, as their input common mode. They follow it only inside their input range, which the comp bench searches at each corner as the highest and lowest common mode, from VDDH/2, at which the 10 mV step delay is still 15 ns or less (`signoff sim signoff/hopbridge.toml comp` at every corner, on the drawn comparator at rated length, commit aadaf58). The largest output level is the narrower side of that range, because the output of a sine swings both ways.
+Both comparators take the output, through FB and the thresholds, as their input common mode. They follow it only inside their input range, which the comp bench searches at each corner as the highest and lowest common mode, from VDDH/2, at which the 10 mV step delay is still 15 ns or less (comp bench at every corner, `.ci/run` on a clean clone of 49a19b8). The largest output level is the narrower side of that range, because the output of a sine swings both ways.
 
 | Corner | Upper range edge (V) | Lower range edge (V) | Largest output peak (V) | Largest output level (Vrms) |
 |---|---|---|---|---|
@@ -23,6 +23,8 @@ Both comparators take the output, through FB and the thresholds, as their input 
 | fast_hot | +1.37 | -1.06 | 1.06 | 0.750 |
 
 Beyond the range a comparator trips late or not at all. A timer on each side of the driver therefore ends any switch interval that outlasts the longest one that the comparators still end, and forces the latch over. An output beyond the range then costs the accuracy of those trips but never control, and the loop walks the output back into range. The timers charge a MIM from the IREF-derived blanking bias, so their length follows neither rhigh nor the supply.
+
+The timers' lengths come from the model bench's on-time deck at every corner in the same run. The longest interval that the comparators end is worked out from the range edges and the sense time constant at slow_cold, for a band of 62 mV with its trip excess.
 
 | Timer | Shortest | Longest | Longest interval the comparators end on a 60 mV band |
 |---|---|---|---|
