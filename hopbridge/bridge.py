@@ -6,8 +6,9 @@ import sys
 import numpy as np
 
 from hopbridge.rawfile import print_figures, run_path
-from hopbridge.waveform import (GATE_ON_V, MeasureError, both_conducting_time, both_on_time, crossings,
-                                cycles_in, extremum, interval_mean, last_before, signed_worst, switch_edges)
+from hopbridge.waveform import (CHANNEL_CURRENTS, GATE_ON_V, MeasureError, both_conducting_time, both_on_time,
+                                crossings, cycles_in, extremum, interval_mean, last_before, signed_worst,
+                                switch_edges)
 
 SENSE_GAIN_MV_PER_MA = 1.0
 PD_THRESHOLD_V = 0.6
@@ -41,8 +42,7 @@ VECTORS = {
     "i_vddh": ("i(vsuph)", "vsuph#branch"),
     "i_vddl": ("i(vsupl)", "vsupl#branch"),
     "i_coil": ("i(lcoil)", "lcoil#branch"),
-    "i_high": ("i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])", "@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids]"),
-    "i_low": ("i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])", "@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids]"),
+    **{name: (vector,) for name, vector in CHANNEL_CURRENTS.items()},
 }
 
 

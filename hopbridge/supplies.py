@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from hopbridge.rawfile import print_figures, run_path
-from hopbridge.waveform import (GATE_ON_V, MeasureError, both_conducting_time, both_on_time, crossings,
-                                pick)
+from hopbridge.waveform import (CHANNEL_CURRENTS, GATE_ON_V, MeasureError, both_conducting_time, both_on_time,
+                                crossings, pick)
 
 # An hv gate needs about a volt before any logic level means anything.
 LOGIC_RAIL_V = 1.0
@@ -28,8 +28,7 @@ VECTORS = {
     "bias_en": "v(xdut.xcore.bias_en_h)",
     "comp_en": "v(xdut.xcore.comp_en_h)",
     "drv_en": "v(xdut.xcore.drv_en_h)",
-    "i_high": "i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])",
-    "i_low": "i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])",
+    **CHANNEL_CURRENTS,
 }
 SUPPLY_VECTORS = {"vddh": "v(vddh_s)", "vddl": "v(vddl_s)"}
 

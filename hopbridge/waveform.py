@@ -7,6 +7,9 @@ GATE_ON_V = 0.5
 # A channel carrying this much conducts. An off switch leaks microamps even at fast_hot, and a
 # gate near its threshold already passes milliamps through a switch this wide.
 CHANNEL_ON_A = 1e-3
+# channel currents of the two switches, under the names that ngspice writes for a saved [ids]
+CHANNEL_CURRENTS = {"i_high": "i(@n.xdut.xcore.xsw.xhigh.nsg13_hv_pmos[ids])",
+                    "i_low": "i(@n.xdut.xcore.xsw.xlow.nsg13_hv_nmos[ids])"}
 
 
 class MeasureError(ValueError):
