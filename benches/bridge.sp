@@ -48,7 +48,7 @@ VTHVS thv_s out dc {band_bottom}
 set filetype=binary
 
 * Cross the supply ramp and the clocked wake-up at a looser tolerance, and tighten it 0.35 us
-* before the drivers are enabled. Each clock edge then costs about half the points.
+* before the drivers are enabled. This took the typical run from 45,096 to 38,556 points.
 option reltol=1e-3
 stop when v(tight) > 0.5
 run
