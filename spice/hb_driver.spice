@@ -36,10 +36,10 @@ XPSETI SET_GATE SETB_GATE VDDH VDDH sg13_hv_pmos w=1.25u l=0.5u ; logic gate
 XNSETI SET_GATE SETB_GATE AGND AGND sg13_hv_nmos w=0.67u l=0.6u ; logic gate
 
 * reset, masked after a rise of Q, forced while off
-XPRES1 RES_P1 RST VDDH VDDH sg13_hv_pmos w=3.75u l=0.5u ; parallel pair, then two in series
-XPRES2 RES_P1 DELAYED VDDH VDDH sg13_hv_pmos w=3.75u l=0.5u ; parallel pair, then two in series
-XPRES3 RES_P2 ENB RES_P1 VDDH sg13_hv_pmos w=3.75u l=0.5u ; three in series
-XPRES4 RES_P3 PD_H RES_P2 VDDH sg13_hv_pmos w=3.75u l=0.5u ; three in series
+XPRES1 RES_P1 RST VDDH VDDH sg13_hv_pmos w=3.75u l=0.5u ; parallel pair, then three in series
+XPRES2 RES_P1 DELAYED VDDH VDDH sg13_hv_pmos w=3.75u l=0.5u ; parallel pair, then three in series
+XPRES3 RES_P2 ENB RES_P1 VDDH sg13_hv_pmos w=3.75u l=0.5u ; four in series
+XPRES4 RES_P3 PD_H RES_P2 VDDH sg13_hv_pmos w=3.75u l=0.5u ; four in series
 XPRES5 RESB_GATE TIMEOUT_HS RES_P3 VDDH sg13_hv_pmos w=3.75u l=0.5u ; forced reset, in series
 XNRES1 RESB_GATE RST RES_N1 AGND sg13_hv_nmos w=1.33u l=0.6u ; two in series
 XNRES2 RES_N1 DELAYED AGND AGND sg13_hv_nmos w=1.33u l=0.6u ; two in series
