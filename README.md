@@ -118,7 +118,7 @@ The switch node passes each rail by up to about 1 V on every soft edge, while th
 
 ## Control at full scale
 
-The comparators take the output as their common mode and follow it only inside their input range, which the comp bench prints at every corner (`cm_range_high_v`, `cm_range_low_v`). Beyond it a comparator trips late or never. A timer on each side of `hb_driver` therefore ends any switch interval longer than the longest that the comparators still end at the range edge, and forces the latch over, so the loop keeps switching and walks the output back into range. The overload bench holds this at slow_cold, typical and fast_cold. It starts the loop just inside the upper range edge, steps the band to +30 to +90 mA so that the output climbs across the edge, and then to -90 to -30 mA to bring it back. Its rows hold the longest interval of each side, intervals inside the range that the timer must not cut, the return to control and both stress figures. The loop model takes the range and the timers from its own decks at the corner, stops its comparators outside the range, and prints the largest output level. The datasheet gives that level at each corner.
+The comparators take the output as their common mode and follow it only inside their input range, which the comp bench prints at every corner (`cm_range_high_v`, `cm_range_low_v`). Beyond it a comparator trips late or never. A timer on each side of `hb_driver` therefore ends any switch interval longer than the longest that the comparators still end at the range edge, and forces the latch over, so the loop keeps switching and walks the output back into range, except for an output near 0 V at ff and 125 C: there the comparators read high with their inputs near ground, the latch stays reset, the low side's forced set yields to that reset and the low side stays on, so a cold start at that corner does not switch. The overload bench holds this at slow_cold, typical and fast_cold. It starts the loop just inside the upper range edge, steps the band to +30 to +90 mA so that the output climbs across the edge, and then to -90 to -30 mA to bring it back. Its rows hold the longest interval of each side, intervals inside the range that the timer must not cut, the return to control and both stress figures. The loop model takes the range and the timers from its own decks at the corner, stops its comparators outside the range, and prints the largest output level. The datasheet gives that level at each corner.
 
 ## Loop model
 

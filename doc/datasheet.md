@@ -22,7 +22,7 @@ Both comparators take the output, through FB and the thresholds, as their input 
 | fast_cold | +1.195 | -1.405 | 1.195 | 0.845 |
 | fast_hot | +1.37 | -1.06 | 1.06 | 0.750 |
 
-Beyond the range a comparator trips late or not at all. A timer on each side of the driver therefore ends any switch interval that outlasts the longest one that the comparators still end, and forces the latch over. An output beyond the range then costs the accuracy of those trips but never control, and the loop walks the output back into range. The timers charge a MIM from the IREF-derived blanking bias, so their length follows neither rhigh nor the supply.
+Beyond the range a comparator trips late or not at all. A timer on each side of the driver therefore ends any switch interval that outlasts the longest one that the comparators still end, and forces the latch over. An output beyond the range then costs the accuracy of those trips but not control, and the loop walks the output back into range, except for an output near 0 V at ff and 125 C: there the comparators read high with their inputs near ground, the latch stays reset and the low side stays on, so a cold start at that corner does not switch. The timers charge a MIM from the IREF-derived blanking bias, so their length follows neither rhigh nor the supply.
 
 The timers' lengths come from the model bench's on-time deck at every corner in the same run. The longest interval that the comparators end is worked out from the range edges and the sense time constant at slow_cold, for a band of 62 mV with its trip excess.
 
@@ -242,5 +242,7 @@ The same sections give 3.3 V as the maximum gate voltage of hv devices, at gate 
 The specification gives the idle frequency as about 1.25 to 1.5 MHz. It is a stretch goal, met at typical only. Because the sense time constant follows rhigh and cap_cmim, the frequency at a 60 mV band is lowest at slow_cold and highest at fast_hot (see the results).
 
 A band that lies wholly above or below zero, as with a large signal, makes one edge in each cycle hard. The coil current then holds the switch node at the far rail's diode for the whole dead time while the sense voltage keeps moving, so each nanosecond of dead time adds up to about 0.5 mA to that trip's error. The loop model, held to a transistor loop with such a band at every corner, predicts a hard-edge trip error of 7.74 mA at fast_hot with the nominal offset, just under the 8 mA of the trip row. With 3 sigma of offset added it predicts 10.26 mA at fast_hot and 8.04 mA at fast_cold, so a part at the edge of the offset distribution can trip beyond 8 mA on hard edges at fast corners.
+
+With an output near 0 V at ff and 125 C the comparators read high with their inputs near ground, the latch stays reset and the low side stays on, so a cold start at that corner does not switch.
 
 The specification's common-mode row holds the comparator at VDDH/2 ± 0.3 V at 3.0 V and slow_cold. Its whole input range, and so the largest output level, is given at every corner under "Input range and maximum on-time".
